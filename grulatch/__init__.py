@@ -1,0 +1,1 @@
+"""Grulatch: design and measurement code for the clocked threshold-detector channel."""
