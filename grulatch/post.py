@@ -1,0 +1,163 @@
+"""Figures of the channel benches, computed from what each deck wrote in its run folder.
+
+Run by signoff as a bench's `post` (`python3 -m grulatch.post BENCH`) from the
+project's root, with SIGNOFF_DIR naming the run folder and SIGNOFF_VDD the corner's
+supply. Prints `name = number` lines. Anything it cannot measure is a message on
+stderr and exit status 1: no figure is printed from a run that does not show it.
+
+The timing constants are those of benches/common.inc: 50 MHz clock, first rising
+edge at 10 ns, input steps on the falling edges.
+"""
+
+from __future__ import annotations
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from grulatch.measure import (
+    MeasurementError,
+    check_decisions,
+    delay_after_edge,
+    peak_abs,
+    read_trials,
+    trip_from_trials,
+    worst_case,
+    crossings,
+)
+from grulatch.rawfile import RawFileError, read_raw
+
+PERIOD = 20e-9          # s, 50 MHz
+FIRST_EDGE = 10.05e-9   # s, first rising clock edge through VDD/2
+RESOLUTION_MV = 0.05    # trip-point searches end no coarser than this (architecture.md)
+
+
+def edge(k: int) -> float:
+    """Nominal time of the k-th rising clock edge (k = 0 is the first)."""
+    return FIRST_EDGE + k * PERIOD
+
+
+def _env(name: str) -> str:
+    val = os.environ.get(name)
+    if not val:
+        raise MeasurementError(f"{name} is not set: run this as a signoff bench's post")
+    return val
+
+
+def run_dir() -> Path:
+    return Path(_env("SIGNOFF_DIR"))
+
+
+def vdd() -> float:
+    return float(_env("SIGNOFF_VDD"))
+
+
+def emit(name: str, value: float) -> None:
+    print(f"{name} = {value:.6g}")
+
+
+# Each bench's figures -------------------------------------------------------------
+
+def post_delay() -> None:
+    """delay_ns: worse of the rising (-10 mV to +1 mV, edge 1) and falling (+10 mV to
+    -1 mV, edge 3) output; each cycle must show exactly one OUT crossing."""
+    w = read_raw(run_dir() / "delay.raw", need=["v(clk)", "v(out)"])
+    t, clk, out = w.x, w["v(clk)"], w["v(out)"]
+    rise = delay_after_edge(t, clk, out, vdd(), edge(1), PERIOD)
+    fall = delay_after_edge(t, clk, out, vdd(), edge(3), PERIOD)
+    for name, d in (("rising", rise), ("falling", fall)):
+        if d.crossings != 1:
+            raise MeasurementError(
+                f"OUT crossed VDD/2 {d.crossings} times in the {name} cycle; the delay "
+                "bench requires exactly one"
+            )
+    _, worst = worst_case({"rise": rise.delay, "fall": fall.delay}, "max")
+    emit("delay_rise_ns", rise.delay * 1e9)
+    emit("delay_fall_ns", fall.delay * 1e9)
+    emit("crossings", max(rise.crossings, fall.crossings))
+    emit("delay_ns", worst * 1e9)
+
+
+def post_decisions() -> None:
+    """correct: of the 100 decisions on edges 1..100 (edge 0 is the set decision)."""
+    w = read_raw(run_dir() / "decisions.raw", need=["v(clk)", "v(out)", "v(vd)"])
+    res = check_decisions(w.x, w["v(clk)"], w["v(out)"], w["v(vd)"], vdd(),
+                          [edge(k) for k in range(1, 101)], PERIOD)
+    for miss in res.misses:
+        print(f"miss: {miss}", file=sys.stderr)
+    emit("total", res.total)
+    emit("correct", res.correct)
+
+
+def _trip(name: str) -> float:
+    trials = read_trials(run_dir() / f"{name}.trials")
+    # Inputs are recorded in mV.
+    return trip_from_trials(trials, RESOLUTION_MV).trip
+
+
+def post_offset() -> None:
+    emit("offset_mv", _trip("offset"))
+
+
+def post_hysteresis() -> None:
+    up = _trip("trip_up")
+    down = _trip("trip_down")
+    emit("trip_up_mv", up)
+    emit("trip_down_mv", down)
+    emit("width_mv", up - down)
+
+
+def post_kickback() -> None:
+    """peak_mv: worst over the cases of the peak differential difference of the pin
+    voltages of the clocked and the idle copy, over the settled window."""
+    cases = {}
+    for case in ("hold_pos", "hold_neg", "alternate"):
+        w = read_raw(run_dir() / f"kick_{case}.raw",
+                     need=["v(inp)", "v(inn)", "v(inp2)", "v(inn2)"])
+        diff = (w["v(inp)"] - w["v(inn)"]) - (w["v(inp2)"] - w["v(inn2)"])
+        # settled: from the 5th rising edge's cycle start (4 cycles of settling) on
+        t0 = edge(4) - PERIOD / 2
+        cases[case] = peak_abs(w.x, diff, t0, w.x[-1]) * 1e3
+        emit(f"peak_{case}_mv", cases[case])
+    _, worst = worst_case(cases, "max")
+    emit("peak_mv", worst)
+
+
+def post_current() -> None:
+    """Checks that OUT toggled in every measured cycle (the deck's .meas gives idd)."""
+    w = read_raw(run_dir() / "current.raw", need=["v(clk)", "v(out)"])
+    t_from, t_to = edge(5) - PERIOD / 2, edge(15) - PERIOD / 2
+    n = crossings(w.x, w["v(out)"], vdd() / 2, "both")
+    n = int(np.count_nonzero((n >= t_from) & (n < t_to)))
+    if n != 10:
+        raise MeasurementError(f"OUT crossed VDD/2 {n} times in the 10 measured cycles, not 10")
+    emit("out_toggles", n)
+
+
+POSTS = {
+    "delay": post_delay,
+    "decisions": post_decisions,
+    "offset": post_offset,
+    "hysteresis": post_hysteresis,
+    "kickback": post_kickback,
+    "current": post_current,
+}
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in POSTS:
+        print(f"usage: python3 -m grulatch.post {{{'|'.join(POSTS)}}}", file=sys.stderr)
+        return 2
+    try:
+        POSTS[argv[0]]()
+    except (MeasurementError, RawFileError) as exc:
+        print(f"grulatch.post {argv[0]}: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
