@@ -1,13 +1,14 @@
 # Grulatch: sign-off, tests, gm/ID tables.
 #   make          the whole sign-off; writes the results table (spec/table.md) into README.md
-#   make test     pytest, then the whole sign-off (its verdict decides)
+#   make test     pytest, the project's own bench checks, then the whole sign-off
+#   make check    the project's own bench checks (benches no row uses; each fails on a miss)
 #   make tables   gm/ID tables of the kit's devices at the five corners (build/tables)
 #   make sizer    the sizer's picks for the preamplifier, from the tables
 PYTHON  ?= python3
 CONFIG  := signoff/grulatch.toml
 TABLES  := build/tables
 
-.PHONY: all signoff results test pytest tables sizer clean
+.PHONY: all signoff results test pytest check check-threshold tables sizer clean
 
 all: signoff results
 
@@ -15,12 +16,18 @@ signoff:
 	signoff run $(CONFIG)
 
 results:
-	$(PYTHON) -m grulatch.results README.md spec/table.md build/signoff/grulatch/report.json
+	$(PYTHON) -m grulatch.results README.md build/signoff/grulatch/spec/table.md build/signoff/grulatch/report.json
 
-test: pytest signoff
+test: pytest check signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+check: check-threshold
+
+# Review case T1: every threshold code shifts the trip point by code * LSB (tt).
+check-threshold:
+	signoff sim $(CONFIG) threshold --corner tt
 
 tables:
 	$(PYTHON) -m grulatch.gmid --out $(TABLES)

@@ -2,7 +2,7 @@ Grulatch offset: input offset by successive approximation, one mismatch sample a
 * architecture.md, Benches, "offset": hysteresis off, threshold code 0. The input at
 * which the decision flips, searched over -12.8..+12.8 mV in 10 trials (bracket
 * 0.025 mV), each trial held 2 cycles after a set decision at -10 mV and judged on its
-* last decision (benches/search.inc). grulatch.post offset reads offset.trials.
+* last decision (benches/search.inc). grulatch.post offset reads searches.trials.
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param thneg=0 th3=0 th2=0 th1=0 th0=0 hyst=0
 .param vpre_mv=-10 vtrial_mv=0
@@ -10,13 +10,15 @@ Grulatch offset: input offset by successive approximation, one mismatch sample a
 vvd VD 0 pwl(0 {vpre_mv*1m} 20n {vpre_mv*1m} 20.1n {vtrial_mv*1m})
 .include $ROOT/benches/common.inc
 .save v(out)
-.tran 20p 68n
+.tran 200p 68n
 .control
-let lo = -12.8
-let hi = 12.8
+compose s_lo values (-12.8)
+compose s_hi values (12.8)
+compose s_pre values (-10)
+compose s_code values (0)
+compose s_hyst values (0)
 let ntrials = 10
-let vpre_mv = -10
-set tripfile = offset.trials
+set tripfile = searches.trials
 .endc
 .include $ROOT/benches/search.inc
 .end

@@ -135,22 +135,24 @@ def trip_from_trials(trials: Iterable[tuple[float, int]], resolution: float) -> 
     return Trip((hi + lo) / 2, lo, hi, len(trials))
 
 
-def read_trials(path) -> list[tuple[float, int]]:
-    """Trial records written by a search deck: lines `trial K INPUT DECISION`."""
+def read_trials(path) -> dict[int, list[tuple[float, int]]]:
+    """Trial records written by benches/search.inc: lines
+    `trial SEARCH K INPUT DECISION`, grouped by search index."""
     from pathlib import Path
 
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no trial records (did the search run?)")
-    out = []
+    out: dict[int, list[tuple[float, int]]] = {}
     for n, line in enumerate(path.read_text().splitlines(), 1):
         parts = line.split()
         if not parts:
             continue
-        if len(parts) != 4 or parts[0] != "trial":
+        if len(parts) != 5 or parts[0] != "trial":
             raise MeasurementError(f"{path}:{n}: unparsed line {line!r}")
         try:
-            out.append((float(parts[2]), int(round(float(parts[3])))))
+            search = int(round(float(parts[1])))
+            out.setdefault(search, []).append((float(parts[3]), int(round(float(parts[4])))))
         except ValueError as exc:
             raise MeasurementError(f"{path}:{n}: unparsed line {line!r}") from exc
     return out

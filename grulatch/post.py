@@ -91,22 +91,61 @@ def post_decisions() -> None:
     emit("correct", res.correct)
 
 
-def _trip(name: str) -> float:
-    trials = read_trials(run_dir() / f"{name}.trials")
-    # Inputs are recorded in mV.
-    return trip_from_trials(trials, RESOLUTION_MV).trip
+def _trips(expected: int) -> list[float]:
+    """Trip points (mV) of the searches that benches/search.inc recorded, in order."""
+    records = read_trials(run_dir() / "searches.trials")
+    if sorted(records) != list(range(expected)):
+        raise MeasurementError(
+            f"expected {expected} searches, found records of {sorted(records)}"
+        )
+    return [trip_from_trials(records[k], RESOLUTION_MV).trip for k in range(expected)]
 
 
 def post_offset() -> None:
-    emit("offset_mv", _trip("offset"))
+    (offset,) = _trips(1)
+    emit("offset_mv", offset)
 
 
 def post_hysteresis() -> None:
-    up = _trip("trip_up")
-    down = _trip("trip_down")
+    up, down = _trips(2)
     emit("trip_up_mv", up)
     emit("trip_down_mv", down)
     emit("width_mv", up - down)
+
+
+# The threshold bench's codes, in the order of its searches (benches/threshold.sp).
+THRESHOLD_CODES = (0, 1, -1, 2, -2, 4, -4, 8, -8, 15, -15)
+THRESHOLD_TOLERANCE_LSB = 0.3
+
+
+def threshold_errors(trips: dict[int, float]) -> tuple[float, dict[int, float]]:
+    """LSB from the end points, (trip(+15) - trip(-15)) / 30, and each code's error in
+    LSB: (trip(code) - trip(0)) / LSB - code."""
+    lsb = (trips[15] - trips[-15]) / 30
+    if not lsb > 0:
+        raise MeasurementError(
+            f"code +15 trips at {trips[15]:.3f} mV, not above code -15 at {trips[-15]:.3f} mV"
+        )
+    return lsb, {c: (trips[c] - trips[0]) / lsb - c for c in trips}
+
+
+def post_threshold() -> None:
+    """Threshold transfer (review case T1): each code's shift of the trip point must be
+    code * LSB within THRESHOLD_TOLERANCE_LSB, or the bench fails."""
+    trips = dict(zip(THRESHOLD_CODES, _trips(len(THRESHOLD_CODES))))
+    lsb, errors = threshold_errors(trips)
+    for code in THRESHOLD_CODES:
+        name = f"trip_{'m' if code < 0 else 'p'}{abs(code)}_mv"
+        emit(name, trips[code])
+    worst = max(errors, key=lambda c: abs(errors[c]))
+    emit("lsb_mv", lsb)
+    emit("err_max_lsb", abs(errors[worst]))
+    if abs(errors[worst]) > THRESHOLD_TOLERANCE_LSB:
+        raise MeasurementError(
+            f"threshold transfer: code {worst:+d} shifts the trip point by "
+            f"{trips[worst] - trips[0]:+.3f} mV, expected {worst * lsb:+.3f} mV "
+            f"({errors[worst]:+.2f} LSB off, tolerance {THRESHOLD_TOLERANCE_LSB} LSB)"
+        )
 
 
 def post_kickback() -> None:
@@ -143,6 +182,7 @@ POSTS = {
     "hysteresis": post_hysteresis,
     "kickback": post_kickback,
     "current": post_current,
+    "threshold": post_threshold,
 }
 
 

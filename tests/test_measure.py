@@ -99,10 +99,10 @@ def test_trip_point_outside_the_range_or_too_coarse_is_refused():
 
 def test_trial_records_are_parsed_strictly(tmp_path):
     good = tmp_path / "good.trials"
-    good.write_text("trial 0 0 1\ntrial 1 -6.4 0\n")
-    assert read_trials(good) == [(0.0, 1), (-6.4, 0)]
+    good.write_text("trial 0 0 0 1\ntrial 0 1 -6.4 0\ntrial 1 0 3.2 1\n")
+    assert read_trials(good) == {0: [(0.0, 1), (-6.4, 0)], 1: [(3.2, 1)]}
     bad = tmp_path / "bad.trials"
-    bad.write_text("trial 0 0 1\ngarbage here\n")
+    bad.write_text("trial 0 0 0 1\ngarbage here\n")
     with pytest.raises(MeasurementError, match="unparsed"):
         read_trials(bad)
     with pytest.raises(MeasurementError, match="no trial records"):
