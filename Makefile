@@ -8,7 +8,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/grulatch.toml
 TABLES  := build/tables
 
-.PHONY: all signoff results test pytest check check-threshold tables sizer clean
+.PHONY: all signoff results test pytest check check-threshold check-recovery tables sizer clean
 
 all: signoff results
 
@@ -23,11 +23,15 @@ test: pytest check signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-check: check-threshold
+check: check-threshold check-recovery
 
 # Review case T1: every threshold code shifts the trip point by code * LSB (tt).
 check-threshold:
 	signoff sim $(CONFIG) threshold --corner tt
+
+# Overload recovery (design review): the first decision after +-50 mV, every corner.
+check-recovery:
+	signoff sim $(CONFIG) recovery --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2
 
 tables:
 	$(PYTHON) -m grulatch.gmid --out $(TABLES)

@@ -9,7 +9,7 @@ Grulatch decisions: 100 pseudo-random decisions at +-2 mV, 50 MHz, hysteresis of
 .include $ROOT/benches/decisions_input.inc
 .include $ROOT/benches/common.inc
 .save v(clk) v(out) v(vd)
-.tran 50p 2031n
+.tran 100p 2031n
 .control
 run
 write decisions.raw v(clk) v(out) v(vd)

@@ -56,13 +56,14 @@ xr2 VDD OUTN VSS sky130_fd_pr__res_high_po W=0.69 L=33.4
 * VDS - Vdsat >= 0.14 V at ss_cold (sizer).
 xmt CS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=1 nf=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* Output node capacitance: about 90 fF a node in total with the StrongARM inputs (~10 fF)
-* and the DAC drains (~5 fF), both outside this cell; >= 50 fF for kT/C; tau = R*C <= 2 ns
-* at ss_hot (R 19.3 kOhm -> C <= 103 fF). MIM 3.4x3.4 um (25 fF) a node makes up the rest
-* beside the devices (~50 fF: pair and neutraliser junctions and overlaps, resistor) and the
-* wire estimate; set from tau_ns of benches/blocks/preamp_r1.sp (1.44 ns at tt = 16 k x 90 f).
-xc1 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
-xc2 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+* Output node capacitance: no explicit capacitor. The first cut's MIM (25 fF a node) was
+* sized when the StrongARM and DAC loads were estimates of 15 fF; with the real StrongARM
+* pair (W=16 L=0.3) and DAC cascodes (W=64) connected, the channel's input-to-output time
+* constant (.ac, -3 dB) was 2.41 ns at tt and 2.94 ns at ss_hot, and the first decision
+* after a 50 mV overload failed at ss_hot (docs/design-notes.md). Without it: 2.05 ns at
+* tt, 2.43 ns at ss_hot (input pole included). The devices alone (pair and neutraliser
+* junctions and overlaps, resistor, StrongARM inputs, DAC drains) and the wire estimate
+* keep the node above 50 fF for kT/C: input noise 209 uV rms at worst (ff_cold, 125 C).
 cw1 OUTP VSS 10f   $ estimated wire load until drawn
 cw2 OUTN VSS 10f   $ estimated wire load until drawn
 

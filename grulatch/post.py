@@ -152,7 +152,7 @@ def post_kickback() -> None:
     """peak_mv: worst over the cases of the peak differential difference of the pin
     voltages of the clocked and the idle copy, over the settled window."""
     cases = {}
-    for case in ("hold_pos", "hold_neg", "alternate"):
+    for case in ("hold_pos", "hold_neg", "alternate", "alternate_nohyst"):
         w = read_raw(run_dir() / f"kick_{case}.raw",
                      need=["v(inp)", "v(inn)", "v(inp2)", "v(inn2)"])
         diff = (w["v(inp)"] - w["v(inn)"]) - (w["v(inp2)"] - w["v(inn2)"])
@@ -162,6 +162,17 @@ def post_kickback() -> None:
         emit(f"peak_{case}_mv", cases[case])
     _, worst = worst_case(cases, "max")
     emit("peak_mv", worst)
+
+
+def post_recovery() -> None:
+    """correct: of the two decisions that follow an overload (edges 1 and 3); the bench
+    fails unless both are correct."""
+    w = read_raw(run_dir() / "recovery.raw", need=["v(clk)", "v(out)", "v(vd)"])
+    res = check_decisions(w.x, w["v(clk)"], w["v(out)"], w["v(vd)"], vdd(),
+                          [edge(1), edge(3)], PERIOD)
+    emit("correct", res.correct)
+    if res.misses:
+        raise MeasurementError("after overload: " + "; ".join(res.misses))
 
 
 def post_current() -> None:
@@ -183,6 +194,7 @@ POSTS = {
     "kickback": post_kickback,
     "current": post_current,
     "threshold": post_threshold,
+    "recovery": post_recovery,
 }
 
 
