@@ -9,7 +9,7 @@
 * own mismatch draw), 1-2-4-8, each bit switched at its gates (VBP = on, VDD = off, so
 * code 0 carries no current at all). Their drains meet at STH, which one of two cascodes
 * passes to OUTN (TH_NEG = 0: OUT = 1 needs V(INP)-V(INN) > code*LSB) or to OUTP
-* (TH_NEG = 1). The cascode is the switch: its gate is VBPT (VBPC, low-passed) when on and
+* (TH_NEG = 1); at code 0 both are off. The cascode is the switch: its gate is VBPT (VBPC, low-passed) when on and
 * VDD when off, so every device that carries DAC current stays saturated with 0.25 V
 * across (design review R8): unit V_SD 0.09 to 0.14 V (set by bias), cascode the rest.
 * Unit current 0.475 uA at tt: the mirror ratio lives in bias.spice (m of MP1).
@@ -82,13 +82,40 @@ xinegp NEGB TH_NEG VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.
 xmctn OUTN GTN STH VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xmctp OUTP GTP STH VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
-* GTN = VBPT when TH_NEG = 0; GTP = VBPT when TH_NEG = 1; else VDD. Static, minimum size.
-xttnn GTN NEGB VBPT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xttnp GTN TH_NEG VBPT VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xutn GTN NEGB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xttpn GTP TH_NEG VBPT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xttpp GTP NEGB VBPT VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xutp GTP TH_NEG VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* A sign cascode is on only when the code is not 0: at code 0 a cascode biased on with
+* no current leaves STH floating, and STH then trades charge with the load it is tied to
+* whenever the StrongARM kicks the loads (a systematic offset that followed TH_NEG:
+* +0.34 / -0.91 mV at ff_hot; docs/design-notes.md). NZ = NAND4(TH3B..TH0B) = 1 for any
+* code but 0; ENN = NZ AND NOT TH_NEG; ENP = NZ AND TH_NEG. Static, minimum size.
+xnz1 NZ TH0B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnz2 NZ TH1B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnz3 NZ TH2B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnz4 NZ TH3B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnz5 NZ TH0B nz1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnz6 nz1 TH1B nz2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnz7 nz2 TH2B nz3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnz8 nz3 TH3B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ENNB = NAND(NEGB, NZ), ENN its complement
+xenn1 ENNB NEGB enn1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenn2 enn1 NZ VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenn3 ENNB NEGB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenn4 ENNB NZ VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenn5 ENN ENNB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenn6 ENN ENNB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* ENPB = NAND(TH_NEG, NZ), ENP its complement
+xenp1 ENPB TH_NEG enp1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenp2 enp1 NZ VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenp3 ENPB TH_NEG VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenp4 ENPB NZ VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenp5 ENP ENPB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenp6 ENP ENPB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* GTN = VBPT when ENN, else VDD; GTP = VBPT when ENP, else VDD.
+xttnn GTN ENN VBPT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xttnp GTN ENNB VBPT VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xutn GTN ENN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xttpn GTP ENP VBPT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xttpp GTP ENPB VBPT VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xutp GTP ENP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * --- hysteresis source and its steering pair ----------------------------------------------
 * MH: 15/8 of a unit as two W=7.5 L=1 fingers (unit width, so no narrow-width V_T shift):
