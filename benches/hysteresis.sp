@@ -11,13 +11,13 @@ Grulatch hysteresis: rising and falling trip points with hysteresis on
 vvd VD 0 pwl(0 {vpre_mv*1m} 20n {vpre_mv*1m} 20.1n {vtrial_mv*1m})
 .include $ROOT/benches/common.inc
 .save v(out)
-.tran 200p 68n
 .control
 compose s_lo values (-3.2) (-12.8)
 compose s_hi values (12.8) (3.2)
 compose s_pre values (-10) (10)
 compose s_code values (0) (0)
 compose s_hyst values (1) (1)
+compose s_hold values (2) (2)
 let ntrials = 9
 set tripfile = searches.trials
 .endc

@@ -10,13 +10,13 @@ Grulatch offset: input offset by successive approximation, one mismatch sample a
 vvd VD 0 pwl(0 {vpre_mv*1m} 20n {vpre_mv*1m} 20.1n {vtrial_mv*1m})
 .include $ROOT/benches/common.inc
 .save v(out)
-.tran 200p 68n
 .control
 compose s_lo values (-12.8)
 compose s_hi values (12.8)
 compose s_pre values (-10)
 compose s_code values (0)
 compose s_hyst values (0)
+compose s_hold values (2)
 let ntrials = 10
 set tripfile = searches.trials
 .endc

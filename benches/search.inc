@@ -7,14 +7,16 @@
 *   s_pre       the input of the first decision, which sets the latch (mV)
 *   s_code      the signed threshold code (-15..15; negative sets TH_NEG)
 *   s_hyst      HYST_EN (0 or 1)
+*   s_hold      clock cycles each trial input is held; its last decision is judged (2 in
+*               the row benches, design review R6)
 * and the scalar ntrials (at most 12, architecture.md "Sign-off time"; the bracket ends
 * (s_hi - s_lo) / 2^ntrials wide, which must be 0.05 mV or finer) and the variable
 * tripfile (the record file that grulatch.post reads).
-* Each trial is one transient from t = 0 (the decks use a 200 ps print step: 20 ps gave
-* the same decisions at 3.3 times the CPU time, 500 ps moved one last trial; tt, 3
-* mismatch samples): s_pre decided at edge 0, the trial input from
-* the falling edge at 20 ns, decided at edges 1 and 2; OUT is read at 68 ns, after the
-* trial's last (2nd) decision (design review R6). Each trial is recorded as
+* Each trial is one transient from t = 0 with a 200 ps print step (20 ps gave the same
+* decisions at 3.3 times the CPU time, 500 ps moved one last trial; offset bench, tt, 3
+* mismatch samples): s_pre decided at edge 0, the trial input from the falling edge at
+* 20 ns, decided at edges 1 .. s_hold; OUT is read 18 ns after the last of them
+* (28 ns + s_hold * 20 ns, 68 ns for 2 cycles), before the next edge. Each trial is recorded as
 * `trial SEARCH K INPUT_MV DECISION`; a trial whose OUT is not within 30% of a rail is
 * recorded as decision -1, which grulatch.post refuses.
 .control
@@ -27,6 +29,7 @@ if nsearch eq 1
   let s_pre = s_pre * (0 * vector(2) + 1)
   let s_code = s_code * (0 * vector(2) + 1)
   let s_hyst = s_hyst * (0 * vector(2) + 1)
+  let s_hold = s_hold * (0 * vector(2) + 1)
 end
 let s = 0
 while s < nsearch
@@ -48,12 +51,13 @@ while s < nsearch
   alterparam vpre_mv = $&pre
   let lo = s_lo[s]
   let hi = s_hi[s]
+  let tstop = 28e-9 + 20e-9 * s_hold[s]
   let k = 0
   while k < ntrials
     let mid = (lo + hi) / 2
     alterparam vtrial_mv = $&mid
     reset
-    run
+    tran 200p $&tstop
     let vout = v(out)[length(v(out)) - 1]
     let d = -1
     if vout > 0.7 * vddc

@@ -13,7 +13,6 @@ Grulatch threshold: trip points across the threshold codes, hysteresis off
 vvd VD 0 pwl(0 {vpre_mv*1m} 20n {vpre_mv*1m} 20.1n {vtrial_mv*1m})
 .include $ROOT/benches/common.inc
 .save v(out)
-.tran 200p 68n
 .control
 * codes in the order of grulatch.post's THRESHOLD_CODES
 compose s_code values (0) (1) (-1) (2) (-2) (4) (-4) (8) (-8) (15) (-15)
@@ -21,6 +20,7 @@ let s_lo = s_code - 6.4
 let s_hi = s_code + 6.4
 let s_pre = s_code - 10
 let s_hyst = 0 * s_code
+let s_hold = 0 * s_code + 2
 let ntrials = 9
 set tripfile = searches.trials
 .endc

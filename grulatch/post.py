@@ -113,6 +113,26 @@ def post_hysteresis() -> None:
     emit("width_mv", up - down)
 
 
+HOLD_AGREEMENT_MV = 0.1
+
+
+def post_hysteresis_hold() -> None:
+    """Design review R6: widths with trials held 1 and 3 cycles agree within 0.1 mV. The
+    2-cycle width (the row bench's hold) is printed beside them."""
+    up1, down1, up2, down2, up3, down3 = _trips(6)
+    w1, w2, w3 = up1 - down1, up2 - down2, up3 - down3
+    emit("width_hold1_mv", w1)
+    emit("width_hold2_mv", w2)
+    emit("width_hold3_mv", w3)
+    emit("width_diff_2_3_mv", abs(w2 - w3))
+    emit("width_diff_mv", abs(w1 - w3))
+    if abs(w1 - w3) > HOLD_AGREEMENT_MV:
+        raise MeasurementError(
+            f"hysteresis width {w1:.3f} mV with 1-cycle trials against {w3:.3f} mV with "
+            f"3-cycle trials: they differ by more than {HOLD_AGREEMENT_MV} mV"
+        )
+
+
 # The threshold bench's codes, in the order of its searches (benches/threshold.sp).
 THRESHOLD_CODES = (0, 1, -1, 2, -2, 4, -4, 8, -8, 15, -15)
 THRESHOLD_TOLERANCE_LSB = 0.3
@@ -195,6 +215,7 @@ POSTS = {
     "current": post_current,
     "threshold": post_threshold,
     "recovery": post_recovery,
+    "hysteresis_hold": post_hysteresis_hold,
 }
 
 

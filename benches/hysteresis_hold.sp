@@ -1,0 +1,26 @@
+Grulatch hysteresis hold: the trip points with trials held 1 and 3 cycles
+* Design review R6: large setting steps must not widen the measured hysteresis. The
+* hysteresis bench's two searches (rising from OUT = 0 after -10 mV, falling from OUT = 1
+* after +10 mV), each with trials held 1 cycle (searches 0, 1), 2 cycles as the row's
+* bench does (searches 2, 3) and 3 cycles (searches 4, 5). grulatch.post hysteresis_hold
+* prints the three widths and fails unless the 1- and 3-cycle widths agree within 0.1 mV,
+* as the review's test asks. Run at ss_hot, where settling binds (make review-misses).
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param thneg=0 th3=0 th2=0 th1=0 th0=0 hyst=0
+.param vpre_mv=-10 vtrial_mv=0
+.csparam vddc={vdd}
+vvd VD 0 pwl(0 {vpre_mv*1m} 20n {vpre_mv*1m} 20.1n {vtrial_mv*1m})
+.include $ROOT/benches/common.inc
+.save v(out)
+.control
+compose s_lo values (-3.2) (-12.8) (-3.2) (-12.8) (-3.2) (-12.8)
+compose s_hi values (12.8) (3.2) (12.8) (3.2) (12.8) (3.2)
+compose s_pre values (-10) (10) (-10) (10) (-10) (10)
+compose s_code values (0) (0) (0) (0) (0) (0)
+compose s_hyst values (1) (1) (1) (1) (1) (1)
+compose s_hold values (1) (1) (2) (2) (3) (3)
+let ntrials = 9
+set tripfile = searches.trials
+.endc
+.include $ROOT/benches/search.inc
+.end
