@@ -78,15 +78,20 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    res: str | None = None      # poly resistor corner ("high", "low"; None is typical)
+    vcm: float = 1.05           # input common mode, the corner's parameter vcm
 
 
 def read_corners(limits: Path = LIMITS) -> list[Corner]:
-    """The corners of the locked limits file (process, temperature, supply)."""
+    """The corners of the locked limits file (process, temperature, supply, resistor
+    corner, input common mode)."""
+    limits = Path(limits)
     if not limits.is_file():
         raise TableError(f"limits file not found: {limits}")
     with limits.open("rb") as f:
         data = tomllib.load(f)
-    corners = [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]))
+    corners = [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]),
+                      c.get("res"), float(c.get("params", {}).get("vcm", 1.05)))
                for c in data.get("corner", [])]
     if not corners:
         raise TableError(f"no [[corner]] in {limits}")

@@ -4,7 +4,7 @@ Method: gm/ID design (Cortes, Fabris, Bampi, "Analysis and design of amplifiers 
 comparators in CMOS 0.35 um technology", Section 4): choose gm/ID for the job, read the
 normalised current ID/(W/L) from the table, and W/L = ID / (ID/(W/L)).
 
-Budgets (docs: /work/shared/architecture.md, "Budgets"; design review R1 and R3):
+Budgets (architecture.md of the specification, "Budgets"; design review R1 and R3):
 
     tail current            I_tail = 60 uA (6 units of the bias block's W=2 L=1 nfet_01v8)
     pair gm/ID at tt        about 15.5: the sizer solves it for gain 7.25 (the middle of
@@ -35,6 +35,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+
+from grulatch.gmid import Corner, TableError, read_corners
 
 # ---------------------------------------------------------------- budgets (architecture.md)
 I_TAIL = 60e-6
@@ -73,10 +75,6 @@ PAIR_FINGERS = 4                            # separate instances a side, for the
 
 FIELDS = ("l_um", "vgs_v", "id_a", "id_per_wl_a", "gm_per_id", "gds_per_id", "vdsat_v",
           "vth_v", "cgg_per_um2_f")
-
-
-class TableError(RuntimeError):
-    """A table that is missing, empty or garbled."""
 
 
 class SizingError(RuntimeError):
@@ -174,25 +172,6 @@ def read_table(path: Path) -> Table:
     if not table.curves:
         raise TableError(f"{path}: no data rows")
     return table
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str | None
-    vcm: float
-
-
-def read_corners(limits: Path) -> list[Corner]:
-    if not Path(limits).is_file():
-        raise TableError(f"limits file not found: {limits}")
-    with open(limits, "rb") as f:
-        data = tomllib.load(f)
-    return [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]), c.get("res"),
-                   float(c.get("params", {}).get("vcm", 1.05))) for c in data["corner"]]
 
 
 def load_tables(tables: Path, corners: list[Corner]) -> dict:

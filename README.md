@@ -8,9 +8,10 @@ decision held for a full clock cycle. It is built to decide correctly on +-2 mV 
 most 2 mV, from one 10 uA bench current. The specification's rows and how each is
 judged are in the sign-off configuration `signoff/grulatch.toml`.
 
-This is the first cut: every block at transistor level and every row's bench in place.
-No block is drawn yet, and the behavioural model and the datasheet are not written:
-`signoff/pending` lists each of these and every row not met.
+This is the first cut: every block at transistor level and every row's bench in place,
+each row met on the schematic at the five corners but the model's, which comes with
+the model. No block is drawn yet, and the behavioural model and the datasheet are not
+written: `signoff/pending` lists each of these and every figure not met.
 
 ## Block diagram
 
@@ -42,7 +43,20 @@ The table is signoff's `spec/table.md`, written here by `make`; the line above i
 the run that made it.
 
 <!-- results:begin -->
-No sign-off run has been recorded here yet.
+From `signoff run signoff/grulatch.toml`, 2026-12-25 10:54 UTC, commit 55cfebc, verdict OPEN.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| input offset before trim, one fixed-seed mismatch sample a run, schematic channel, hysteresis off, zero threshold | at most 2 | 1.1317 | mV | ff_hot, sigma of 40 samples | 0.92902 | 1.1317 | met on the schematic |
+| stretch goal for the untrimmed offset | at most 1.5 | 1.1317 | mV | ff_hot, sigma of 40 samples | 0.92902 | 1.1317 | met on the schematic (stretch) |
+| clock rising edge to output at 1 mV input, worst of the rising and the falling output | at most 5 | 1.5722 | ns | ss_hot | 0.65578 | 1.5722 | met on the schematic |
+| stretch goal for the delay at 1 mV | at most 3 | 1.5722 | ns | ss_hot | 0.65578 | 1.5722 | met on the schematic (stretch) |
+| correct of 100 pseudo-random decisions at +-2 mV and 50 MHz, hysteresis off | at least 100 | 100 | decisions | tt | 100 | 100 | met on the schematic |
+| distance between the rising and the falling trip point, hysteresis on | at least 2.5, at most 6 | 2.8813 | mV | ff_cold | 2.8813 | 4.3187 | met on the schematic |
+| peak differential disturbance at the channel's input pins behind the sensor's 2 kOhm | at most 1 | 0.1233 | mV | ss_hot | 0.02333 | 0.1233 | met on the schematic |
+| schematic estimate: preamplifier differential output noise from .noise, 1 Hz to 10 GHz, over its DC gain, at 125 C | at most 300 | 217.36 | uV rms | ff_hot temp=125 | 180.82 | 217.36 | met on the schematic |
+| mean current into VDD over whole clock cycles at 50 MHz | at most 160 | 88.314 | uA | tt | 88.314 | 88.314 | met on the schematic |
+| behavioural model against the transistors: magnitude of the difference in delay at 1 mV, over the transistor figure | at most 20 |  | % |  |  |  | not measured |
 <!-- results:end -->
 
 ## Pins (subcircuit `grulatch`)
@@ -64,7 +78,15 @@ the SKY130 kit under `$PDK_ROOT` and `signoff` are on it; `pip install -r
 requirements.txt` brings the Python packages):
 
     make          # runs the whole sign-off and writes the results table above
-    make test     # runs pytest, then the whole sign-off
+    make test     # runs pytest, the project's own bench checks, then the whole sign-off
+
+The project's own bench checks (`make check`) are benches that no row of the
+specification uses: the threshold transfer at every code (`benches/threshold.sp`, tt)
+and the first decision after an overload (`benches/recovery.sp`, five corners); each
+fails the build on a miss. `make review-misses` runs the benches whose misses are listed
+in `signoff/pending`, prints them, and never fails. `docs/review.md` maps each finding of
+the design review to its test and status; `docs/design-notes.md` keeps each design
+failure met, with its cause and fix.
 
 `make tables` writes the gm/ID tables of the kit's devices at the five corners into
 `build/tables/`, and `make sizer` prints the sizer's picks for the preamplifier from them.

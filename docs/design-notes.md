@@ -1,6 +1,7 @@
 # Design notes: failures met, their causes and fixes
 
-Each entry names the bench or run that showed the failure. Newest last.
+Each entry names the bench or run that showed the failure; runs named run-4 and sim-4
+are defined in docs/review.md. Newest last.
 
 ## Preamplifier (first cut)
 
@@ -76,7 +77,7 @@ Each entry names the bench or run that showed the failure. Newest last.
 15. **The operating point failed at ss_cold and ss_hot** in every channel bench (IBIAS
     at NaN; `signoff sim ... delay --corner ss_hot`) with an intermediate bias cell.
     Fixed in bias.spice before it was handed over; every bench converges at the five
-    corners now (run-2).
+    corners now (run-4 in docs/review.md).
 
 ## Channel (integration)
 
