@@ -59,11 +59,12 @@ xmt CS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=1 nf=6 ad=3.48 as=3.48 pd=24.5
 * Output node capacitance: no explicit capacitor. The first cut's MIM (25 fF a node) was
 * sized when the StrongARM and DAC loads were estimates of 15 fF; with the real StrongARM
 * pair (W=16 L=0.3) and DAC cascodes (W=64) connected, the channel's input-to-output time
-* constant (.ac, -3 dB) was 2.41 ns at tt and 2.94 ns at ss_hot, and the first decision
-* after a 50 mV overload failed at ss_hot (docs/design-notes.md). Without it: 2.05 ns at
-* tt, 2.43 ns at ss_hot (input pole included). The devices alone (pair and neutraliser
-* junctions and overlaps, resistor, StrongARM inputs, DAC drains) and the wire estimate
-* keep the node above 50 fF for kT/C: input noise 209 uV rms at worst (ff_cold, 125 C).
+* constant (benches/settling.sp) is 2.31 ns at tt and 2.93 ns at ss_hot with the MIM, and
+* the first decision after a 50 mV overload fails at ss_hot (benches/recovery.sp;
+* docs/design-notes.md, note 16). Without it: 1.96 ns at tt, 2.42 ns at ss_hot (input
+* pole included). The devices alone (pair and neutraliser junctions and overlaps,
+* resistor, StrongARM inputs, DAC drains) and the wire estimate keep the node above
+* 50 fF for kT/C: input noise 217 uV rms at worst (ff_hot, 125 C; run-4 in docs/review.md).
 cw1 OUTP VSS 10f   $ estimated wire load until drawn
 cw2 OUTN VSS 10f   $ estimated wire load until drawn
 

@@ -187,9 +187,13 @@ def post_kickback() -> None:
 def post_recovery() -> None:
     """correct: of the two decisions that follow an overload (edges 1 and 3); the bench
     fails unless both are correct."""
-    w = read_raw(run_dir() / "recovery.raw", need=["v(clk)", "v(out)", "v(vd)"])
+    w = read_raw(run_dir() / "recovery.raw",
+                 need=["v(clk)", "v(out)", "v(vd)", "v(xdut.outp)", "v(xdut.outn)"])
     res = check_decisions(w.x, w["v(clk)"], w["v(out)"], w["v(vd)"], vdd(),
                           [edge(1), edge(3)], PERIOD)
+    outd = w["v(xdut.outp)"] - w["v(xdut.outn)"]
+    for k in (1, 3):
+        emit(f"outd_edge{k}_mv", float(np.interp(edge(k) - 0.1e-9, w.x, outd)) * 1e3)
     emit("correct", res.correct)
     if res.misses:
         raise MeasurementError("after overload: " + "; ".join(res.misses))

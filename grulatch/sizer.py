@@ -30,7 +30,6 @@ import argparse
 import csv
 import math
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 

@@ -1,7 +1,7 @@
 # Design notes: failures met, their causes and fixes
 
-Each entry names the bench or run that showed the failure; runs named run-4 and sim-4
-are defined in docs/review.md. Newest last.
+Each entry names the bench or run that showed the failure; runs named run-4, sim-4 and
+sim-5 are defined in docs/review.md. Newest last.
 
 ## Preamplifier (first cut)
 
@@ -83,14 +83,16 @@ are defined in docs/review.md. Newest last.
 
 16. **The first decision after a 50 mV overload failed at ss_hot** (`benches/recovery.sp`,
     `make check-recovery`): 10 ns after the step from +50 to -2 mV the preamplifier's
-    output was still +4.4 mV. Cause: the preamplifier's explicit 25 fF output capacitor
+    output was still positive. Cause: the preamplifier's explicit 25 fF output capacitor
     was sized when the StrongARM and DAC loads were estimates of 15 fF a node; with the
     real StrongARM pair (W=16 L=0.3) and DAC cascodes (W=64) the channel's time constant
-    (.ac, input to output) was 2.94 ns at ss_hot, and large-signal recovery slower still.
-    Fix: the capacitor is removed: 2.43 ns at ss_hot, the output is -5.0 mV at the
-    deciding edge, and the recovery bench passes at the five corners. Input noise rose
-    to 209 uV rms at worst (limit 300). Margin is thin; the DAC cascodes' drain
-    capacitance is the next lever.
+    (`benches/settling.sp`, input to output) is 2.93 ns at ss_hot with the capacitor, and
+    large-signal recovery is slower still. Fix: the capacitor is removed: 2.42 ns at
+    ss_hot. Both figures are sim-5 (the capacitor put back into a copy for the first);
+    the recovery bench fails at ss_hot with it and passes at the five corners without
+    it. Input noise is 217 uV rms at worst (ff_hot, run-4; limit 300). Margin is thin:
+    the output stands at -5.2 mV at the deciding edge at ss_hot, against -11.5 mV at tt
+    (sim-5); the DAC cascodes' drain capacitance is the next lever.
 17. **Code 0 was not zero at ff_hot: the trip point moved with TH_NEG.** Seen in
     `benches/threshold.sp` at ff_hot (code -1 shifted the trip point by -1.725 mV against
     -1.21 mV expected, 0.43 LSB off) and in the offset bench with TH_NEG forced to 1

@@ -10,6 +10,8 @@ Runs named here:
   cores, at commit 55cfebc; its table is in README.md.
 - **sim-4**: `signoff sim signoff/grulatch.toml BENCH --corner C` on the channel, at the
   same commit (`--schematic` where a bench reads device parameters).
+- **sim-5**: the same, at the commit that adds `benches/settling.sp` and the recovery
+  bench's output figures (after 8d7da95; the cells are those of 55cfebc).
 - **block**: the block benches under `benches/blocks/`, run with `signoff sim` through
   configurations that list the block's cells, on the committed cells (first cut). The
   preamplifier's R1 figures were taken before its output capacitor was removed
@@ -25,7 +27,7 @@ Runs named here:
 | R6 large setting steps widen the measured hysteresis | `benches/hysteresis_hold.sp` at ss_hot (`make review-misses`, sim-4): widths with trials held 1, 2 and 3 cycles | Open (pending review-R6), a listed miss: 4.91 mV held 1 cycle against 4.32 mV held 3 cycles, so the review's 0.1 mV agreement fails. Held 2 cycles, as every row bench holds its trials, the width is 4.32 mV, equal to the 3-cycle width: the rows are settled. |
 | R7 sign-off time budget | CPU seconds of each bench at tt and ss_hot (`python3 -m grulatch.cputime`, table below); the whole run on two cores (run-4) | Met. The whole sign-off on two cores (run-4): 15.0 minutes, 27.8 CPU-minutes (signoff and its children), against 45 minutes on 2 cores and 90 CPU-minutes. Every row bench is within its budget at tt and ss_hot (table below); the own threshold bench is over the 45 s a run (pending review-R7). |
 | R8 top codes leave DAC units out of saturation | `benches/blocks/thdac_codes.sp` (block, five corners): vds - vdsat of every DAC device with the outputs at VDD - 0.25 V; `benches/threshold.sp` at ff_cold and ff_hot (sim) | Open (pending review-R8) at the channel's trip point. With 0.25 V across, the worst margin is 24.3 mV (ss_hot, steering cascode), 27.1 mV at ff_hot, 42.7 mV at ff_cold. The threshold transfer is linear to 0.14 LSB at ff_cold; at ff_hot code -4 is 0.31 LSB off (pending threshold-ff_hot). |
-| Overload recovery | `benches/recovery.sp` at the five corners (`make check-recovery`, sim-4) | Met: both decisions after +-50 mV correct at every corner. It failed at ss_hot before the preamplifier's output capacitor was removed (docs/design-notes.md, note 16); the margin there is thin (the output is -5.0 mV at the deciding edge where -14 mV is the settled value). |
+| Overload recovery | `benches/recovery.sp` at the five corners (`make check-recovery`, sim-4) | Met: both decisions after +-50 mV correct at every corner. It failed at ss_hot before the preamplifier's output capacitor was removed (docs/design-notes.md, note 16); the margin there is thin: the preamplifier's output stands at -5.2 mV at the deciding edge at ss_hot, against -11.5 mV at tt and -14 mV settled (sim-5, printed by the recovery bench). |
 | T1 threshold check blind to swapped or mis-weighted low bits | `benches/threshold.sp`: trip points at codes 0, +-1, +-2, +-4, +-8, +-15; fails unless each code's shift is code * LSB within 0.3 LSB (`make check-threshold`, tt); faults `tests/faults/swap_th2_th0.patch` and `tests/faults/thdac_weights_1158.patch` in the sign-off's faults check | Met at tt: worst code 0.10 LSB off (sim-4). Both planted faults fail the check (run-4, faults 2 of 2). At ff_hot the bench itself misses (0.31 LSB; pending threshold-ff_hot). |
 
 ## R7: CPU seconds a bench
