@@ -2,6 +2,7 @@ CONFIG  := signoff/grulatch.toml
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 TABLES  := build/tables
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: all signoff results test pytest check check-recovery review-misses tables sizer clean
 
@@ -41,3 +42,8 @@ sizer: tables
 
 clean:
 	rm -rf build spec
+
+# drawn cells: build/gds/CELL.gds from layout/CELL.py
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/$*.py $@
