@@ -1,13 +1,4 @@
-"""CPU seconds of each bench (design review R7), as a Markdown table.
-
-`python3 -m grulatch.cputime --corners tt ss_hot` runs `signoff sim CONFIG BENCH
---corner C` for every bench of the configuration at each corner (the offset bench once,
-nominal, which costs what one mismatch sample costs), four at a time, each in its own
-folder under build/cputime/, and reports each run's user plus
-system CPU seconds, its own and its children's (os.wait4), against the budget of
-architecture.md: at most 12 s for an offset sample, 45 s for any other run. A run that
-fails is reported as failed and makes the exit status 1.
-"""
+"""CPU seconds of each bench at the given corners, as a Markdown table."""
 
 from __future__ import annotations
 
@@ -19,6 +10,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+# sign-off time budget: an offset sample, any other run
 BUDGET_S = {"offset": 12.0}
 DEFAULT_BUDGET_S = 45.0
 
@@ -40,7 +32,7 @@ def run(config: Path, bench: str, corner: str) -> tuple[str, str, float, int, st
     out_dir = Path("build/cputime") / f"{bench}_{corner}"
     cmd = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out_dir)]
     if bench == "offset":
-        cmd += ["--samples", "0"]  # one run of the deck, as costly as one mismatch sample
+        cmd += ["--samples", "0"]  # one nominal run costs what a sample costs
     secs, code, out = cpu_seconds(cmd)
     first = out.strip().splitlines()[0] if out.strip() else ""
     return bench, corner, secs, code, first

@@ -1,24 +1,4 @@
-"""gm/ID tables of the kit's devices at the sign-off corners.
-
-Method: the gm/ID design methodology (Cortes, Fabris, Bampi, "Analysis and design of
-amplifiers and comparators in CMOS 0.35 um technology", Section 4): gm/ID against the
-normalised current ID/(W/L) is nearly independent of the device size, so one DC sweep of
-one device per type, length, corner and bias gives a table from which W/L follows once
-gm/ID and the current are chosen.
-
-For each corner of signoff/grulatch.limits.toml (process, temperature, supply) and each
-device and length below, ngspice sweeps VGS from 0 to the corner's VDD at a fixed VDS and
-VSB, and the table holds, per point:
-
-    l_um, vgs_v, id_a, id_per_wl_a = ID/(W/L), gm_per_id = gm/ID, gds_per_id = gds/ID,
-    vdsat_v, vth_v, cgg_per_um2_f = Cgg/(W*L)
-
-PMOS figures are magnitudes (VSG, |VDS|, |ID|).
-
-Usage:  python3 -m grulatch.gmid --out build/tables
-Output: OUT/<corner>/<device>_vds<mV>_vsb<mV>.csv, one length block after another; OUT/<corner>/run/
-holds the deck and the log. A failed sweep is an error and a non-zero exit.
-"""
+"""gm/ID tables of the kit's devices at the sign-off corners (python3 -m grulatch.gmid --out DIR)."""
 
 from __future__ import annotations
 
@@ -35,12 +15,8 @@ from pathlib import Path
 
 LIMITS = Path("signoff/grulatch.limits.toml")
 
-# Sweep conditions, stated in each table's first line. Every device has a general table at
-# |VDS| = 0.6 V, VSB = 0. The preamplifier's own bias points have their own tables:
-#   pair (nfet_01v8_lvt): VDS 0.9 V, VSB 0.4 V -- drains at VDD - 0.48 V, common source at
-#       vcm - VGS, 0.26 to 0.53 V over the corners, bodies at VSS;
-#   tail (nfet_01v8): VDS 0.4 V, VSB 0 -- its drain is the pair's common source.
-W_UM = 10.0          # sweep width; the tables are normalised to W/L and W*L
+# sweep
+W_UM = 10.0
 VGS_STEP = 0.005
 
 
@@ -56,8 +32,8 @@ class Device:
         return f"sky130_fd_pr__{self.name}"
 
 
-# nfet_01v8_lvt has no model under L = 0.35 um in the kit (its minimum length) and none
-# under W = 0.42 um; the pair will sit near L = 1 um, so lengths bracket it finely.
+# devices, lengths and (|VDS|, VSB) points; the pair and the tail have their own bias points
+# nfet_01v8_lvt has no model under L = 0.35 um or W = 0.42 um
 DEVICES = (
     Device("nfet_01v8_lvt", +1, (0.35, 0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0),
            ((0.6, 0.0), (0.9, 0.4))),

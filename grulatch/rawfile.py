@@ -1,10 +1,4 @@
-"""Reading ngspice raw files for the benches' measurements.
-
-The reader is spicelib's RawRead; this module adds the refusals that it lacks: a file
-that is missing, has no header, no traces or no points, or lacks a trace that a
-measurement asks for, raises RawFileError. A bench's `post` turns that into a message
-and a non-zero exit, so that a broken run never yields a figure.
-"""
+"""ngspice raw files, refused when missing, garbled, empty or short of a trace."""
 
 from __future__ import annotations
 
@@ -61,7 +55,7 @@ def read_raw(path: str | Path, need: list[str] | tuple[str, ...] = ()) -> Waves:
     if not (head.startswith(b"Title:") or head.startswith(b"Plotname:")):
         raise RawFileError(f"{path}: no ngspice raw header (garbled or not a raw file)")
 
-    # Imported here so that the refusals above work without the package installed.
+    # late import: the refusals above need no spicelib
     from spicelib import RawRead
 
     traces: dict[str, np.ndarray] = {}
@@ -73,7 +67,7 @@ def read_raw(path: str | Path, need: list[str] | tuple[str, ...] = ()) -> Waves:
             if np.iscomplexobj(wave):
                 wave = wave.real
             traces[name.lower()] = wave.astype(float)
-    except Exception as exc:  # spicelib reads lazily and raises several types
+    except Exception as exc:  # spicelib raises several types, lazily
         raise RawFileError(f"{path}: unreadable raw file: {exc}") from exc
     if not names:
         raise RawFileError(f"{path}: the raw file holds no traces")

@@ -1,11 +1,4 @@
-"""Write the sign-off's results table into README.md.
-
-`python3 -m grulatch.results README.md build/signoff/grulatch/spec/table.md build/signoff/grulatch/report.json`
-replaces the text between the README's markers `<!-- results:begin -->` and
-`<!-- results:end -->` with signoff's spec/table.md, headed by a line that names the run
-that made it (date, commit and verdict from report.json). `make` runs it after the
-sign-off. A missing table, report or marker is an error and exit status 1.
-"""
+"""The sign-off's results table, written into README.md between its markers."""
 
 from __future__ import annotations
 

@@ -1,28 +1,4 @@
-"""Sizer of the preamplifier: input pair, load resistors and tail, from the gm/ID tables.
-
-Method: gm/ID design (Cortes, Fabris, Bampi, "Analysis and design of amplifiers and
-comparators in CMOS 0.35 um technology", Section 4): choose gm/ID for the job, read the
-normalised current ID/(W/L) from the table, and W/L = ID / (ID/(W/L)).
-
-Budgets (architecture.md of the specification, "Budgets"; design review R1 and R3):
-
-    tail current            I_tail = 60 uA (6 units of the bias block's W=2 L=1 nfet_01v8)
-    pair gm/ID at tt        about 15.5: the sizer solves it for gain 7.25 (the middle of
-                            7 to 7.5) with gain = (gm/ID) * V_load / (1 + gds R)
-    load drop at tt         V_load = R * I_tail / 2 = 0.48 V
-    gain                    >= 5.0 at every corner (lowest at ff_hot)
-    load-drop window (R1)   ss_cold <= 0.55 V, ss_hot <= 0.62 V; at the trip point with the
-                            full-scale threshold and hysteresis on one side, >= 0.30 V at ff
-    offset (R3)             sigma_in = RSS(pair, loads, StrongARM) <= 1.3 mV, each term at its
-                            worst corner:
-        pair       sqrt(2) * A_VT / sqrt(W*L)                         (A_VT 5.456 mV*um)
-        loads      sqrt(2) * A_R / sqrt(W_R*L_R) / (gm/ID)_125C        (A_R 2.06 %*um)
-        StrongARM  sigma_SA / (lowest gain)                            (sigma_SA 4 mV)
-    The sizer adds pair area (longer L at the same W/L, so gm/ID and the gain stay) until the
-    RSS fits; the pair is never under 60 um2 a device, a load never under 23 um2.
-
-Usage:  python3 -m grulatch.sizer --tables build/tables
-"""
+"""Preamplifier sizer from the gm/ID tables (python3 -m grulatch.sizer --tables DIR)."""
 
 from __future__ import annotations
 
@@ -37,7 +13,7 @@ import numpy as np
 
 from grulatch.gmid import Corner, TableError, read_corners
 
-# ---------------------------------------------------------------- budgets (architecture.md)
+# budgets
 I_TAIL = 60e-6
 I_D = I_TAIL / 2
 GMID_PAIR_TT = 15.5                         # the start; solved for GAIN_TT_TARGET
@@ -61,7 +37,7 @@ C_NODE_MIN = 50e-15                         # kT/C
 PAIR_TABLE = "nfet_01v8_lvt_vds900_vsb400.csv"
 TAIL_TABLE = "nfet_01v8_vds400_vsb0.csv"
 
-# ---------------------------------------------------------------- kit (SKY130) numbers
+# kit (SKY130) numbers
 A_VT_LVT = 5.456                            # mV*um, nfet_01v8_lvt
 A_R_HIGH_PO = 2.06                          # %*um, res_high_po
 # res_high_po body: 325 Ohm/sq, +45 (res high) / -48 (res low), tc1 0.514e-3, tc2 1.22e-6 about 30 C
@@ -80,7 +56,7 @@ class SizingError(RuntimeError):
     """Budgets that the tables cannot meet."""
 
 
-# ---------------------------------------------------------------- tables
+# tables
 @dataclass
 class Curve:
     """One length of one table: quantities against the normalised current ID/(W/L)."""
@@ -180,7 +156,7 @@ def load_tables(tables: Path, corners: list[Corner]) -> dict:
             for c in corners for role, name in want.items()}
 
 
-# ---------------------------------------------------------------- the equations
+# the equations
 def sheet_resistance(corner: Corner) -> float:
     """res_high_po body sheet resistance at the corner (kit: rsh, tc1, tc2 about 30 C)."""
     dt = corner.temp - R_TNOM
@@ -211,7 +187,7 @@ def pair_area_for(sigma_mv: float) -> float:
     return 2 * (A_VT_LVT / sigma_mv) ** 2
 
 
-# ---------------------------------------------------------------- the sizing
+# the sizing
 @dataclass
 class Pick:
     gmid_tt: float = 0.0
@@ -365,7 +341,7 @@ def report(pick: Pick) -> str:
         f"W*L = {pick.load_squares * pick.load_w ** 2:.1f} um2 >= {LOAD_AREA_MIN}",
         f"  node C   <= {c_max * 1e15:.0f} fF for tau <= 2 ns at ss_hot; "
         f"{C_NODE * 1e15:.0f} fF planned (>= {C_NODE_MIN * 1e15:.0f} fF for kT/C)",
-        "  offset (sigma at the input, each at its worst corner, design review R3):",
+        "  offset (sigma at the input, each at its worst corner):",
         f"    pair      {o['pair']:.3f} mV  sqrt(2)*{A_VT_LVT}/sqrt({pick.pair_w * pick.pair_l:.1f})",
         f"    loads     {o['loads']:.3f} mV  through gm/ID {o['gmid_hot']:.2f} at 125 C",
         f"    strongarm {o['strongarm']:.3f} mV  {SIGMA_SA_MV} mV over gain {o['gain_min']:.2f} "
