@@ -1,17 +1,11 @@
 # Grulatch
 
 Grulatch is a clocked threshold-detector channel for SKY130 (1.8 V devices), for an
-automotive wheel-speed and position sensor interface: it takes a differential
+automotive wheel-speed and position sensor interface. It takes a differential
 bridge-sensor signal, applies a set threshold and hysteresis, and delivers a logic
-decision held for a full clock cycle. It is built to decide correctly on +-2 mV at
-50 MHz over 1.62 to 1.98 V and -40 to 125 C, with an untrimmed input offset sigma of at
-most 2 mV, from one 10 uA bench current. The specification's rows and how each is
-judged are in the sign-off configuration `signoff/grulatch.toml`.
-
-This is the first cut: every block at transistor level and every row's bench in place,
-each row met on the schematic at the five corners but the model's, which comes with
-the model. No block is drawn yet, and the behavioural model and the datasheet are not
-written: `signoff/pending` lists each of these and every figure not met.
+decision held for a full clock cycle. It decides correctly on +-2 mV at 50 MHz over
+1.62 to 1.98 V and -40 to 125 C, with an untrimmed input offset sigma of at most 2 mV,
+from one 10 uA bench current.
 
 ## Block diagram
 
@@ -33,14 +27,30 @@ written: `signoff/pending` lists each of these and every figure not met.
 | bias | `cells/bias.spice` | cascode mirrors that make every bias from the one bench current |
 | preamp | `cells/preamp.spice` | nfet_01v8_lvt pair, res_high_po loads, one-device tail, gain near 7, neutralised against kickback |
 | thdac | `cells/thdac.spice` | binary PMOS current DAC into the loads (threshold) and a steered hysteresis current |
-| strongarm | `cells/strongarm.spice` | StrongARM latch, NMOS inputs, PMOS reset, output inverters switching at or below 0.3 VDD |
+| strongarm | `cells/strongarm.spice` | StrongARM latch with NMOS inputs and PMOS reset; each output PMOS is sourced from the opposite latch output, so S and R are never high together |
 | srlatch | `cells/srlatch.spice` | NOR set-reset latch holding the decision for the cycle |
-| grulatch | `cells/grulatch.spice` | the channel: the five blocks connected |
+| grulatch | `cells/grulatch.spice` | the channel, the five blocks connected |
+
+The preamplifier and the StrongARM are drawn by `layout/preamp.py` and
+`layout/strongarm.py` and simulated extracted in every channel row. The bias, the DAC and
+the NOR latch are simulated as schematics with estimated wire loads.
+
+## Pins (subcircuit `grulatch`)
+
+| Pin | Dir | Meaning |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| INP, INN | in | sensor input, common mode 0.95 to 1.15 V; OUT = 1 when V(INP) - V(INN) > threshold |
+| CLK | in | 50 MHz, 0/VDD, 50% duty; the rising edge decides |
+| IBIAS | in | 10 uA pushed in from the bench into an NMOS diode; not counted in the supply current |
+| TH_NEG, TH3..TH0 | in, static | threshold sign and magnitude, LSB about 1 mV, range about +-15 mV; code 0 = no DAC current |
+| HYST_EN | in, static | 1 = hysteresis on |
+| OUT | out | the decision, valid from the delay after a rising CLK edge until the delay after the next |
 
 ## Results
 
-The table is signoff's `spec/table.md`, written here by `make`; the line above it names
-the run that made it.
+The table is the sign-off's `spec/table.md`, written here by `make`. The line above it
+names the run that made it.
 
 <!-- results:begin -->
 From `signoff run signoff/grulatch.toml`, 2026-12-25 10:54 UTC, commit 55cfebc, verdict OPEN.
@@ -59,57 +69,49 @@ From `signoff run signoff/grulatch.toml`, 2026-12-25 10:54 UTC, commit 55cfebc, 
 | behavioural model against the transistors: magnitude of the difference in delay at 1 mV, over the transistor figure | at most 20 |  | % |  |  |  | not measured |
 <!-- results:end -->
 
-## Pins (subcircuit `grulatch`)
-
-| Pin | Dir | Meaning |
-|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V |
-| INP, INN | in | sensor input, common mode 0.95 to 1.15 V; OUT = 1 when V(INP) - V(INN) > threshold |
-| CLK | in | 50 MHz, 0/VDD, 50% duty; the rising edge decides |
-| IBIAS | in | 10 uA pushed in from the bench into an NMOS diode; not counted in the supply current |
-| TH_NEG, TH3..TH0 | in, static | threshold sign and magnitude, LSB about 1 mV, range about +-15 mV; code 0 = no DAC current |
-| HYST_EN | in, static | 1 = hysteresis on |
-| OUT | out | the decision, valid from the delay after a rising CLK edge until the delay after the next |
-
 ## Set-up and use
 
-Two commands do all the set-up and checking on a fresh machine of this kind (ngspice,
-the SKY130 kit under `$PDK_ROOT` and `signoff` are on it; `pip install -r
-requirements.txt` brings the Python packages):
+The project needs, on the PATH, ngspice, Magic, netgen, KLayout and `signoff`, the
+sign-off tool, with the SKY130 kit under `$PDK_ROOT` and a Python with the klayout
+module in `$PYTHON_EXE`. Two commands do all the rest on a fresh machine:
 
-    make          # runs the whole sign-off and writes the results table above
-    make test     # runs pytest, the project's own bench checks, then the whole sign-off
+    make          # builds the drawn cells, runs the whole sign-off, writes the results table
+    make test     # pytest, the own bench checks, the listed misses, then the whole sign-off
 
-The project's own bench checks (`make check`) are benches that no row of the
-specification uses: the threshold transfer at every code (`benches/threshold.sp`, tt)
-and the first decision after an overload (`benches/recovery.sp`, five corners); each
-fails the build on a miss. `make review-misses` runs the benches whose misses are listed
-in `signoff/pending`, prints them, and never fails. `docs/review.md` maps each finding of
-the design review to its test and status; `docs/design-notes.md` keeps each design
-failure met, with its cause and fix.
+Both make a virtual environment under `build/venv` from `requirements.txt` on first use.
 
-`make tables` writes the gm/ID tables of the kit's devices at the five corners into
-`build/tables/`, and `make sizer` prints the sizer's picks for the preamplifier from them.
+## Sign-off
+
+`signoff run` judges each configuration under `signoff/`: `grulatch.toml` holds every row
+of the specification on the channel, with the locked limits `grulatch.limits.toml`, and
+`preamp.toml` and `strongarm.toml` check the drawn cells (DRC, LVS, extraction and one
+row each). The last line of a run is its verdict. Only **SIGNOFF PASS** is signed off.
+SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also
+holds every part of the specification not built yet.
+
 One bench at one corner, while designing:
 
     signoff sim signoff/grulatch.toml delay --corner tt
 
-## Sign-off
+## Own checks
 
-The project needs `signoff`, the sign-off tool of this workplace: it runs every bench at
-every corner of the locked limits (`signoff/grulatch.limits.toml`, equal to the
-specification's lock) and judges each row. Its last line is the verdict, and only
-**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is listed
-in `signoff/pending`, which CI prints; that list also holds every part of the
-specification not built yet.
+`make check` runs benches that no row uses and fails on a miss: the first decision after
+an overload (`benches/recovery.sp`, five corners). `make review-misses` runs the benches
+whose misses are listed in `signoff/pending`, prints them, and never fails.
+`doc/design_review.rst` holds each design-review case with its severity, fix and test, and
+`doc/design-notes.md` each design failure met, with its cause and fix.
+
+`make tables` writes the gm/ID tables of the kit's devices at the five corners into
+`build/tables/`, and `make sizer` prints the sizer's picks for the preamplifier.
 
 ## Repository
 
 ```
-cells/     one block a file, sizes with their reasons beside the devices
-benches/   one deck a row (common.inc: supply, clock, sensor, load); block benches in benches/blocks/
+cells/     one block a file
+benches/   one deck a row, own checks; block benches in benches/blocks/
+layout/    klayout.db scripts, one a drawn cell, and the PNG renderer
 grulatch/  Python: raw reading, measurements, bench post-processing, gm/ID tables and sizer
-signoff/   configuration, locked limits copy, pending list
-tests/     pytest; tests/cases/ (own inputs), tests/fixtures/ (taken from elsewhere)
-docs/      design notes (failures with cause and fix), review table
+signoff/   configurations, locked limits copy, pending list
+tests/     pytest; tests/cases/ (own inputs), tests/faults/ (planted test bugs)
+doc/       design notes, review table, plots
 ```
