@@ -1,6 +1,3 @@
-"""The decisions bench's input: the committed include is the generator's output, and
-the sequence is what PRBS7 gives."""
-
 from pathlib import Path
 
 from grulatch.prbs import include_text, prbs7

@@ -1,6 +1,3 @@
-"""Tests of grulatch.rawfile: a real ngspice raw file reads; a missing, empty, garbled
-or truncated one, or one without a needed trace, is a clear error."""
-
 import shutil
 import subprocess
 from pathlib import Path

@@ -1,6 +1,3 @@
-"""Tests of grulatch.sizer: a known sizing from a synthetic square-law table, and clear
-errors on a missing or garbled table."""
-
 import math
 from pathlib import Path
 
