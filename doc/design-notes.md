@@ -1,7 +1,7 @@
 # Design notes: failures met, their causes and fixes
 
-Each entry names the bench or run that showed the failure; runs named run-4, sim-4 and
-sim-5 are defined in docs/review.md. Newest last.
+Each entry names the bench or run that showed the failure. The runs run-4, sim-4 and
+sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
 
 ## Preamplifier (first cut)
 
@@ -9,12 +9,12 @@ sim-5 are defined in docs/review.md. Newest last.
    (`signoff sim ... --corner tt`). Cause: the kit's models are binned by finger width,
    so one W=12 finger does not copy the W=2 L=1 bias unit six times (6.7x). Fix: the tail
    is one device W=12 L=1 nf=6 (six W=2 fingers), 59.9 uA at tt.
-2. **Neutraliser 26 % over at ss_hot when sized exactly for tt.** Seen in the R1 bench's
-   cancellation figure. Cause: only at ss_hot (vcm 1.15 V, output 1.03 V) does the gate
+2. **Neutraliser 26 % over at ss_hot when sized exactly for tt.** Seen in the cancellation figure of
+   `benches/blocks/preamp_r1.sp`. Cause: only at ss_hot (vcm 1.15 V, output 1.03 V) does the gate
    of the tied-drain neutraliser sit above its channel, so weak-inversion charge adds to
    its overlaps. Fix: neutraliser W from 9.33 to 8.26 a finger, which splits the error
    (-12 % at tt, +12 % at ss_hot); the residual kick is at most 0.157 of the bare one at
-   every corner (R1 bench, five corners).
+   every corner (`preamp_r1.sp`, five corners).
 3. **Load resistor at 16.0 kOhm was only 22.7 um2, under the 23 um2 that the load
    offset term needs.** Cause: the kit's head resistance and width bias make the drawn L
    shorter than the sizer's body-square count. Fix: L = 33.4 um (23.05 um2, 16.3 kOhm at
@@ -32,10 +32,10 @@ sim-5 are defined in docs/review.md. Newest last.
    0.49 V, so the PMOS must be about 50 times weaker in W/L, and the stage is slow at
    every corner. Fix: each output PMOS takes its source from the opposite latch output
    (S = NOT DP, sourced from DN), so S can rise only once DN - DP exceeds |Vtp|: S and R
-   are never high together by construction, which is what design review R5 asks of the
-   0.3 VDD inverters. CLK to S 0.85 ns at tt, 1.40 ns at ss_hot. The architecture's
-   wording ("inverters that switch at or below 0.3 VDD") is met in its purpose, not its
-   letter; the R5 bench shows S and R never both above 0.3 VDD (docs/review.md).
+   are never high together by construction, which is what inverters switching at or
+   below 0.3 VDD were meant to give. CLK to S 0.85 ns at tt, 1.40 ns at ss_hot.
+   `benches/blocks/strongarm_r5.sp` shows S and R never both above 0.3 VDD
+   (case R5 in `doc/design_review.rst`).
 6. **First-cut StrongARM offset 10.5 mV at ff_hot** (`strongarm_offset.sp`, 20 samples).
    Cause: at 1.55 V input common mode a strong, short tail leaves the pair at gm/ID about
    2 to 4, so the integration gain is near 1; the kit also scales nfet mismatch up for
@@ -77,7 +77,7 @@ sim-5 are defined in docs/review.md. Newest last.
 15. **The operating point failed at ss_cold and ss_hot** in every channel bench (IBIAS
     at NaN; `signoff sim ... delay --corner ss_hot`) with an intermediate bias cell.
     Fixed in bias.spice before it was handed over; every bench converges at the five
-    corners now (run-4 in docs/review.md).
+    corners now (run-4).
 
 ## Channel (integration)
 
@@ -106,3 +106,10 @@ sim-5 are defined in docs/review.md. Newest last.
     end-point LSB of 1.21 mV (compressive transfer), and code -4 is 0.31 LSB off,
     against the threshold bench's 0.3 LSB; at tt the worst code is 0.10 LSB off and at
     ff_cold 0.14 LSB. The check (`make check-threshold`) runs at tt.
+
+## Standing alone
+
+18. **An ideal 0 V source inside the bias cell.** The IBIAS pin and the cascode gate
+    node were joined by a 0 V source that stood for a metal short. LVS refuses ideal
+    elements, and none may stand inside the channel's blocks. Fix: IBIAS is the cascode
+    gate node itself, and the bias cell lost its VBNC port, which no other block used.
