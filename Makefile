@@ -1,10 +1,12 @@
 CONFIG  := signoff/grulatch.toml
+DRAWN   := preamp strongarm
+GDS     := $(DRAWN:%=build/gds/%.gds)
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 TABLES  := build/tables
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all signoff results test pytest check check-recovery review-misses tables sizer clean
+.PHONY: all signoff results test pytest check check-recovery review-misses tables sizer plots clean
 
 all: signoff results
 
@@ -14,8 +16,9 @@ $(VENV)/done: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-signoff: $(VENV)/done
+signoff: $(VENV)/done $(GDS)
 	signoff run $(CONFIG)
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 
 results: $(VENV)/done
 	$(PYTHON) -m grulatch.results README.md build/signoff/grulatch/spec/table.md build/signoff/grulatch/report.json
@@ -27,11 +30,11 @@ pytest: $(VENV)/done
 
 check: check-recovery
 
-check-recovery: $(VENV)/done
+check-recovery: $(VENV)/done $(GDS)
 	signoff sim $(CONFIG) recovery --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2
 
 # listed misses in signoff/pending: printed, never failing
-review-misses: $(VENV)/done
+review-misses: $(VENV)/done $(GDS)
 	-signoff sim $(CONFIG) hysteresis_hold --corner ss_hot
 
 tables: $(VENV)/done
@@ -47,3 +50,8 @@ clean:
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/$*.py $@
+
+plots: $(DRAWN:%=doc/%.png)
+
+doc/%.png: build/gds/%.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@

@@ -1,5 +1,5 @@
 grulatch preamp block bench: design review R1 (gain, pair gm/ID, load drop, tail, tau, neutralisation)
-* Run: signoff sim build/scratch/pre.toml pre_r1 --corner CORNER --schematic
+* Run: signoff sim signoff/preamp.toml preamp_r1 --corner CORNER --schematic
 * (--schematic: the figures read the pair's and the tail's gm and id by @m... probes).
 *
 * Sensor: two sources at vcm +- vd/2, each behind 2 kOhm.
@@ -47,10 +47,10 @@ cservo vbn 0 10p
 * device under test and its un-neutralised copy
 xdut vdd1 0 inp inn vbn outp outn preamp
 xref vdd2 0 inp2 inn2 vbn outp2 outn2 preamp
-xa1a outn2 inp2 outn2 0 sky130_fd_pr__nfet_01v8_lvt W=8.26 L=0.35 ad=2.395 as=2.395 pd=17.1 ps=17.1
-xa1b outn2 inp2 outn2 0 sky130_fd_pr__nfet_01v8_lvt W=8.26 L=0.35 ad=2.395 as=2.395 pd=17.1 ps=17.1
-xa2a outp2 inn2 outp2 0 sky130_fd_pr__nfet_01v8_lvt W=8.26 L=0.35 ad=2.395 as=2.395 pd=17.1 ps=17.1
-xa2b outp2 inn2 outp2 0 sky130_fd_pr__nfet_01v8_lvt W=8.26 L=0.35 ad=2.395 as=2.395 pd=17.1 ps=17.1
+xa1a outn2 inp2 outn2 0 sky130_fd_pr__nfet_01v8_lvt W=9.33 L=0.35 ad=2.706 as=1.353 pd=19.24 ps=9.62
+xa1b outn2 inp2 outn2 0 sky130_fd_pr__nfet_01v8_lvt W=9.33 L=0.35 ad=2.706 as=1.353 pd=19.24 ps=9.62
+xa2a outp2 inn2 outp2 0 sky130_fd_pr__nfet_01v8_lvt W=9.33 L=0.35 ad=2.706 as=1.353 pd=19.24 ps=9.62
+xa2b outp2 inn2 outp2 0 sky130_fd_pr__nfet_01v8_lvt W=9.33 L=0.35 ad=2.706 as=1.353 pd=19.24 ps=9.62
 
 * loads outside the cell (estimates): StrongARM input 10 fF, DAC drains 5 fF
 csap outp 0 10f
