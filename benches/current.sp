@@ -1,9 +1,5 @@
 Grulatch current: mean supply current at 50 MHz, threshold full scale, hysteresis on
-* architecture.md, Benches, "current": TH_NEG = 0, code 15 (threshold about +15 mV),
-* HYST_EN = 1; the input alternates 10 mV either side of the threshold (+25 / +5 mV) so
-* that OUT toggles every cycle. Mean current into VDD over 10 whole cycles (110..310 ns)
-* after 5 settling cycles. IBIAS and the output load's supply are separate bench sources.
-* grulatch.post current checks that OUT toggled in each of the 10 cycles.
+* the input alternates 10 mV either side of the full-scale threshold
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param thneg=0 th3=1 th2=1 th1=1 th0=1 hyst=1
 vvd VD 0 pulse(25m 5m 20n 100p 100p 19.9n 40n)

@@ -1,9 +1,4 @@
 Grulatch decisions: 100 pseudo-random decisions at +-2 mV, 50 MHz, hysteresis off
-* architecture.md, Benches, "decisions": +10 mV sets the latch (edge 0); then one input
-* of +-2 mV a cycle (PRBS7, benches/decisions_input.inc), each decided at the next
-* rising edge (edges 1..100). grulatch.post decisions counts a decision correct only if
-* OUT holds the input's sign from 5 ns after its edge to the next rising edge and crosses
-* VDD/2 at most once in that cycle.
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param thneg=0 th3=0 th2=0 th1=0 th0=0 hyst=0
 .include $ROOT/benches/decisions_input.inc

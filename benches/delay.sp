@@ -1,9 +1,4 @@
 Grulatch delay: clock edge to OUT at 1 mV, rising and falling output
-* architecture.md, Benches, "delay": -10 mV sets OUT = 0 (edge 0), +1 mV is decided at
-* edge 1 (rising OUT), +10 mV holds OUT = 1 (edge 2), -1 mV is decided at edge 3
-* (falling OUT). Steps land on the falling clock edges with 100 ps edges.
-* grulatch.post delay times the last OUT crossing of each deciding cycle and requires
-* exactly one crossing.
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param thneg=0 th3=0 th2=0 th1=0 th0=0 hyst=0
 vvd VD 0 pwl(0 -10m 20n -10m 20.1n 1m 40n 1m 40.1n 10m 60n 10m 60.1n -1m)

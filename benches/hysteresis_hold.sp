@@ -1,10 +1,5 @@
 Grulatch hysteresis hold: the trip points with trials held 1 and 3 cycles
-* Design review R6: large setting steps must not widen the measured hysteresis. The
-* hysteresis bench's two searches (rising from OUT = 0 after -10 mV, falling from OUT = 1
-* after +10 mV), each with trials held 1 cycle (searches 0, 1), 2 cycles as the row's
-* bench does (searches 2, 3) and 3 cycles (searches 4, 5). grulatch.post hysteresis_hold
-* prints the three widths and fails unless the 1- and 3-cycle widths agree within 0.1 mV,
-* as the review's test asks. Run at ss_hot, where settling binds (make review-misses).
+* trials held 1, 2 and 3 cycles; the post fails unless 1 and 3 agree within 0.1 mV
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param thneg=0 th3=0 th2=0 th1=0 th0=0 hyst=0
 .param vpre_mv=-10 vtrial_mv=0

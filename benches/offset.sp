@@ -1,8 +1,5 @@
 Grulatch offset: input offset by successive approximation, one mismatch sample a run
-* architecture.md, Benches, "offset": hysteresis off, threshold code 0. The input at
-* which the decision flips, searched over -12.8..+12.8 mV in 10 trials (bracket
-* 0.025 mV), each trial held 2 cycles after a set decision at -10 mV and judged on its
-* last decision (benches/search.inc). grulatch.post offset reads searches.trials.
+* search over +-12.8 mV in 10 trials (0.025 mV)
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param thneg=0 th3=0 th2=0 th1=0 th0=0 hyst=0
 .param vpre_mv=-10 vtrial_mv=0

@@ -1,10 +1,5 @@
 Grulatch pair operating point: the pair's gm and id beside the hysteresis current
-* Design review R2: the hysteresis width is 2 * I_hyst / gm of a pair half, and gm/ID of
-* the pair falls with temperature. This operating point (input 0, code 0, HYST_EN = 1,
-* CLK low) prints each half's gm and id (the sum of its four fingers), gm/ID, the
-* hysteresis current (the sum of the two steering devices) and the width that they
-* predict, to set beside the hysteresis bench's measured width at the same corner.
-* Device parameters need `signoff sim ... pairop --corner C --schematic`.
+* device parameters need --schematic
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param thneg=0 th3=0 th2=0 th1=0 th0=0 hyst=1
 vvd VD 0 0
@@ -26,5 +21,7 @@ echo "id_ua = $&id_ua"
 echo "gmid = $&gmid"
 echo "ihyst_ua = $&ihyst_ua"
 echo "width_pred_mv = $&width_pred_mv"
+let vbpc_v = v(xdut.vbpc)
+echo "vbpc_v = $&vbpc_v"
 .endc
 .end

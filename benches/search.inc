@@ -1,28 +1,15 @@
-* Grulatch benches: successive-approximation searches for trip points, in the .control
-* language. Included by the search benches (offset, hysteresis, threshold) after a
-* .control block that sets, one element a search:
-*   s_lo, s_hi  the searched range, mV (the trip point must lie inside it)
-*               (written as compose NAME values (a) (b): unbracketed, "-1 -2" is one
-*               expression, -3)
-*   s_pre       the input of the first decision, which sets the latch (mV)
-*   s_code      the signed threshold code (-15..15; negative sets TH_NEG)
-*   s_hyst      HYST_EN (0 or 1)
-*   s_hold      clock cycles each trial input is held; its last decision is judged (2 in
-*               the row benches, design review R6)
-* and the scalar ntrials (at most 12, architecture.md "Sign-off time"; the bracket ends
-* (s_hi - s_lo) / 2^ntrials wide, which must be 0.05 mV or finer) and the variable
-* tripfile (the record file that grulatch.post reads).
-* Each trial is one transient from t = 0 with a 200 ps print step (20 ps gave the same
-* decisions at 3.3 times the CPU time, 500 ps moved one last trial; offset bench, tt, 3
-* mismatch samples): s_pre decided at edge 0, the trial input from the falling edge at
-* 20 ns, decided at edges 1 .. s_hold; OUT is read 18 ns after the last of them
-* (28 ns + s_hold * 20 ns, 68 ns for 2 cycles), before the next edge. Each trial is recorded as
-* `trial SEARCH K INPUT_MV DECISION`; a trial whose OUT is not within 30% of a rail is
-* recorded as decision -1, which grulatch.post refuses.
+* Grulatch benches: successive-approximation trip-point searches
+* Set before inclusion, one element a search: s_lo s_hi (mV), s_pre (mV), s_code, s_hyst,
+* s_hold (cycles); the scalar ntrials; the variable tripfile. With the variable
+* relative_from set, searches from that index on are centred on the line through
+* searches 0, 1 and 2 (trip(0) + code * LSB), s_lo and s_hi are offsets from that
+* centre, and each takes relative_trials trials.
+* Bracket each element as compose NAME values (a) (b): unbracketed, "-1 -2" is read as one
+* expression, -3.
 .control
 let nsearch = length(s_lo)
-* ngspice cannot index a one-element vector: widen a single search's settings to two
-* equal elements (only the first is used).
+
+* ngspice cannot index a one-element vector: widen a single search to two equal elements
 if nsearch eq 1
   let s_lo = s_lo * (0 * vector(2) + 1)
   let s_hi = s_hi * (0 * vector(2) + 1)
@@ -31,6 +18,8 @@ if nsearch eq 1
   let s_hyst = s_hyst * (0 * vector(2) + 1)
   let s_hold = s_hold * (0 * vector(2) + 1)
 end
+let s_trip = 0 * s_lo
+
 let s = 0
 while s < nsearch
   let code = s_code[s]
@@ -51,9 +40,24 @@ while s < nsearch
   alterparam vpre_mv = $&pre
   let lo = s_lo[s]
   let hi = s_hi[s]
+  let nt = ntrials
+
+  * relative searches
+  if $?relative_from
+    let rf = $relative_from
+    if s ge rf
+      let lsb = (s_trip[1] - s_trip[2]) / (s_code[1] - s_code[2])
+      let centre = s_trip[0] + (code - s_code[0]) * lsb
+      let lo = centre + s_lo[s]
+      let hi = centre + s_hi[s]
+      let nt = $relative_trials
+    end
+  end
+
+  * OUT is read 18 ns after the last deciding edge; a trial away from both rails is -1
   let tstop = 28e-9 + 20e-9 * s_hold[s]
   let k = 0
-  while k < ntrials
+  while k < nt
     let mid = (lo + hi) / 2
     alterparam vtrial_mv = $&mid
     reset
@@ -71,11 +75,12 @@ while s < nsearch
     echo "trial $&s $&k $&mid $&d" >> $tripfile
     if d < 0
       echo "search $&s: OUT at $&vout V is undecided at trial $&k"
-      let k = ntrials
+      let k = nt
     end
     destroy all
     let k = k + 1
   end
+  let s_trip[s] = (lo + hi) / 2
   let s = s + 1
 end
 .endc

@@ -1,13 +1,4 @@
-"""Figures of the channel benches, computed from what each deck wrote in its run folder.
-
-Run by signoff as a bench's `post` (`python3 -m grulatch.post BENCH`) from the
-project's root, with SIGNOFF_DIR naming the run folder and SIGNOFF_VDD the corner's
-supply. Prints `name = number` lines. Anything it cannot measure is a message on
-stderr and exit status 1: no figure is printed from a run that does not show it.
-
-The timing constants are those of benches/common.inc: 50 MHz clock, first rising
-edge at 10 ns, input steps on the falling edges.
-"""
+"""Figures of the channel benches from their run folders, as a signoff post."""
 
 from __future__ import annotations
 
@@ -31,7 +22,7 @@ from grulatch.rawfile import RawFileError, read_raw
 
 PERIOD = 20e-9          # s, 50 MHz
 FIRST_EDGE = 10.05e-9   # s, first rising clock edge through VDD/2
-RESOLUTION_MV = 0.05    # trip-point searches end no coarser than this (architecture.md)
+RESOLUTION_MV = 0.05    # trip-point searches end no coarser than this
 
 
 def edge(k: int) -> float:
@@ -57,8 +48,6 @@ def vdd() -> float:
 def emit(name: str, value: float) -> None:
     print(f"{name} = {value:.6g}")
 
-
-# Each bench's figures -------------------------------------------------------------
 
 def post_delay() -> None:
     """delay_ns: worse of the rising (-10 mV to +1 mV, edge 1) and falling (+10 mV to
@@ -117,8 +106,7 @@ HOLD_AGREEMENT_MV = 0.1
 
 
 def post_hysteresis_hold() -> None:
-    """Design review R6: widths with trials held 1 and 3 cycles agree within 0.1 mV. The
-    2-cycle width (the row bench's hold) is printed beside them."""
+    """Widths with trials held 1, 2 and 3 cycles; 1 and 3 must agree within 0.1 mV."""
     up1, down1, up2, down2, up3, down3 = _trips(6)
     w1, w2, w3 = up1 - down1, up2 - down2, up3 - down3
     emit("width_hold1_mv", w1)
@@ -133,8 +121,8 @@ def post_hysteresis_hold() -> None:
         )
 
 
-# The threshold bench's codes, in the order of its searches (benches/threshold.sp).
-THRESHOLD_CODES = (0, 1, -1, 2, -2, 4, -4, 8, -8, 15, -15)
+# the threshold bench's codes, in the order of its searches
+THRESHOLD_CODES = (0, 15, -15, 1, -1, 2, -2, 4, -4, 8, -8)
 THRESHOLD_TOLERANCE_LSB = 0.3
 
 
@@ -149,10 +137,40 @@ def threshold_errors(trips: dict[int, float]) -> tuple[float, dict[int, float]]:
     return lsb, {c: (trips[c] - trips[0]) / lsb - c for c in trips}
 
 
+def trip_or_bound(trials: list[tuple[float, int]]) -> tuple[float, bool]:
+    """The trip point of a search, or, when every trial decided alike, the outermost
+    trial as a bound on it (the trip lies beyond the bracket); the flag says which."""
+    try:
+        return trip_from_trials(trials, RESOLUTION_MV).trip, True
+    except MeasurementError:
+        decisions = {int(d) for _, d in trials}
+        if decisions == {1}:
+            return min(float(v) for v, _ in trials), False
+        if decisions == {0}:
+            return max(float(v) for v, _ in trials), False
+        raise
+
+
 def post_threshold() -> None:
-    """Threshold transfer (review case T1): each code's shift of the trip point must be
-    code * LSB within THRESHOLD_TOLERANCE_LSB, or the bench fails."""
-    trips = dict(zip(THRESHOLD_CODES, _trips(len(THRESHOLD_CODES))))
+    """err_max_lsb: the largest error of a code's trip-point shift against code * LSB.
+
+    A code whose trip lies outside its bracket is judged at the bracket's edge. That
+    understates its error, but the bracket's half width is over 0.6 LSB at every
+    corner, beyond both rows that judge the figure. A miss is printed on stderr and
+    left to the rows, so that a planted fault fails a row rather than voiding a run."""
+    records = read_trials(run_dir() / "searches.trials")
+    if sorted(records) != list(range(len(THRESHOLD_CODES))):
+        raise MeasurementError(
+            f"expected {len(THRESHOLD_CODES)} searches, found records of {sorted(records)}"
+        )
+    trips, outside = {}, []
+    for k, code in enumerate(THRESHOLD_CODES):
+        if code in (0, 15, -15):
+            trips[code] = trip_from_trials(records[k], RESOLUTION_MV).trip
+        else:
+            trips[code], found = trip_or_bound(records[k])
+            if not found:
+                outside.append(code)
     lsb, errors = threshold_errors(trips)
     for code in THRESHOLD_CODES:
         name = f"trip_{'m' if code < 0 else 'p'}{abs(code)}_mv"
@@ -160,12 +178,46 @@ def post_threshold() -> None:
     worst = max(errors, key=lambda c: abs(errors[c]))
     emit("lsb_mv", lsb)
     emit("err_max_lsb", abs(errors[worst]))
+    if outside:
+        print("threshold transfer: the trip points of codes "
+              + ", ".join(f"{c:+d}" for c in outside)
+              + " lie outside their searched brackets", file=sys.stderr)
     if abs(errors[worst]) > THRESHOLD_TOLERANCE_LSB:
+        print(f"threshold transfer: code {worst:+d} shifts the trip point by "
+              f"{trips[worst] - trips[0]:+.3f} mV, expected {worst * lsb:+.3f} mV "
+              f"({errors[worst]:+.2f} LSB off, tolerance {THRESHOLD_TOLERANCE_LSB} LSB)",
+              file=sys.stderr)
+
+
+# the steps bench's codes, in the order of its searches
+STEP_CODES = (0, 15, -15, 1, -1)
+
+
+def post_steps() -> None:
+    """Steps of codes +-1 and +-15 from code 0, in mV, and the error of the +-1 steps in
+    LSB of the run's own end points; a trip outside its bracket is judged at its edge."""
+    records = read_trials(run_dir() / "searches.trials")
+    if sorted(records) != list(range(len(STEP_CODES))):
         raise MeasurementError(
-            f"threshold transfer: code {worst:+d} shifts the trip point by "
-            f"{trips[worst] - trips[0]:+.3f} mV, expected {worst * lsb:+.3f} mV "
-            f"({errors[worst]:+.2f} LSB off, tolerance {THRESHOLD_TOLERANCE_LSB} LSB)"
+            f"expected {len(STEP_CODES)} searches, found records of {sorted(records)}"
         )
+    trips, outside = {}, []
+    for k, code in enumerate(STEP_CODES):
+        trips[code], found = trip_or_bound(records[k])
+        if not found:
+            outside.append(code)
+    lsb, errors = threshold_errors(trips)
+    for code in STEP_CODES[1:]:
+        emit(f"step_{'m' if code < 0 else 'p'}{abs(code)}_mv", trips[code] - trips[0])
+    emit("lsb_mv", lsb)
+    emit("err_p1_lsb", errors[1])
+    emit("err_m1_lsb", errors[-1])
+    emit("err_max_lsb", max(abs(errors[1]), abs(errors[-1])))
+    if outside:
+        print("steps: the trip points of codes "
+              + ", ".join(f"{c:+d}" for c in outside)
+              + " lie outside their searched brackets; judged at the bracket's edge",
+              file=sys.stderr)
 
 
 def post_kickback() -> None:
@@ -220,6 +272,7 @@ POSTS = {
     "threshold": post_threshold,
     "recovery": post_recovery,
     "hysteresis_hold": post_hysteresis_hold,
+    "steps": post_steps,
 }
 
 

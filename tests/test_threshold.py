@@ -1,10 +1,10 @@
-"""The threshold bench's judgement (grulatch.post.threshold_errors): a correct binary
-transfer passes, swapped or mis-weighted low bits are caught (review case T1)."""
+"""The threshold bench's judgement: a correct binary transfer passes, swapped or
+mis-weighted low bits fail."""
 
 import pytest
 
 from grulatch.measure import MeasurementError
-from grulatch.post import THRESHOLD_CODES, THRESHOLD_TOLERANCE_LSB, threshold_errors
+from grulatch.post import THRESHOLD_CODES, THRESHOLD_TOLERANCE_LSB, threshold_errors, trip_or_bound
 
 
 def transfer(weights, lsb=1.0, offset=0.0):
@@ -46,3 +46,10 @@ def test_a_reversed_sign_is_refused():
     trips = {c: -t for c, t in transfer((1, 2, 4, 8)).items()}
     with pytest.raises(MeasurementError, match="not above"):
         threshold_errors(trips)
+
+
+def test_a_search_that_never_flipped_gives_its_outermost_trial():
+    assert trip_or_bound([(1.0, 1), (0.6, 1), (0.4, 1)]) == (0.4, False)
+    assert trip_or_bound([(-1.0, 0), (-0.6, 0)]) == (-0.6, False)
+    trip, found = trip_or_bound([(0.0, 1), (-0.4, 0), (-0.2, 0), (-0.1, 1), (-0.15, 0)])
+    assert found and trip == pytest.approx(-0.125)

@@ -1,25 +1,16 @@
-* thdac_codes: static transfer of bias + thdac at one corner (design review R8)
-*
-* Copy A: bias + thdac into two ideal preamplifier loads, 16 kOhm to VDD with 90 fF, each
-* also sunk by 30 uA (half the pair's tail at balance), so that the load nodes sit 0.48 V
-* below VDD as in the channel. 0 V sources in series measure the DAC current into each.
-* Copy B: the same cells with OUTP and OUTN forced to VDD - 0.25 V, the least headroom
-* of design review R8, where vds - vdsat of every device that carries DAC current is read.
-* Prints (uA, mV): i_pC_ua / i_nC_ua into OUTP / OUTN at code C = 0 1 2 4 8 15 and
-* C = m1 m2 m4 m8 m15 (TH_NEG = 1), hysteresis off; ih_q1_p_ua ... the hysteresis current
-* each way; lsb_ua; inl_lsb; vds_margin_mv; idd_ua (bias + thdac, full scale, hysteresis
-* on) with idd_bias_ua; ivbn_ua, the current of a W=2 L=1 nfet at VBN with 0.45 V drain.
+* thdac_codes: static transfer of bias and thdac
+* copy A into preamplifier-like loads, copy B with its outputs held at VDD - 0.25 V
 .param neg=0 b3=0 b2=0 b1=0 b0=0 hen=0 qv=1
 .csparam vddc={vdd}
 
-* supplies: one per cell, and one for the loads, all at VDD
+* supplies, one a cell
 vddba vdba 0 {vdd}
 vdda vda 0 {vdd}
 vddbb vdbb 0 {vdd}
 vddb vdb 0 {vdd}
 vddl vdl 0 {vdd}
 
-* static pins, shared by both copies
+* static pins, shared
 vneg neg 0 {neg*vdd}
 vth3 th3 0 {b3*vdd}
 vth2 th2 0 {b2*vdd}
@@ -29,9 +20,9 @@ vhen hen 0 {hen*vdd}
 vq q 0 {qv*vdd}
 vqb qb 0 {(1-qv)*vdd}
 
-* copy A: into the loads
+* copy A, into the loads
 iba 0 ibias_a 10u
-xba vdba 0 ibias_a vbn_a vbnc_a vbp_a vbpc_a bias
+xba vdba 0 ibias_a vbn_a vbp_a vbpc_a bias
 xda vda 0 vbp_a vbpc_a neg th3 th2 th1 th0 hen q qb dp_a dn_a thdac
 vmpa dp_a outp_a 0
 vmna dn_a outn_a 0
@@ -41,19 +32,19 @@ clp outp_a 0 90f
 cln outn_a 0 90f
 ipp outp_a 0 30u
 ipn outn_a 0 30u
-* the VBN unit: nfet_01v8 W=2 L=1 with its drain held at 0.45 V
+* vbn unit, drain held at 0.45 V
 vt dt 0 0.45
 xt dt vbn_a 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* copy B: outputs forced to VDD - 0.25 V
+* copy B, outputs at VDD - 0.25 V
 ibb 0 ibias_b 10u
-xbb vdbb 0 ibias_b vbn_b vbnc_b vbp_b vbpc_b bias
+xbb vdbb 0 ibias_b vbn_b vbp_b vbpc_b bias
 xdb vdb 0 vbp_b vbpc_b neg th3 th2 th1 th0 hen q qb outp_b outn_b thdac
 vfp outp_b 0 {vdd-0.25}
 vfn outn_b 0 {vdd-0.25}
 
 .control
-* --- hysteresis off: codes 0 1 2 4 8 15 with TH_NEG = 0 --------------------------------
+* codes 0 1 2 4 8 15, hysteresis off
 op
 let t = i(vmpa)*1e6
 set i_p0_ua = "$&t"
@@ -99,7 +90,7 @@ let t = i(vmpa)*1e6
 set i_p15_ua = "$&t"
 let t = i(vmna)*1e6
 set i_n15_ua = "$&t"
-* --- the same with TH_NEG = 1 ------------------------------------------------------------
+* the same with TH_NEG = 1
 alterparam neg=1
 alterparam b0=0
 alterparam b1=0
@@ -151,8 +142,7 @@ let t = i(vmpa)*1e6
 set i_pm15_ua = "$&t"
 let t = i(vmna)*1e6
 set i_nm15_ua = "$&t"
-* --- full scale with hysteresis on, Q = 0 (both currents into OUTP): supply current,
-* and the margins of copy B with the threshold on OUTP and hysteresis on OUTN
+* full scale, hysteresis on, Q = 0: supply current and margins, threshold on OUTP
 alterparam hen=1
 alterparam qv=0
 reset
@@ -192,7 +182,7 @@ let t = mrg[16]
 set m_casc_a = "$&t"
 let t = mrg[17]
 set m_steer_a = "$&t"
-* --- the other way: threshold on OUTN, hysteresis on OUTP (Q = 1) -----------------------
+* threshold on OUTN, hysteresis on OUTP
 alterparam neg=0
 alterparam qv=1
 reset
@@ -234,7 +224,7 @@ set vsd_unit_mv = "$&vsd_unit_mv"
 set vdsat_unit_mv = "$&vdsat_unit_mv"
 set vsd_casc_mv = "$&vsd_casc_mv"
 set vdsat_casc_mv = "$&vdsat_casc_mv"
-* --- hysteresis each way at code 0 ---------------------------------------------------------
+* hysteresis each way at code 0
 alterparam b0=0
 alterparam b1=0
 alterparam b2=0
@@ -252,7 +242,7 @@ let t = i(vmpa)*1e6
 set ih_q0_p_ua = "$&t"
 let t = i(vmna)*1e6
 set ih_q0_n_ua = "$&t"
-* --- hysteresis off again, Q = 0: the dump leaves nothing in the loads
+* hysteresis off, Q = 0
 alterparam hen=0
 reset
 op
@@ -260,11 +250,11 @@ let t = i(vmpa)*1e6
 set ih_off_p_ua = "$&t"
 let t = i(vmna)*1e6
 set ih_off_n_ua = "$&t"
-* --- figures (the variables hold the values of the earlier operating points) --------------------------------------------------------------------------------
+* figures
 let lsb_ua = ($i_n15_ua - $i_n0_ua)/15
 let lsb_neg_ua = ($i_pm15_ua - $i_pm0_ua)/15
 let ih_ua = ($ih_q1_p_ua + $ih_q0_n_ua)/2
-* integral nonlinearity at the major codes, against the endpoint line, in LSB
+* inl at the major codes against the end-point line
 let e1 = abs($i_n1_ua - $i_n0_ua - lsb_ua)/lsb_ua
 let e2 = abs($i_n2_ua - $i_n0_ua - 2*lsb_ua)/lsb_ua
 let e4 = abs($i_n4_ua - $i_n0_ua - 4*lsb_ua)/lsb_ua

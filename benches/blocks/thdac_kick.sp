@@ -1,23 +1,10 @@
-* thdac_kick: the hysteresis step and its charge kick, the DAC's share alone (design review R4)
-*
-* bias + thdac, threshold code 0, HYST_EN = 1, into two ideal preamplifier loads: 16 kOhm
-* to VDD || 90 fF, each sunk by 30 uA (half the tail at balance). Q and QB from sources
-* with 100 ps edges: Q rises at 30 ns and falls at 80 ns (as the NOR latch would drive).
-* Figures:
-*   step_mv  the settled differential step of OUTP - OUTN, mean of both toggles (the
-*            intended 2 * I_hyst * 16 kOhm)
-*   kick_mv  the extra charge kick: the peak excursion of OUTP - OUTN outside the band
-*            between its settled values before and after a toggle (the intended step moves
-*            monotonically inside that band; Cgd feed-through of the steering gates and
-*            any glitch of the steered current show up outside it), worst of both toggles
-*   edge_ns  the steering gates' 10-90 % edge between VBPC and VDD, the slower of fall
-*            (switch turning on) and rise (turning off); edge_min_ns the faster
-*   vbpc_bump_mv  the peak deviation of VBPC from its settled value
+* thdac_kick: the hysteresis step at the loads, the DAC alone
+* kick_mv is the excursion outside the band between the settled values before and after a toggle
 .csparam vddc={vdd}
 vdd vd 0 {vdd}
 vddl vdl 0 {vdd}
 ib 0 ibias 10u
-xb vd 0 ibias vbn vbnc vbp vbpc bias
+xb vd 0 ibias vbn vbp vbpc bias
 vq q 0 pwl(0 0 30n 0 30.1n {vdd} 80n {vdd} 80.1n 0)
 vqb qb 0 pwl(0 {vdd} 30n {vdd} 30.1n 0 80n 0 80.1n {vdd})
 xd vd 0 vbp vbpc 0 0 0 0 0 vd q qb outp outn thdac
