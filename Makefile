@@ -6,7 +6,7 @@ PYTHON  := $(VENV)/bin/python
 TABLES  := build/tables
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all signoff results test pytest check check-recovery review-misses tables sizer plots clean
+.PHONY: all signoff results test pytest check check-recovery review-misses crossings tables sizer plots clean
 
 all: signoff results
 
@@ -36,6 +36,17 @@ check-recovery: $(VENV)/done $(GDS)
 # listed misses in signoff/pending: printed, never failing
 review-misses: $(VENV)/done $(GDS)
 	-signoff sim $(CONFIG) hysteresis_hold --corner ss_hot
+	-signoff sim $(CONFIG) threshold --corner ff_cold,ff_hot -j 2
+
+# corner crossings beyond the locked five, on the schematics; run by hand, not in CI
+CROSSINGS := ss_cold_cm_high ff_hot_low_supply_cm_low ff_hot_low_supply_cm_high \
+	ss_low_rc_cold_cm_low ss_low_rc_cold_cm_high ss_low_rc_hot_cm_low ss_low_rc_hot_cm_high \
+	ff_high_rc_cold_cm_low ff_high_rc_cold_cm_high ff_high_rc_hot_cm_low ff_high_rc_hot_cm_high
+comma := ,
+empty :=
+space := $(empty) $(empty)
+crossings: $(VENV)/done
+	signoff sim checks/crossings.toml delay hysteresis --schematic -j 2 --corner $(subst $(space),$(comma),$(CROSSINGS))
 
 tables: $(VENV)/done
 	$(PYTHON) -m grulatch.gmid --out $(TABLES)

@@ -1,20 +1,6 @@
-* strongarm_delay: StrongARM + NOR latch + sky130_fd_sc_hd__inv_1 load, delay, current, kickback
-* Inputs: ideal sources at vicm +- vd/2, each through 16 kOhm with 90 fF a node (the preamplifier's
-* outputs). CLK 0/VDD, 50 MHz, 100 ps edges, rising edges at 5 + 20k ns; input steps (100 ps) land
-* on the falling edges (15 + 20k ns), 10 ns ahead of the deciding edge.
-* Decisions: e0 +10 mV (sets Q), e1 -10 mV, e2 +5 mV (Q rises: timed), e3 +10 mV,
-* e4 -5 mV (Q falls: timed), e5 and e6 -5 mV held (repeated decisions: no Q crossing; e6 gives kick).
-* Prints: delay_ns (CLK rising at VDD/2 to the last crossing of Q through VDD/2 in that cycle, worse
-* of e2 and e4), delay_up_ns, delay_dn_ns, sa_delay_ns (CLK to S or R at VDD/2, worse case),
-* nor_delay_ns (S or R at VDD/2 to Q at VDD/2, the NOR latch; the output inverters are in sa_delay_ns),
-* q_crossings_up, q_crossings_dn (must be 1), q_crossings_hold (e5, e6: must be 0), idd_ua (StrongARM
-* mean VDD current over e1..e6, six whole cycles), idd_sr_ua (NOR latch, e1..e4: three toggles in
-* four cycles), kick_mv and kick_cm_mv (peak differential and common-mode disturbance at IP, IN
-* over the settled cycle e6, against its value just before the edge).
+StrongARM and NOR latch, delay at 5 mV, current and kick
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-* StrongARM input common mode = VDD - V_load of the preamplifier, taken at the end of its range that
-* binds: 1.62 V corners at 1.0 V (V_load 0.62 V, ss_hot's bound; ss_cold sits at 1.09 V), 1.98 V
-* corners at 1.55 V (ff_hot, the offset's worst), 1.8 V at VDD - 0.48 V
+* input common mode at the end of the preamplifier's range that binds at each supply
 .param vload = {vdd < 1.7 ? 0.62 : (vdd > 1.9 ? 0.43 : 0.48)}
 .param vicm = {vdd - vload}
 .csparam vddc = {vdd}

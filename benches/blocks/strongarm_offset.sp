@@ -1,12 +1,5 @@
-* strongarm_offset: input offset of the StrongARM alone (design review R3), one mismatch sample a run
-* Inputs at vicm +- vd/2 from ideal sources, each through 16 kOhm with 90 fF a node (the preamplifier's
-* outputs). Successive approximation over vd in [-25.6, +25.6] mV, 12 trials: each trial is a fresh
-* transient of two 50 MHz cycles (CLK rising at 5 and 25 ns) with vd held, judged on the second
-* decision (S above R at 34 ns, near the end of the evaluation). Final interval 0.0125 mV; the offset
-* is its middle: offset_mv = the vd at which the decision flips (positive: IP must exceed IN).
-* S and R carry the NOR latch's input capacitance, about 3 fF each.
-* StrongARM input common mode = VDD - V_load of the preamplifier at the binding end of its range:
-* 1.62 V corners at 1.0 V (ss_hot), 1.98 V corners at 1.55 V (ff_hot, the offset's worst), 1.8 V at VDD - 0.48.
+StrongARM offset alone, one mismatch sample a run
+* input common mode at the end of the preamplifier's range that binds at each supply
 .param vload = {vdd < 1.7 ? 0.62 : (vdd > 1.9 ? 0.43 : 0.48)}
 .param vicm = {vdd - vload}
 .csparam vicmc = {vicm}
@@ -26,6 +19,8 @@ CR R 0 3f
 .save v(S) v(R)
 .control
 set num_threads=1
+
+* successive approximation over the differential input, judged on the second decision
 let lo = -25.6e-3
 let hi = 25.6e-3
 let trial = 0

@@ -1,16 +1,6 @@
-* strongarm_r5: design review R5, no glitch of Q on repeated decisions at small inputs
-* StrongARM + NOR latch + sky130_fd_sc_hd__inv_1 load (as strongarm_delay.sp). Inputs at vicm +- vd/2
-* through 16 kOhm with 90 fF a node; CLK 50 MHz 0/VDD, 100 ps edges, rising at 5 + 20k ns; input
-* steps (100 ps) land on falling edges. Sequence: +10 mV sets Q = 1 (edge 0), then +0.1, +0.3, +1 and
-* +2 mV each held 10 cycles (edges 1..40); -10 mV sets Q = 0 (edge 41), then -0.1, -0.3, -1 and -2 mV
-* each held 10 cycles (edges 42..81).
-* Prints: q_crossings (crossings of VDD/2 by Q during the 80 held small-input cycles, after each set
-* decision; must be 0), q_crossings_pos, q_crossings_neg, sr_both_high (simulated points at which S and R
-* are both above 0.3*VDD, below the NOR latch's input threshold, so stricter; must be 0), s_max_neg_v and
-* r_max_pos_v (the highest S while the input is negative and the highest R while it is positive, after
-* the set decisions: how far the losing side stays from the NOR threshold).
+StrongARM and NOR latch, no glitch of Q on repeated small decisions
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-* StrongARM input common mode as in strongarm_delay.sp
+* input common mode as in strongarm_delay.sp
 .param vload = {vdd < 1.7 ? 0.62 : (vdd > 1.9 ? 0.43 : 0.48)}
 .param vicm = {vdd - vload}
 .csparam vddc = {vdd}
