@@ -2,23 +2,7 @@ import sys
 
 import klayout.db as db
 
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-MET1_LABEL = (68, 5)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-MET3_LABEL = (70, 5)
-NSDM = (93, 44)
-PSDM = (94, 20)
-NPC = (95, 20)
+from sky130 import *
 
 # sizes in nm, as in cells/strongarm.spice
 PAIR_W = 4000
@@ -32,19 +16,10 @@ RESET = (500, 150)
 INVERTER_N = (500, 150)
 INVERTER_P = (1500, 150)
 
-SOURCE_DRAIN = 290
-CONTACT = 170
-CONTACT_SPACE = 170
-MCON_SPACE = 190
-STRIP_MET1 = 260
 BUS = 260
-VIA1_SIZE = 150
-VIA2_SIZE = 200
 PAD = 370
 RAIL = 400
 PAD_GAP = 450
-IMPLANT = 125
-TAP_WIDTH = 500
 
 # rows, bottom to top
 RING_BOTTOM = 0
@@ -76,16 +51,7 @@ M5_PAD = -6040
 NTAP_END = -6400
 
 
-class Cell:
-    def __init__(self, layout, name):
-        self.layout = layout
-        self.cell = layout.create_cell(name)
-
-    def rect(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((x0, x1))
-        y0, y1 = sorted((y0, y1))
-        self.cell.shapes(self.layout.layer(*layer)).insert(db.Box(x0, y0, x1, y1))
-
+class MirroredCell(Cell):
     def pair(self, layer, x0, y0, x1, y1):
         # left-half shape and its mirror image about x = 0
         self.rect(layer, x0, y0, x1, y1)
@@ -94,18 +60,6 @@ class Cell:
     def square(self, layer, x, y, size, mirror=True):
         draw = self.pair if mirror else self.rect
         draw(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
-
-    def label(self, layer, x, y, text):
-        self.cell.shapes(self.layout.layer(*layer)).insert(db.Text(text, db.Trans(x, y)))
-
-
-def cuts(low, high, size, space, margin):
-    room = high - low - 2 * margin
-    count = max(1, (room + space) // (size + space))
-    used = count * size + (count - 1) * space
-    first = low + (high - low - used) // 2
-    first -= first % 5
-    return [first + k * (size + space) for k in range(count)]
 
 
 def strip(c, x, bottom, top, mirror=True):
@@ -282,7 +236,7 @@ def draw_pair(c):
 def draw(path):
     layout = db.Layout()
     layout.dbu = 0.001
-    c = Cell(layout, "strongarm")
+    c = MirroredCell(layout, "strongarm")
 
     draw_ring(c)
     clock_y = draw_tail(c)
