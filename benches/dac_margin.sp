@@ -61,7 +61,24 @@ while s < 5
   let mu[12] = abs(@m.xdut.xdac.xmu3_5.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu3_5.msky130_fd_pr__pfet_01v8[vdsat]
   let mu[13] = abs(@m.xdut.xdac.xmu3_6.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu3_6.msky130_fd_pr__pfet_01v8[vdsat]
   let mu[14] = abs(@m.xdut.xdac.xmu3_7.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu3_7.msky130_fd_pr__pfet_01v8[vdsat]
-  let unit_mv = 1000 * vecmin(mu)
+  * units of the set bits only: an idle bit stands on a floating node
+  let on = vector(15) * 0
+  let on[0] = b0
+  let on[1] = b1
+  let on[2] = b1
+  let on[3] = b2
+  let on[4] = b2
+  let on[5] = b2
+  let on[6] = b2
+  let on[7] = b3
+  let on[8] = b3
+  let on[9] = b3
+  let on[10] = b3
+  let on[11] = b3
+  let on[12] = b3
+  let on[13] = b3
+  let on[14] = b3
+  let unit_mv = 1000 * vecmin(mu * on + 10 * (1 - on))
   let hsrc_mv = 1000 * (abs(@m.xdut.xdac.xmh.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmh.msky130_fd_pr__pfet_01v8[vdsat])
   let cascn = abs(@m.xdut.xdac.xmctn.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmctn.msky130_fd_pr__pfet_01v8[vdsat]
   let cascp = abs(@m.xdut.xdac.xmctp.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmctp.msky130_fd_pr__pfet_01v8[vdsat]

@@ -2,21 +2,21 @@
 
 * threshold units, one instance a unit for its own mismatch draw
 * W/L 8 at 0.475 uA is weak inversion: sigma(I)/I about 3.5 % a unit
-xmu0_0 STH G0 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmu1_0 STH G1 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmu1_1 STH G1 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmu2_0 STH G2 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmu2_1 STH G2 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmu2_2 STH G2 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmu2_3 STH G2 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmu3_0 STH G3 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmu3_1 STH G3 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmu3_2 STH G3 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmu3_3 STH G3 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmu3_4 STH G3 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmu3_5 STH G3 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmu3_6 STH G3 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmu3_7 STH G3 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmu0_0 STH0 G0 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmu1_0 STH1 G1 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmu1_1 STH1 G1 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmu2_0 STH2 G2 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmu2_1 STH2 G2 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmu2_2 STH2 G2 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmu2_3 STH2 G2 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmu3_0 STH3 G3 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmu3_1 STH3 G3 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmu3_2 STH3 G3 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmu3_3 STH3 G3 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmu3_4 STH3 G3 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmu3_5 STH3 G3 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmu3_6 STH3 G3 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmu3_7 STH3 G3 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * bit 0 gate: VBP when TH0 = 1, else VDD
 xib0n TH0B TH0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -46,48 +46,69 @@ xtb3n G3 TH3 VBP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 p
 xtb3p G3 TH3B VBP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xub3 G3 TH3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* sign cascodes, STH to OUTN (TH_NEG = 0) or OUTP
-* W/L 128 puts STH where the bias reference puts the unit drains, at full scale
+* sign cascodes, a pair a bit, to OUTN (TH_NEG = 0) or OUTP
+* Each bit drains its own node, at the current density of full scale at every code. One
+* node shared by all 15 units sat low at low codes; the latch's reset kick lifted the
+* loads above it and charged it backwards, and one unit drained it too slowly for the
+* next decision.
+* W=4.29 a unit keeps the width, and so the load capacitance, of one shared W=64 pair.
+* L=0.6 lifts the nodes 23 mV over L=0.5, which left the cascodes 16 mV of vds - vdsat
+* with 0.25 V across at ss_hot.
 xinegn NEGB TH_NEG VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinegp NEGB TH_NEG VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmctn OUTN GTN STH VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmctp OUTP GTP STH VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmctn0 OUTN GTN0 STH0 VDD sky130_fd_pr__pfet_01v8 W=4.29 L=0.6 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
+xmctp0 OUTP GTP0 STH0 VDD sky130_fd_pr__pfet_01v8 W=4.29 L=0.6 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
+xmctn1 OUTN GTN1 STH1 VDD sky130_fd_pr__pfet_01v8 W=4.29 L=0.6 m=2 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
+xmctp1 OUTP GTP1 STH1 VDD sky130_fd_pr__pfet_01v8 W=4.29 L=0.6 m=2 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
+xmctn2 OUTN GTN2 STH2 VDD sky130_fd_pr__pfet_01v8 W=4.29 L=0.6 m=4 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
+xmctp2 OUTP GTP2 STH2 VDD sky130_fd_pr__pfet_01v8 W=4.29 L=0.6 m=4 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
+* bit 3 keeps the names that the margin benches read
+xmctn OUTN GTN3 STH3 VDD sky130_fd_pr__pfet_01v8 W=4.29 L=0.6 m=8 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
+xmctp OUTP GTP3 STH3 VDD sky130_fd_pr__pfet_01v8 W=4.29 L=0.6 m=8 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
 
-* nz = code not 0
-* Both cascodes are off at code 0: a cascode biased on with no current leaves STH
-* floating, and STH then trades charge with its load on every latch kick.
-xnz1 NZ TH0B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnz2 NZ TH1B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnz3 NZ TH2B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnz4 NZ TH3B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnz5 NZ TH0B nz1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnz6 nz1 TH1B nz2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnz7 nz2 TH2B nz3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnz8 nz3 TH3B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sign gates: VBPT on the selected side, else VDD
+xttnn GTN NEGB VBPT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xttnp GTN TH_NEG VBPT VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xutn GTN NEGB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xttpn GTP TH_NEG VBPT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xttpp GTP NEGB VBPT VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xutp GTP TH_NEG VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* enn = nz and not TH_NEG
-xenn1 ENNB NEGB enn1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xenn2 enn1 NZ VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xenn3 ENNB NEGB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xenn4 ENNB NZ VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xenn5 ENN ENNB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xenn6 ENN ENNB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* bit cascode gates: the sign gate when the bit is set, else VDD
+* An idle bit's cascodes are off. Biased on with no current, its node would float and
+* trade charge with the load on every latch kick; at code 0 every cascode is off.
 
-* enp = nz and TH_NEG
-xenp1 ENPB TH_NEG enp1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xenp2 enp1 NZ VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xenp3 ENPB TH_NEG VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xenp4 ENPB NZ VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xenp5 ENP ENPB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xenp6 ENP ENPB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* bit 0
+xtn0n GTN0 TH0 GTN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtn0p GTN0 TH0B GTN VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xun0 GTN0 TH0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtp0n GTP0 TH0 GTP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtp0p GTP0 TH0B GTP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xup0 GTP0 TH0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* cascode gates: VBPT when enabled, else VDD
-xttnn GTN ENN VBPT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xttnp GTN ENNB VBPT VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xutn GTN ENN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xttpn GTP ENP VBPT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xttpp GTP ENPB VBPT VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xutp GTP ENP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bit 1
+xtn1n GTN1 TH1 GTN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtn1p GTN1 TH1B GTN VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xun1 GTN1 TH1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtp1n GTP1 TH1 GTP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtp1p GTP1 TH1B GTP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xup1 GTP1 TH1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bit 2
+xtn2n GTN2 TH2 GTN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtn2p GTN2 TH2B GTN VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xun2 GTN2 TH2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtp2n GTP2 TH2 GTP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtp2p GTP2 TH2B GTP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xup2 GTP2 TH2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bit 3
+xtn3n GTN3 TH3 GTN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtn3p GTN3 TH3B GTN VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xun3 GTN3 TH3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtp3n GTP3 TH3 GTP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtp3p GTP3 TH3B GTP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xup3 GTP3 TH3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * hysteresis source, two fingers of unit width
 * 2 x W=8.25 (2.06 units) centres the width in its row over corners and crossings
