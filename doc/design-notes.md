@@ -43,7 +43,7 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
    reached the input at x0.66. Fix: tail L=0.6, pair W/L 16/0.3 (4.8 um2), cross-coupled
    NMOS 2/0.5: 4.49 mV at ff_hot, 3.51 mV at ss_hot. Still over the 4 mV target at
    ff_hot; divided by the preamplifier's 5.6 it is 0.80 mV at the input, against 0.8 mV
-   budgeted. Open: lowering the StrongARM's input common mode at ff is the better lever.
+   budgeted. Open: lowering the StrongARM's input common mode at ff is the better lever. Note 23 closes it.
 7. **Bench pitfalls in ngspice's control language** (no design change): `let x = v(q) gt
    h` is refused; vectors vanish after `linearize`; `compose v values -1 -2` reads one
    expression (-3), so each value is bracketed; a one-element vector cannot be indexed;
@@ -73,7 +73,8 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
 14. **VBPC rose 23 to 32 mV under continuous toggling** (about 1.4 uA of gate charge at
     25 MHz). Fix: the VBPC diode's current raised from 5 to 8 uA: 14 to 17 mV. Still
     open: the cold unit margin is estimated (from the shift, not a bench) to fall from
-    43 to about 26 mV; an NMOS hysteresis sink would put no charge into a bias net.
+    43 to about 26 mV; an NMOS hysteresis sink would put no charge into a bias net. Note 32
+    gives the measured figures.
 15. **The operating point failed at ss_cold and ss_hot** in every channel bench (IBIAS
     at NaN; `signoff sim ... delay --corner ss_hot`) with an intermediate bias cell.
     Fixed in bias.spice before it was handed over; every bench converges at the five
@@ -113,3 +114,96 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
     node were joined by a 0 V source that stood for a metal short. LVS refuses ideal
     elements, and none may stand inside the channel's blocks. Fix: IBIAS is the cascode
     gate node itself, and the bias cell lost its VBNC port, which no other block used.
+
+## Preamplifier drawn
+
+19. **INP and INN shorted at the first extraction.** The neutralisers were shorter than
+    the pair, and the script placed each gate contact from its own diffusion edge, so an
+    INN contact landed on the INP gate line. Fix: every contact is placed from the row
+    edge.
+20. **First DRC run of the preamplifier.** Contacts overlapped where tap bars crossed
+    (licon.1, ct.1, mcon.2), the load and tap implants were too close (psdm.1), and the
+    dummy gate contacts broke m1.4. Fix: ring sides drawn in segments, one psdm over the
+    loads and their taps, dummy gates contacted in li only.
+21. **Overload recovery failed at ss_hot with the first drawn preamplifier** (+3.9 mV at
+    the deciding edge against -7.7 mV on the schematic, `benches/recovery.sp`). Cause:
+    neutralisers in diffusions of their own (17.7 um2 a output), about 15 fF of wiring a
+    node, and a junction that the extraction counts twice (pending row
+    `pex-tied-junctions`). Fix: the neutralisers share the pair's outer drains (their W
+    becomes 9.33, the pair finger's), drain strips carry met1 only at their bus, and the
+    output trunks stand 2 um apart. The share lowers each output's junction to 13.5 um2
+    and 96 um of perimeter, as the interdigitated layout of F. Lopez et al., "Study and
+    comparison of CMOS layouts for applications in analog circuits", section "Layout
+    techniques", leads one to expect.
+22. **Tail current 2.4 % low in a resistive extraction.** The tail sources reached the
+    guard ring through li only. Fix: met1 straps to the ring.
+
+## StrongARM drawn
+
+23. **StrongARM offset 4.49 mV at ff_hot, over its 4 mV target.** With one group of
+    devices at a time carrying mismatch (20 samples at ff_hot), the input pair gives
+    3.0 mV and the cross-coupled NMOS 2.0 mV, the rest under 0.2 mV. A W=24 pair met 4 mV
+    but cut the overload-recovery margin at ss_hot from 5.2 to 1.8 mV, so it was dropped.
+    Fix: cross-coupled NMOS W=8 L=0.15, which gives 3.92 mV at ff_hot and 3.48 mV at
+    ss_hot on the schematic (`benches/blocks/strongarm_offset.sp`, 20 samples).
+24. **The StrongARM's 1 mV delay missed 1.5 ns at ss_hot on the schematic (1.69 ns).**
+    The long cross-coupled devices (NMOS L=0.5, PMOS L=0.3) regenerate slowly at low
+    supply. Fix: minimum-length cross-coupled pairs.
+25. **The first drawn StrongARM took 2.86 ns at ss_cold extracted, 2.16 ns once
+    compacted.** The latch nodes carried 8 to 16 fF of wiring each, and their 3.3 fF of
+    mutual capacitance alone cost 0.64 ns (shown by removing that one capacitor from the
+    extracted netlist). Fix: a compact floorplan with the inverter gate joined to the
+    latch-node column at the NMOS row, the two latch-node buses a metal level apart,
+    cross-coupled NMOS W=8 L=0.15 and PMOS W=5 L=0.15, tail W=2.8. The block's 1 mV delay
+    is 1.30 ns at worst (ss_hot, `signoff run signoff/strongarm.toml`).
+26. **Systematic offset of 0.2 to 1.4 mV in the extracted StrongARM.** One latch node's
+    crossing wire lay nearer the clock bar than the other's, and 8 aF of unequal clock
+    coupling gave 0.2 mV. Fix: the crossing at the bottom of the routing channel and the
+    clock bar at its top, which leaves 0.03 to 0.08 mV at the five corners.
+
+## Corners closed
+
+27. **Hysteresis width below 2 I_hyst/gm at the fast corners** (3.76 against 4.57 mV
+    predicted at ff_hot). The steering-gate dummies loaded the two outputs unequally
+    depending on Q. The one gated at VBPC sat in depletion and the one gated at VDD did
+    not, so the held side carried up to 1.8 fF more (`benches/blocks/thdac_loadcap.sp`).
+    The StrongARM's common-mode pull at the start of evaluation then moved the held side
+    less than the other, against the held decision (`benches/hysteresis_split.sp`). Fix:
+    the dummies are removed, and the preamplifier's neutralisation keeps the kickback row
+    at 0.14 mV worst. The width tracks 2 I_hyst/gm within 2 % at the five corners
+    (`benches/pairop.sp`). The hysteresis source grows to 2 x W=8.25, so that the width
+    sits between 3.3 and 5.2 mV at the corners and the crossings.
+28. **Hysteresis width 2.94 mV at the slow, low-poly-R, cold crossing**, under the 3.0 mV
+    that half a millivolt of margin asks. Cause: note 27 and the cold gm/ID of 18.9.
+    Fix: note 27.
+29. **First threshold code step large at the fast corners** (0.57 to 0.59 LSB off in
+    `benches/threshold.sp` at ff_hot and ff_cold). When the StrongARM resets, the
+    preamplifier's outputs are kicked up to within about 50 mV of VDD, up to 216 mV above
+    the DAC's STH node (`benches/threshold_step.sp`). The selected sign cascode conducts
+    backwards and charges STH, which drains back slowly at low codes, so code 1 carries
+    68 % more current at the next decision at ff_hot. Three sign-cascode sizes gave no
+    gain. Measured again once the StrongARM was drawn, the bench was 0.33 LSB off at
+    ff_hot and 0.14 LSB at ff_cold, and code 1 was 16.7 % high at ff_hot (extracted).
+    At low codes the shared W=64 cascodes ran at a fifteenth of their full-scale current
+    density, so STH sat low enough for the reset kick to reach above it, and one unit
+    drained it. The low node also gave the units of low codes more V_SD, a static
+    compression of 0.08 to 0.11 LSB (`benches/blocks/thdac_codes.sp`). Fix: each bit has
+    its own drain node and its own pair of sign cascodes, W=4.29 L=0.6 a unit, switched
+    with its bit. Every node runs at full-scale density and drains only its own
+    capacitance. Code 1 is 0.2 % high at the next decision, the static INL is 0.003 LSB,
+    and the threshold bench gives 0.22 LSB at ff_hot, 0.03 at ff_cold and 0.02 at tt.
+    At L=0.5 the narrow fingers sat 23 mV lower and left the cascodes 16 mV of
+    vds - vdsat with 0.25 V across at ss_hot; L=0.6 leaves 34 mV. Each bit's cascodes are
+    off while its bit is, so the gate of note 17 is gone and every cascode is still off
+    at code 0.
+30. **A post that exits 1 voids its run's figures**, so a planted fault that only made
+    the threshold post fail counted as no catch. Fix: the threshold post prints its
+    figure and leaves the judgement to the rows. Its 0.3 LSB tolerance is the own row
+    `threshold_transfer_tight`.
+31. **The threshold bench took 55 s of CPU a run**, over the 45 s a run of the sign-off
+    budget. Fix: code 0 and the end points are searched first, and the other codes near
+    the end points' line in 5 trials of the same resolution: 39.5 s at tt.
+32. **VBPC rise under continuous toggling, measured.** `benches/bias_toggle.sp` (code 15,
+    hysteresis on, OUT toggling every cycle) gives 11.6 mV at ss_cold and 12.2 mV at
+    ss_hot, and the unit margin falls from 44.9 to 35.1 mV at ss_cold. This replaces the
+    estimate of note 14.
