@@ -38,15 +38,15 @@ review-misses: $(VENV)/done $(GDS)
 	-signoff sim $(CONFIG) hysteresis_hold --corner ss_hot
 	-signoff sim $(CONFIG) threshold --corner ff_cold,ff_hot -j 2
 
-# corner crossings beyond the locked five, on the schematics; run by hand, not in CI
+# corner crossings beyond the locked five; run by hand, not in CI
 CROSSINGS := ss_cold_cm_high ff_hot_low_supply_cm_low ff_hot_low_supply_cm_high \
 	ss_low_rc_cold_cm_low ss_low_rc_cold_cm_high ss_low_rc_hot_cm_low ss_low_rc_hot_cm_high \
 	ff_high_rc_cold_cm_low ff_high_rc_cold_cm_high ff_high_rc_hot_cm_low ff_high_rc_hot_cm_high
 comma := ,
 empty :=
 space := $(empty) $(empty)
-crossings: $(VENV)/done
-	signoff sim checks/crossings.toml delay hysteresis --schematic -j 2 --corner $(subst $(space),$(comma),$(CROSSINGS))
+crossings: $(VENV)/done $(GDS)
+	signoff sim checks/crossings.toml delay hysteresis -j 3 --out build/crossings --corner $(subst $(space),$(comma),$(CROSSINGS))
 
 tables: $(VENV)/done
 	$(PYTHON) -m grulatch.gmid --out $(TABLES)

@@ -1,0 +1,379 @@
+Design review record
+====================
+
+Each case that a design review found in Grulatch, with its severity, the fix or the reason
+for none, the test or run that covers it, and its status. Cases R1 to R8 and the overload
+recovery come from the review of the plan, before any circuit existed. T1 comes from the
+review of the first cut's threshold check. The cases from D1 on come from the review of
+the first cut as a whole, which asked for the corners and the mismatch to be closed and
+the core to be drawn. A figure names the run that made it.
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Run
+     - What was run
+   * - run-4
+     - ``signoff run signoff/grulatch.toml`` at commit 55cfebc, the first cut, every block
+       a schematic with estimated wire loads.
+   * - run-7
+     - ``signoff run`` of each configuration at commit f60fc99, as CI runs it.
+   * - sim-6
+     - ``signoff sim CONFIG BENCH --corner C`` on the working tree while the preamplifier
+       and the StrongARM were being drawn, between commits d020c96 and 00fb3f1. The cells
+       changed between such runs, so these figures compare only within one row of a
+       table.
+   * - cmp-7
+     - ``signoff sim signoff/grulatch.toml BENCH --corner C --schematic`` at commit
+       f60fc99, beside the same bench in run-7, for the schematic against the extracted
+       figure.
+   * - block
+     - the block benches under ``benches/blocks/`` through ``signoff/preamp.toml``,
+       ``signoff/strongarm.toml`` or a configuration that lists the block's cells.
+   * - cross
+     - ``make crossings`` and the block benches through ``checks/crossings.toml``, on the
+       schematics, at commit f60fc99.
+
+Cases
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 28 25 25
+
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Status
+   * - R1. The load-drop window and the gain floor could not hold at every corner.
+     - major
+     - The window is set per corner where each bound binds, V_load about 0.48 V at tt,
+       tail 60 uA, gain 7 to 7.5 at tt and at least 5.0 everywhere.
+     - ``benches/blocks/preamp_r1.sp`` (block, five corners), the gain row of
+       ``signoff/preamp.toml`` (run-7).
+     - Met. Gain 7.37 at tt and 5.74 at worst (ff_hot) on the extracted preamplifier
+       (run-7). V_load 0.527 V at ss_cold and 0.596 V at ss_hot, at least 0.351 V at the
+       +-15 trip point at the ff corners (block, first cut).
+   * - R2. gm/ID of the pair moves with temperature, and the width with it.
+     - major
+     - Width 2 I_hyst/gm centred over the corners. The measured width fell below that
+       figure at the fast corners because the steering dummies loaded the outputs
+       unequally (design notes, note 27). The dummies are removed and the source is
+       2 x W=8.25.
+     - Hysteresis row (run-7), ``benches/pairop.sp`` (``--schematic``),
+       ``benches/hysteresis_split.sp``, ``benches/blocks/thdac_loadcap.sp``.
+     - Met. Width 3.35 to 4.91 mV (run-7) against 3.44 to 4.96 mV predicted by pairop
+       at commit e343b48 (the hysteresis path is unchanged since), within 3 % at each
+       corner.
+   * - R3. Small StrongARM devices break the offset row, large ones raise kickback.
+     - major
+     - Cross-coupled NMOS W=8 L=0.15, pair kept at W=16 L=0.3 for overload recovery
+       (design notes, note 23). Neutralisers on the preamplifier hold the kickback.
+     - ``benches/blocks/strongarm_offset.sp`` through ``signoff/strongarm.toml``
+       (20 samples, block), offset and kickback rows (run-7).
+     - Met. StrongARM alone 3.92 mV at ff_hot and 3.48 mV at ss_hot on the schematic,
+       3.09 and 2.99 mV extracted (block). Channel offset 1.45 mV at worst (ff_hot,
+       run-7), kickback 0.137 mV at worst (ss_hot, run-7).
+   * - R4. The hysteresis step kicks the sensor when the decision changes.
+     - minor
+     - Edge-slowed steering drivers. The preamplifier's neutralisation cancels the
+       differential step, which is why the steering dummies could go (note 27).
+     - Kickback row, alternating case with hysteresis on and off (run-7);
+       ``benches/blocks/thdac_kick.sp`` (block).
+     - Met. 0.035 to 0.137 mV over the five corners (run-7). The DAC's own kick at the
+       loads is 5.7 to 8.1 mV without the dummies (block), cancelled at the pins.
+   * - R5. The NOR latch's forbidden state glitches OUT on repeated decisions.
+     - major
+     - Each output PMOS of the StrongARM is sourced from the opposite latch node, so S
+       and R are exclusive (design notes, note 5).
+     - ``benches/blocks/strongarm_r5.sp`` at ss_cold, ss_hot and ff_cold (block);
+       decisions row (run-7).
+     - Met. No Q crossing on held decisions and S and R never both high with the drawn
+       sizes (block); 100 of 100 decisions at every corner (run-7).
+   * - R6. Large setting steps in the search benches widen the measured hysteresis.
+     - major
+     - None adopted. The row benches hold each trial 2 cycles. Smaller sign cascodes
+       (W=32) settled faster but cost R8 margin and threshold linearity.
+     - ``benches/hysteresis_hold.sp`` at ss_hot, ``make review-misses`` (pending
+       ``review-R6``).
+     - Open. 5.51 mV held 1 cycle against 4.91 mV held 3 cycles at ss_hot, extracted,
+       at commit f60fc99. The output time constant is 2.49 ns there
+       (``benches/settling.sp``).
+   * - R7. The sign-off time budget did not add up.
+     - minor
+     - Successive-approximation searches. The threshold bench searches code 0 and the
+       end points first, then the other codes near their line (note 31).
+     - Whole run timed; threshold bench CPU at tt and ss_hot.
+     - Met. Threshold bench 42.6 s CPU at tt (sim-6), under 45 s. The whole sign-off
+       of ``signoff/grulatch.toml`` took 395 s of spec and 56 s of faults on 8 cores
+       (run-7).
+   * - R8. The top threshold codes can leave the DAC units out of saturation.
+     - major
+     - Units and cascodes saturated at 0.25 V across. Each bit has its own cascodes at
+       full-scale density (note 29).
+     - ``benches/dac_margin.sp`` at ff_cold and ff_hot (cross),
+       ``benches/blocks/thdac_codes.sp`` (block, five corners).
+     - Met. At the channel's trip point the least vds - vdsat is 41.4 mV (ff_cold, units
+       of code +15) and 41.5 mV at ff_hot (cross). With 0.25 V across, 27.4 mV at worst
+       (steering cascode, ss_hot, block).
+   * - Overload recovery. The first decision after +-50 mV must be correct.
+     - major
+     - Preamplifier output capacitor removed (note 16), neutralisers sharing the pair's
+       drains (note 21).
+     - ``benches/recovery.sp`` at the five corners, ``make check``.
+     - Met, with a thin margin at ss_hot. The output stands at -4.16 mV at the deciding
+       edge at ss_hot against -11.6 mV at tt (extracted, commit f60fc99). Pending
+       ``recovery-ss_hot``.
+   * - T1. The threshold check was blind to swapped or mis-weighted low bits.
+     - major
+     - Trip points at codes 0, +-1, +-2, +-4, +-8, +-15 against code times the end-point
+       LSB, judged by the locked row ``threshold_transfer`` and the own row
+       ``threshold_transfer_tight`` (0.3 LSB).
+     - Faults ``threshold_bits_swapped`` and ``threshold_weights_wrong`` (run-7).
+     - Met. 0.024 LSB at tt (run-7). Both faults caught (run-7, 2 of 2).
+   * - D1. Files sent the reader to documents that a user of the IP does not have.
+     - minor
+     - Each reference rewritten in the project's own words. Documents cite a source by
+       title and section.
+     - A search of every tracked file for the planning documents' names.
+     - Closed.
+   * - D2. Setting up needed more than the README's two commands.
+     - major
+     - ``make`` and ``make test`` make their own virtual environment under
+       ``build/venv`` from ``requirements.txt``. CI calls ``make test``.
+     - ``.ci/run`` on a fresh clone with an empty HOME.
+     - Closed.
+   * - D3. An ideal 0 V source stood inside the bias cell.
+     - major
+     - IBIAS is the cascode gate node itself (note 18).
+     - Every channel bench at the five corners (run-7).
+     - Closed.
+   * - D4. The threshold transfer was not judged by the sign-off.
+     - major
+     - The locked row ``threshold_transfer`` runs the threshold bench at tt, and the
+       planted threshold faults aim at it.
+     - Row and faults (run-7).
+     - Met, 0.024 LSB (run-7).
+   * - D5. The corner crossings had not been run.
+     - major
+     - Run once at eleven crossings, each block's shortest bench (cross). The hysteresis
+       width missed its margin at the slow, low-poly-R, cold crossing (2.94 mV, note 28)
+       and was centred.
+     - ``make crossings`` and the block benches through ``checks/crossings.toml``, table
+       below.
+     - Closed. Every figure holds at every crossing.
+   * - D6. Hysteresis width too near its limits (0.38 mV above 2.5 mV at ff_cold).
+     - major
+     - Width centred (R2).
+     - Hysteresis row (run-7), crossings (cross).
+     - Met. 3.35 to 4.91 mV at the corners (run-7), 3.38 to 5.04 mV at the crossings
+       extracted (cross), inside 3.0 to 5.5 mV.
+   * - D7. Matching of the hysteresis width and the threshold steps was unchecked.
+     - major
+     - Own rows ``hysteresis_mismatch`` (10 samples at ff_cold and ss_hot) and
+       ``threshold_step_mismatch`` (code +-1 and +-15 steps, 10 samples at ff_hot).
+     - Run-7.
+     - Met. Width 2.975 to 3.788 mV at ff_cold (sigma 0.26 mV) and 4.54 to 5.35 mV at
+       ss_hot (sigma 0.26 mV). Step error 0.021 to 0.213 LSB (sigma 0.063 LSB).
+   * - D8. First threshold code step large at the fast corners.
+     - major
+     - Each bit drains its own node through its own sign cascodes (note 29).
+     - ``benches/threshold.sp`` at tt, ff_cold and ff_hot (``make review-misses``),
+       ``benches/threshold_step.sp``, the steps row.
+     - Met. 0.22 LSB at ff_hot, 0.03 at ff_cold, 0.02 at tt (sim-6, threshold bench
+       tolerance 0.3 LSB).
+   * - D9. VBPC rise under continuous hysteresis toggling only estimated.
+     - minor
+     - Measured (note 32).
+     - ``benches/bias_toggle.sp`` at ss_cold and ss_hot (cross).
+     - Closed. 11.6 mV rise, unit margin 33.7 mV while toggling at ss_cold (sim-6).
+   * - D10. The core was not drawn.
+     - major
+     - ``layout/preamp.py`` and ``layout/strongarm.py`` draw the preamplifier and the
+       StrongARM. Each channel row simulates their extracted netlists.
+     - ``signoff run signoff/preamp.toml`` and ``signoff/strongarm.toml``: DRC in
+       KLayout and Magic, LVS, extraction and one row each (run-7).
+     - Met. Both SIGNOFF PASS. Preamplifier 1201.5 um2, StrongARM 383.6 um2 (run-7).
+   * - D11. The drawn StrongARM was slow and offset by its routing.
+     - major
+     - Minimum-length cross-coupled pairs and a compact floorplan (note 25), the latch
+       nodes' crossing away from the clock (note 26).
+     - Row ``delay`` of ``signoff/strongarm.toml``; ``strongarm_offset``
+       without mismatch (block).
+     - Met. 1.30 ns at ss_hot against the 1.5 ns target; systematic offset 0.03 to
+       0.08 mV (block).
+   * - D12. A slip in a layout script could pass unseen.
+     - minor
+     - Planted faults ``via_missing`` (preamplifier) and ``cross_via_missing``
+       (StrongARM), each a via the layout script forgets.
+     - Faults checks of ``signoff/preamp.toml`` and ``signoff/strongarm.toml`` (run-7).
+     - Met. Both caught by LVS.
+   * - D13. The extraction counts a tied device's junction twice.
+     - minor
+     - None in the design. The rows are judged on the tool's netlist (pending
+       ``pex-tied-junctions``).
+     - The schematic runs of cmp-7 stand in.
+     - Open. Noise at ff_hot 214.4 uV extracted, 240.6 uV on the schematic, both under
+       300 uV.
+   * - D14. The input pole behind 2 kOhm exceeds its 0.7 ns budget.
+     - minor
+     - None. The recovery and decisions benches, which include it, pass.
+     - ``benches/blocks/preamp_input.sp`` (block, five corners).
+     - Open. 0.710 to 0.774 ns extracted, 0.664 to 0.727 ns on the schematic (block).
+       Pending ``preamp-input-pole``.
+   * - D15. The falling trip point at ff_hot is not monotonic in the input.
+     - minor
+     - None yet. Found by a scan of eight inputs between -2.45 and -2.65 mV, with the
+       DAC before and after its per-bit cascodes.
+     - A scratch scan of the hysteresis bench's falling search at ff_hot (sim-6).
+     - Open. The measured width there moves by up to 0.16 mV with any change of the
+       netlist (4.725 mV before the per-bit cascodes, 4.881 mV after). Pending
+       ``hysteresis-ff_hot-trip``.
+
+Schematic against extracted
+---------------------------
+
+At the worst corner of run-7. The schematic figures are cmp-7. Only the preamplifier
+and the StrongARM are drawn, so the schematic differs from the extracted channel in
+those two cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Schematic
+     - Extracted
+     - Limit
+   * - offset sigma, 40 samples
+     - ff_hot
+     - 1.11 mV
+     - 1.45 mV
+     - 2.0 mV
+   * - delay at 1 mV
+     - ss_hot
+     - 1.06 ns
+     - 1.33 ns
+     - 5 ns
+   * - hysteresis width, least
+     - ff_cold
+     - 3.38 mV
+     - 3.35 mV
+     - 2.5 to 6.0 mV
+   * - hysteresis width, greatest
+     - ss_hot
+     - 4.26 mV
+     - 4.91 mV
+     - 2.5 to 6.0 mV
+   * - kickback
+     - ss_hot
+     - 0.214 mV
+     - 0.137 mV
+     - 1.0 mV
+   * - noise at 125 C
+     - ff_hot
+     - 240.6 uV
+     - 214.4 uV
+     - 300 uV
+
+Crossings
+---------
+
+Channel figures from ``make crossings`` with both drawn cells extracted, and block
+figures through ``checks/crossings.toml`` on the schematics (sim-6, before the DAC's
+per-bit cascodes). The ss crossings run at 1.62 V and the ff crossings at 1.98 V, but
+for the low-supply one. The StrongARM and DAC benches do not see vcm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Delay, ns
+     - Width, mV
+     - Preamp gain
+     - V_load, V
+     - StrongARM and NOR latch delay, ns
+     - DAC margin at 0.25 V, mV
+   * - ss cold, vcm 1.15 V
+     - 1.097
+     - 3.413
+     - 9.44
+     - 0.545
+     - 1.209
+     - 42.6
+   * - ff hot, 1.62 V, vcm 0.95 V
+     - 0.894
+     - 4.913
+     - 5.65
+     - 0.437
+     - 1.086
+     - 30.1
+   * - ff hot, 1.62 V, vcm 1.15 V
+     - 0.899
+     - 4.788
+     - 5.78
+     - 0.449
+     - 1.086
+     - 30.1
+   * - ss, low poly R, cold, vcm 0.95 V
+     - 0.983
+     - 3.506
+     - 7.00
+     - 0.395
+     - 1.209
+     - 43.0
+   * - ss, low poly R, cold, vcm 1.15 V
+     - 0.987
+     - 3.381
+     - 7.24
+     - 0.408
+     - 1.209
+     - 43.0
+   * - ss, low poly R, hot, vcm 0.95 V
+     - 1.161
+     - 4.975
+     - 5.50
+     - 0.433
+     - 1.382
+     - 27.4
+   * - ss, low poly R, hot, vcm 1.15 V
+     - 1.169
+     - 4.694
+     - 5.65
+     - 0.447
+     - 1.382
+     - 27.4
+   * - ff, high poly R, cold, vcm 0.95 V
+     - 0.470
+     - 3.475
+     - 9.30
+     - 0.526
+     - 0.545
+     - 42.7
+   * - ff, high poly R, cold, vcm 1.15 V
+     - 0.473
+     - 3.381
+     - 9.59
+     - 0.541
+     - 0.545
+     - 42.7
+   * - ff, high poly R, hot, vcm 0.95 V
+     - 0.641
+     - 5.038
+     - 7.45
+     - 0.584
+     - 0.712
+     - 30.4
+   * - ff, high poly R, hot, vcm 1.15 V
+     - 0.647
+     - 4.788
+     - 7.63
+     - 0.599
+     - 0.712
+     - 30.4
+

@@ -53,21 +53,53 @@ The table is the sign-off's `spec/table.md`, written here by `make`. The line ab
 names the run that made it.
 
 <!-- results:begin -->
-From `signoff run signoff/grulatch.toml`, 2026-12-25 10:54 UTC, commit 55cfebc, verdict OPEN.
+From `signoff run signoff/grulatch.toml`, 2026-12-25 14:55 UTC, commit f60fc99 with uncommitted changes, verdict OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input offset before trim, one fixed-seed mismatch sample a run, schematic channel, hysteresis off, zero threshold | at most 2 | 1.1317 | mV | ff_hot, sigma of 40 samples | 0.92902 | 1.1317 | met on the schematic |
-| stretch goal for the untrimmed offset | at most 1.5 | 1.1317 | mV | ff_hot, sigma of 40 samples | 0.92902 | 1.1317 | met on the schematic (stretch) |
-| clock rising edge to output at 1 mV input, worst of the rising and the falling output | at most 5 | 1.5722 | ns | ss_hot | 0.65578 | 1.5722 | met on the schematic |
-| stretch goal for the delay at 1 mV | at most 3 | 1.5722 | ns | ss_hot | 0.65578 | 1.5722 | met on the schematic (stretch) |
+| input offset before trim, one fixed-seed mismatch sample a run, schematic channel, hysteresis off, zero threshold | at most 2 | 1.4532 | mV | ff_hot, sigma of 40 samples | 1.2462 | 1.4532 | met on the schematic |
+| stretch goal for the untrimmed offset | at most 1.5 | 1.4532 | mV | ff_hot, sigma of 40 samples | 1.2462 | 1.4532 | met on the schematic (stretch) |
+| clock rising edge to output at 1 mV input, worst of the rising and the falling output | at most 5 | 1.3323 | ns | ss_hot | 0.45712 | 1.3323 | met on the schematic |
+| stretch goal for the delay at 1 mV | at most 3 | 1.3323 | ns | ss_hot | 0.45712 | 1.3323 | met on the schematic (stretch) |
 | correct of 100 pseudo-random decisions at +-2 mV and 50 MHz, hysteresis off | at least 100 | 100 | decisions | tt | 100 | 100 | met on the schematic |
-| distance between the rising and the falling trip point, hysteresis on | at least 2.5, at most 6 | 2.8813 | mV | ff_cold | 2.8813 | 4.3187 | met on the schematic |
-| peak differential disturbance at the channel's input pins behind the sensor's 2 kOhm | at most 1 | 0.1233 | mV | ss_hot | 0.02333 | 0.1233 | met on the schematic |
-| schematic estimate: preamplifier differential output noise from .noise, 1 Hz to 10 GHz, over its DC gain, at 125 C | at most 300 | 217.36 | uV rms | ff_hot temp=125 | 180.82 | 217.36 | met on the schematic |
-| mean current into VDD over whole clock cycles at 50 MHz | at most 160 | 88.314 | uA | tt | 88.314 | 88.314 | met on the schematic |
+| distance between the rising and the falling trip point, hysteresis on | at least 2.5, at most 6 | 3.35 | mV | ff_cold | 3.35 | 4.9125 | met on the schematic |
+| peak differential disturbance at the channel's input pins behind the sensor's 2 kOhm | at most 1 | 0.13666 | mV | ss_hot | 0.03537 | 0.13666 | met on the schematic |
+| schematic estimate: preamplifier differential output noise from .noise, 1 Hz to 10 GHz, over its DC gain, at 125 C | at most 300 | 214.45 | uV rms | ff_hot temp=125 | 179.22 | 214.45 | met on the schematic |
+| mean current into VDD over whole clock cycles at 50 MHz | at most 160 | 92.278 | uA | tt | 92.278 | 92.278 | met on the schematic |
 | behavioural model against the transistors: magnitude of the difference in delay at 1 mV, over the transistor figure | at most 20 |  | % |  |  |  | not measured |
+| threshold transfer: largest error of a code's trip-point shift against code times the end-point LSB, codes 0, +-1, +-2, +-4, +-8, +-15, hysteresis off | at most 0.5 | 0.023698 | LSB | tt | 0.023698 | 0.023698 | met on the schematic |
+| threshold transfer held to 0.3 LSB, the threshold bench's own tolerance | at most 0.3 | 0.023698 | LSB | tt | 0.023698 | 0.023698 | met on the schematic |
+| hysteresis width in each of 10 fixed-seed mismatch samples | at least 2.5, at most 6 | 2.975 | mV | ff_cold sample 1 | 2.975 | 5.35 | met on the schematic |
+| error of the code +-1 trip-point steps against the sample's own end-point LSB, in each of 10 fixed-seed mismatch samples | at most 0.5 | 0.21345 | LSB | ff_hot sample 4 | 0.021155 | 0.21345 | met on the schematic |
 <!-- results:end -->
+
+The channel in this table simulates the extracted netlists of the preamplifier and the
+StrongARM, and the bias, DAC and NOR latch as schematics with estimated wire loads. The
+sign-off writes "met on the schematic" for a row while any block of the channel is still
+a schematic.
+
+The schematic figure beside the extracted one, at the worst corner. Extracted figures
+are from the run named above the table at commit f60fc99, schematic ones from
+`signoff sim signoff/grulatch.toml BENCH --corner C --schematic` at the same commit.
+
+| Row | Corner | Schematic | Extracted | Limit |
+|---|---|---|---|---|
+| offset sigma, 40 samples | ff_hot | 1.11 mV | 1.45 mV | 2.0 mV |
+| delay at 1 mV | ss_hot | 1.06 ns | 1.33 ns | 5 ns |
+| hysteresis width, least | ff_cold | 3.38 mV | 3.35 mV | 2.5 to 6.0 mV |
+| hysteresis width, greatest | ss_hot | 4.26 mV | 4.91 mV | 2.5 to 6.0 mV |
+| kickback | ss_hot | 0.214 mV | 0.137 mV | 1.0 mV |
+| noise at 125 C | ff_hot | 240.6 uV | 214.4 uV | 300 uV |
+
+The drawn cells, from `signoff run signoff/preamp.toml` and `signoff/strongarm.toml` at
+the same commit, both SIGNOFF PASS:
+
+| Cell | Area | Own row | Worst | Limit |
+|---|---|---|---|---|
+| preamp | 1201.5 um2 | differential gain | 5.74 (ff_hot) | at least 5.0 |
+| strongarm | 383.6 um2 | clock to output at 1 mV | 1.30 ns (ss_hot) | at most 1.5 ns |
+
+![preamp](doc/preamp.png) ![strongarm](doc/strongarm.png)
 
 ## Set-up and use
 
