@@ -1,23 +1,7 @@
-grulatch preamp block bench: design review R1 (gain, pair gm/ID, load drop, tail, tau, neutralisation)
-* Run: signoff sim signoff/preamp.toml preamp_r1 --corner CORNER --schematic
-* (--schematic: the figures read the pair's and the tail's gm and id by @m... probes).
-*
-* Sensor: two sources at vcm +- vd/2, each behind 2 kOhm.
-* VBN: the bias block's unit, an nfet_01v8 W=2 L=1 fed 10 uA, behind an IDEAL CASCODE: its
-* drain is held at 0.45 V by a source, and its gate (VBN) is servoed until that source
-* carries 10 uA (an ideal cascode's effect), as the bias block holds the unit's drain near
-* 0.4-0.5 V.
-* Loads outside the cell: StrongARM inputs 10 fF and DAC drains 5 fF a node (estimates).
-* DAC: ideal current sources into the loads, from a separate supply so that tail_ua is the
-* preamp's own current. Full-scale threshold plus hysteresis on one side:
-*   15 x 0.47 uA + 0.88 uA = 7.93 uA.
-* Neutralisation check: a differential current step of +-0.88 uA into the outputs (the size
-* of the hysteresis step, 100 ps edges) with the inputs held behind 2 kOhm; the input
-* disturbance V(INP)-V(INN) is compared with a second copy whose neutralisation is undone:
-* a copy of each neutralising device connected to its own side's output (INP to OUTN, INN to
-* OUTP) adds back the coupling that the cell's neutraliser removes, so its differential
-* output-to-gate coupling is the bare pair's Cgd.
-
+preamp block bench: gain, pair gm/ID, load drop, tail, time constant, neutralisation
+* needs --schematic: the figures read the pair's and the tail's gm and id
+* the unit's drain is held at 0.45 V by a source and VBN servoed to 10 uA, an ideal cascode
+* the neutralisation check compares a copy whose neutralisers are turned to their own side
 .param vdd_b = {vdd}
 .param idac_fs = {15*0.47u + 0.88u}
 .csparam idacfs = {idac_fs}
