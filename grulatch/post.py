@@ -195,7 +195,7 @@ STEP_CODES = (0, 15, -15, 1, -1)
 
 def post_steps() -> None:
     """Steps of codes +-1 and +-15 from code 0, in mV, and the error of the +-1 steps in
-    LSB of the run's own end points; a trip outside its bracket is judged at its edge."""
+    LSB of the run's own end points; a +-1 trip outside its bracket is judged at its edge."""
     records = read_trials(run_dir() / "searches.trials")
     if sorted(records) != list(range(len(STEP_CODES))):
         raise MeasurementError(
@@ -203,9 +203,12 @@ def post_steps() -> None:
         )
     trips, outside = {}, []
     for k, code in enumerate(STEP_CODES):
-        trips[code], found = trip_or_bound(records[k])
-        if not found:
-            outside.append(code)
+        if code in (0, 15, -15):
+            trips[code] = trip_from_trials(records[k], RESOLUTION_MV).trip
+        else:
+            trips[code], found = trip_or_bound(records[k])
+            if not found:
+                outside.append(code)
     lsb, errors = threshold_errors(trips)
     for code in STEP_CODES[1:]:
         emit(f"step_{'m' if code < 0 else 'p'}{abs(code)}_mv", trips[code] - trips[0])
