@@ -34,6 +34,9 @@ Runs
    * - block
      - the block benches under ``benches/blocks/`` through ``signoff/preamp.toml``,
        ``signoff/strongarm.toml`` or a configuration that lists the block's cells.
+   * - cpu-7
+     - ``python3 -m grulatch.cputime --corners tt ss_hot`` at commit 604020d, with the
+       drawn cells extracted: CPU seconds a run of each bench.
    * - cross
      - ``make crossings`` and the block benches through ``checks/crossings.toml``, on the
        schematics, at commit f60fc99.
@@ -109,9 +112,9 @@ Cases
      - Successive-approximation searches. The threshold bench searches code 0 and the
        end points first, then the other codes near their line (note 31).
      - Whole run timed; threshold bench CPU at tt and ss_hot.
-     - Met. Threshold bench 42.6 s CPU at tt (sim-6), under 45 s. The whole sign-off
-       of ``signoff/grulatch.toml`` took 395 s of spec and 56 s of faults on 8 cores
-       (run-7).
+     - Met. Every row bench is within its budget a run (table below, cpu-7). The
+       whole sign-off of ``signoff/grulatch.toml`` took 395 s of spec and 56 s of faults
+       on 8 cores (run-7).
    * - R8. The top threshold codes can leave the DAC units out of saturation.
      - major
      - Units and cascodes saturated at 0.25 V across. Each bit has its own cascodes at
@@ -234,6 +237,69 @@ Cases
      - Open. The measured width there moves by up to 0.16 mV with any change of the
        netlist (4.725 mV before the per-bit cascodes, 4.881 mV after). Pending
        ``hysteresis-ff_hot-trip``.
+
+CPU seconds a run
+-----------------
+
+From cpu-7. A sampled row runs its deck once a sample, and the figure is a run's.
+The hold bench fails on its listed miss after its simulation ran in full, and pairop
+reads device parameters, which needs ``--schematic``, so its run here fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - Budget
+   * - offset
+     - 8.9
+     - 9.4
+     - 12
+   * - delay
+     - 7.1
+     - 6.9
+     - 45
+   * - decisions
+     - 27.7
+     - 26.0
+     - 45
+   * - hysteresis
+     - 13.6
+     - 13.3
+     - 45
+   * - kickback
+     - 37.1
+     - 35.4
+     - 45
+   * - noise
+     - 2.3
+     - 2.6
+     - 45
+   * - current
+     - 8.7
+     - 8.6
+     - 45
+   * - threshold
+     - 43.4
+     - 42.9
+     - 45
+   * - steps
+     - 30.2
+     - 30.9
+     - 45
+   * - hysteresis_hold
+     - 38.4, miss
+     - 37.9, miss
+     - 45
+   * - settling
+     - 3.5
+     - 3.6
+     - 45
+   * - recovery
+     - 7.6
+     - 7.8
+     - 45
 
 Schematic against extracted
 ---------------------------

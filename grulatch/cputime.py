@@ -1,4 +1,4 @@
-"""CPU seconds of each bench at the given corners, as a Markdown table."""
+"""CPU seconds a run of each bench at the given corners, as a Markdown table."""
 
 from __future__ import annotations
 
@@ -35,7 +35,9 @@ def run(config: Path, bench: str, corner: str) -> tuple[str, str, float, int, st
         cmd += ["--samples", "0"]  # one nominal run costs what a sample costs
     secs, code, out = cpu_seconds(cmd)
     first = out.strip().splitlines()[0] if out.strip() else ""
-    return bench, corner, secs, code, first
+    # a row with samples runs the deck once a sample: report CPU seconds a run
+    runs = len([d for d in (out_dir / "spec" / bench).glob(f"{corner}*") if d.is_dir()])
+    return bench, corner, secs / max(runs, 1), code, first
 
 
 def main(argv: list[str] | None = None) -> int:
