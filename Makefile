@@ -6,7 +6,7 @@ PYTHON  := $(VENV)/bin/python
 TABLES  := build/tables
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all signoff results test pytest check check-recovery review-misses crossings tables sizer plots clean
+.PHONY: all signoff results test pytest check check-recovery check-threshold review-misses crossings tables sizer plots clean
 
 all: signoff results
 
@@ -28,15 +28,18 @@ test: pytest check review-misses signoff
 pytest: $(VENV)/done
 	$(PYTHON) -m pytest -q tests
 
-check: check-recovery
+check: check-recovery check-threshold
 
 check-recovery: $(VENV)/done $(GDS)
 	signoff sim $(CONFIG) recovery --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2
 
+# the threshold transfer at the fast corners, where the first code step is largest
+check-threshold: $(VENV)/done $(GDS)
+	signoff sim $(CONFIG) threshold --corner ff_cold,ff_hot -j 2
+
 # listed misses in signoff/pending: printed, never failing
 review-misses: $(VENV)/done $(GDS)
 	-signoff sim $(CONFIG) hysteresis_hold --corner ss_hot
-	-signoff sim $(CONFIG) threshold --corner ff_cold,ff_hot -j 2
 
 # corner crossings beyond the locked five; run by hand, not in CI
 CROSSINGS := ss_cold_cm_high ff_hot_low_supply_cm_low ff_hot_low_supply_cm_high \

@@ -186,7 +186,7 @@ Cases
    * - D8. First threshold code step large at the fast corners.
      - major
      - Each bit drains its own node through its own sign cascodes (note 29).
-     - ``benches/threshold.sp`` at tt, ff_cold and ff_hot (``make review-misses``),
+     - ``benches/threshold.sp`` at tt (rows) and at ff_cold and ff_hot (``make check``),
        ``benches/threshold_step.sp``, the steps row.
      - Met. 0.22 LSB at ff_hot, 0.03 at ff_cold, 0.02 at tt (sim-6, threshold bench
        tolerance 0.3 LSB).

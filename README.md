@@ -127,8 +127,9 @@ One bench at one corner, while designing:
 
 ## Own checks
 
-`make check` runs benches that no row uses and fails on a miss: the first decision after
-an overload (`benches/recovery.sp`, five corners). `make review-misses` runs the benches
+`make check` runs benches beyond the rows and fails on a miss: the first decision after
+an overload (`benches/recovery.sp`, five corners), and the threshold transfer at ff_cold
+and ff_hot, held to the rows' limits (`benches/threshold.sp`). `make review-misses` runs the benches
 whose misses are listed in `signoff/pending`, prints them, and never fails.
 `doc/design_review.rst` holds each design-review case with its severity, fix and test, and
 `doc/design-notes.md` each design failure met, with its cause and fix.
