@@ -1,11 +1,4 @@
-"""Measurements on the channel's waveforms: crossings, delay from a clock edge, trip
-points from a successive-approximation search, decision checks, kickback peak and the
-worst of several cases.
-
-Definitions follow architecture.md, section "Benches". Every function refuses what it
-cannot decide (no edge, no crossing, a search that never bracketed) with
-MeasurementError, so that no figure is printed from a run that did not show it.
-"""
+"""Measurements on the channel's waveforms; each refuses what it cannot decide."""
 
 from __future__ import annotations
 
