@@ -151,6 +151,26 @@ def trip_or_bound(trials: list[tuple[float, int]]) -> tuple[float, bool]:
         raise
 
 
+def code_trips(codes: tuple[int, ...]) -> tuple[dict[int, float], list[int]]:
+    """Trip points of a search a code, in the order of `codes`. Code 0 and the end points
+    must be found; another code outside its bracket is judged at the bracket's edge and
+    listed."""
+    records = read_trials(run_dir() / "searches.trials")
+    if sorted(records) != list(range(len(codes))):
+        raise MeasurementError(
+            f"expected {len(codes)} searches, found records of {sorted(records)}"
+        )
+    trips, outside = {}, []
+    for k, code in enumerate(codes):
+        if code in (0, 15, -15):
+            trips[code] = trip_from_trials(records[k], RESOLUTION_MV).trip
+        else:
+            trips[code], found = trip_or_bound(records[k])
+            if not found:
+                outside.append(code)
+    return trips, outside
+
+
 def post_threshold() -> None:
     """err_max_lsb: the largest error of a code's trip-point shift against code * LSB.
 
@@ -158,19 +178,7 @@ def post_threshold() -> None:
     understates its error, but the bracket's half width is over 0.6 LSB at every
     corner, beyond both rows that judge the figure. A miss is printed on stderr and
     left to the rows, so that a planted fault fails a row rather than voiding a run."""
-    records = read_trials(run_dir() / "searches.trials")
-    if sorted(records) != list(range(len(THRESHOLD_CODES))):
-        raise MeasurementError(
-            f"expected {len(THRESHOLD_CODES)} searches, found records of {sorted(records)}"
-        )
-    trips, outside = {}, []
-    for k, code in enumerate(THRESHOLD_CODES):
-        if code in (0, 15, -15):
-            trips[code] = trip_from_trials(records[k], RESOLUTION_MV).trip
-        else:
-            trips[code], found = trip_or_bound(records[k])
-            if not found:
-                outside.append(code)
+    trips, outside = code_trips(THRESHOLD_CODES)
     lsb, errors = threshold_errors(trips)
     for code in THRESHOLD_CODES:
         name = f"trip_{'m' if code < 0 else 'p'}{abs(code)}_mv"
@@ -196,19 +204,7 @@ STEP_CODES = (0, 15, -15, 1, -1)
 def post_steps() -> None:
     """Steps of codes +-1 and +-15 from code 0, in mV, and the error of the +-1 steps in
     LSB of the run's own end points; a +-1 trip outside its bracket is judged at its edge."""
-    records = read_trials(run_dir() / "searches.trials")
-    if sorted(records) != list(range(len(STEP_CODES))):
-        raise MeasurementError(
-            f"expected {len(STEP_CODES)} searches, found records of {sorted(records)}"
-        )
-    trips, outside = {}, []
-    for k, code in enumerate(STEP_CODES):
-        if code in (0, 15, -15):
-            trips[code] = trip_from_trials(records[k], RESOLUTION_MV).trip
-        else:
-            trips[code], found = trip_or_bound(records[k])
-            if not found:
-                outside.append(code)
+    trips, outside = code_trips(STEP_CODES)
     lsb, errors = threshold_errors(trips)
     for code in STEP_CODES[1:]:
         emit(f"step_{'m' if code < 0 else 'p'}{abs(code)}_mv", trips[code] - trips[0])
