@@ -4,9 +4,11 @@ GDS     := $(DRAWN:%=build/gds/%.gds)
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 TABLES  := build/tables
+RUN     := build/signoff/grulatch
+CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all signoff results test pytest check check-recovery check-threshold review-misses crossings tables sizer plots clean
+.PHONY: all signoff results test pytest check check-recovery check-threshold review-misses crossings tables sizer plots records clean
 
 all: signoff results
 
@@ -18,6 +20,7 @@ $(VENV)/done: requirements.txt
 
 signoff: $(VENV)/done $(GDS)
 	signoff run $(CONFIG)
+	echo "signoff run $(CONFIG) at $$(git describe --always --dirty)" > $(RUN)/run-name.txt
 	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 
 results: $(VENV)/done
@@ -31,7 +34,7 @@ pytest: $(VENV)/done
 check: check-recovery check-threshold
 
 check-recovery: $(VENV)/done $(GDS)
-	signoff sim $(CONFIG) recovery --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2
+	signoff sim $(CONFIG) recovery --corner $(CORNERS) -j 2
 
 # the threshold transfer at the fast corners, where the first code step is largest
 check-threshold: $(VENV)/done $(GDS)
@@ -51,6 +54,19 @@ space := $(empty) $(empty)
 crossings: $(VENV)/done $(GDS)
 	signoff sim checks/crossings.toml delay hysteresis -j 3 --out build/crossings --corner $(subst $(space),$(comma),$(CROSSINGS))
 
+# the model's long records from the last whole sign-off run, checked against transistor delays
+$(RUN)/report.json:
+	$(MAKE) signoff
+
+RECORDS := doc/records/s_curve.csv doc/records/metastability.csv doc/records/delay_checks.csv \
+	doc/records/summary.csv
+
+records: $(RECORDS)
+
+$(RECORDS) &: $(RUN)/report.json grulatch/records.py grulatch/model.py $(VENV)/done $(GDS)
+	signoff sim $(CONFIG) delay_overdrive --corner $(CORNERS) -j 3 --out build/records/transistors
+	$(PYTHON) -m grulatch.records $(RUN) build/records/transistors doc/records
+
 tables: $(VENV)/done
 	$(PYTHON) -m grulatch.gmid --out $(TABLES)
 
@@ -65,7 +81,12 @@ build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/$*.py $@
 
-plots: $(DRAWN:%=doc/%.png)
+# datasheet curves from the whole sign-off run and the long records
+CURVES  := delay_overdrive s_curve metastability threshold_transfer hysteresis noise_density supply_current
+plots: $(DRAWN:%=doc/%.png) $(CURVES:%=doc/%.png)
+
+$(CURVES:%=doc/%.png) &: $(RUN)/report.json $(RECORDS) grulatch/plots.py $(VENV)/done
+	$(PYTHON) -m grulatch.plots $(RUN) doc --records doc/records --config $(CONFIG)
 
 doc/%.png: build/gds/%.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@

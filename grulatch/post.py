@@ -49,24 +49,49 @@ def emit(name: str, value: float) -> None:
     print(f"{name} = {value:.6g}")
 
 
-def post_delay() -> None:
-    """delay_ns: worse of the rising (-10 mV to +1 mV, edge 1) and falling (+10 mV to
+def channel_delays(raw: Path, vdd_v: float) -> dict[str, float]:
+    """Delays of the delay bench's rising (-10 mV to +1 mV, edge 1) and falling (+10 mV to
     -1 mV, edge 3) output; each cycle must show exactly one OUT crossing."""
-    w = read_raw(run_dir() / "delay.raw", need=["v(clk)", "v(out)"])
+    w = read_raw(raw, need=["v(clk)", "v(out)"])
     t, clk, out = w.x, w["v(clk)"], w["v(out)"]
-    rise = delay_after_edge(t, clk, out, vdd(), edge(1), PERIOD)
-    fall = delay_after_edge(t, clk, out, vdd(), edge(3), PERIOD)
-    for name, d in (("rising", rise), ("falling", fall)):
+    found = {"rise": delay_after_edge(t, clk, out, vdd_v, edge(1), PERIOD),
+             "fall": delay_after_edge(t, clk, out, vdd_v, edge(3), PERIOD)}
+    for name, d in found.items():
         if d.crossings != 1:
             raise MeasurementError(
                 f"OUT crossed VDD/2 {d.crossings} times in the {name} cycle; the delay "
                 "bench requires exactly one"
             )
-    _, worst = worst_case({"rise": rise.delay, "fall": fall.delay}, "max")
-    emit("delay_rise_ns", rise.delay * 1e9)
-    emit("delay_fall_ns", fall.delay * 1e9)
-    emit("crossings", max(rise.crossings, fall.crossings))
+    return {name: d.delay for name, d in found.items()}
+
+
+def post_delay() -> None:
+    """delay_ns: the worse of the rising and falling output."""
+    d = channel_delays(run_dir() / "delay.raw", vdd())
+    _, worst = worst_case(d, "max")
+    emit("delay_rise_ns", d["rise"] * 1e9)
+    emit("delay_fall_ns", d["fall"] * 1e9)
     emit("delay_ns", worst * 1e9)
+
+
+# the delay-against-overdrive bench's timed edges: edge, input before, input at the edge
+OVERDRIVE_EDGES = ((1, -10.0, 0.3), (3, 10.0, -0.3), (5, -10.0, 1.0), (7, 10.0, -1.0),
+                   (9, -10.0, 10.0), (11, 10.0, -10.0))
+
+
+def overdrive_name(mv: float) -> str:
+    return f"delay_{'m' if mv < 0 else 'p'}{abs(mv):g}".replace(".", "")
+
+
+def post_delay_overdrive() -> None:
+    """Delay at each timed edge; each must show exactly one OUT crossing."""
+    w = read_raw(run_dir() / "delay_overdrive.raw", need=["v(clk)", "v(out)"])
+    t, clk, out = w.x, w["v(clk)"], w["v(out)"]
+    for k, _, mv in OVERDRIVE_EDGES:
+        d = delay_after_edge(t, clk, out, vdd(), edge(k), PERIOD)
+        if d.crossings != 1:
+            raise MeasurementError(f"OUT crossed VDD/2 {d.crossings} times at {mv:+g} mV")
+        emit(overdrive_name(mv) + "_ns", d.delay * 1e9)
 
 
 def post_decisions() -> None:
@@ -263,6 +288,7 @@ def post_current() -> None:
 
 POSTS = {
     "delay": post_delay,
+    "delay_overdrive": post_delay_overdrive,
     "decisions": post_decisions,
     "offset": post_offset,
     "hysteresis": post_hysteresis,

@@ -62,11 +62,12 @@ def read_raw(path: str | Path, need: list[str] | tuple[str, ...] = ()) -> Waves:
     try:
         raw = RawRead(str(path), verbose=False, dialect="ngspice")
         names = list(raw.get_trace_names())
-        for name in names:
+        for k, name in enumerate(names):
             wave = np.asarray(raw.get_trace(name).get_wave(0))
-            if np.iscomplexobj(wave):
+            # ac: complex traces over a real frequency axis
+            if np.iscomplexobj(wave) and (k == 0 or not np.any(wave.imag)):
                 wave = wave.real
-            traces[name.lower()] = wave.astype(float)
+            traces[name.lower()] = wave if np.iscomplexobj(wave) else wave.astype(float)
     except Exception as exc:  # spicelib raises several types, lazily
         raise RawFileError(f"{path}: unreadable raw file: {exc}") from exc
     if not names:
