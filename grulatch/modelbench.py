@@ -24,7 +24,7 @@ LOAD_CELL = "sky130_fd_sc_hd__inv_1"
 # timed; each timed small overdrive follows a cycle that set OUT the other way
 SA_SET = 30e-3
 SA_TAIL = [0.03e-3, 0.05e-3, 0.1e-3, 0.2e-3, 0.3e-3]
-SA_LARGE = [1e-3, 3e-3, 10e-3, 30e-3]
+SA_LARGE = [1e-3, 3e-3, 10e-3]
 SA_CYCLES = ([(-SA_SET, False)]
              + [c for lv in SA_TAIL for c in ((lv, True), (SA_SET, False), (-lv, True),
                                               (-SA_SET, False))]

@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import json
-import subprocess
 import sys
 from datetime import datetime, timezone
 from pathlib import Path
@@ -12,15 +11,13 @@ BEGIN = "<!-- results:begin -->"
 END = "<!-- results:end -->"
 
 
-def commit() -> str:
-    try:
-        out = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                             text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               capture_output=True, text=True, check=True).stdout.strip()
-        return out.stdout.strip() + (" with uncommitted changes" if dirty else "")
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown commit"
+def commit(report: Path) -> str:
+    """The commit that the run was made at, from the name that make gave it."""
+    name = report.parent / "run-name.txt"
+    if not name.is_file():
+        raise FileNotFoundError(f"{name}: the run has no name (make writes it after the run)")
+    rev = name.read_text().split()[-1]
+    return rev.removesuffix("-dirty") + (" with uncommitted changes" if rev.endswith("-dirty") else "")
 
 
 def verdict(report: Path) -> str:
@@ -44,7 +41,7 @@ def update(readme: Path, table: Path, report: Path) -> None:
         raise ValueError(f"{readme}: no results markers")
     stamp = datetime.fromtimestamp(report.stat().st_mtime, timezone.utc)
     run_line = (f"From `signoff run signoff/grulatch.toml`, {stamp:%Y-%m-%d %H:%M} UTC, "
-                f"commit {commit()}, verdict {verdict(report)}.")
+                f"commit {commit(report)}, verdict {verdict(report)}.")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
     readme.write_text(head + render(table.read_text(), run_line) + tail)

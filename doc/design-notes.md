@@ -228,3 +228,8 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
     decisions lost below it bound; the delay law (0.3 to 10 mV) takes those trip points.
     At ss_cold the tail fits within 2 ps rms and the law within 27 ps, and the model's
     delay at 1 mV is 3.8 % off there.
+36. **The model bench took 46.4 s of CPU at ss_hot**, over the 45 s a run of the sign-off
+    budget (`grulatch.cputime.run`). Its StrongARM run also timed 30 mV decisions that no
+    fit uses. Fix: those two cycles are gone; the transient's largest step stays 10 ps,
+    half that of the channel's delay bench. 43.0 s at ss_hot, its printed figures
+    unchanged.
