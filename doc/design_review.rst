@@ -6,7 +6,8 @@ for none, the test or run that covers it, and its status. Cases R1 to R8 and the
 recovery come from the review of the plan, before any circuit existed. T1 comes from the
 review of the first cut's threshold check. The cases from D1 on come from the review of
 the first cut as a whole, which asked for the corners and the mismatch to be closed and
-the core to be drawn. A figure names the run that made it.
+the core to be drawn. M1 and M2 came up while the behavioural model was built. A figure
+names the run that made it.
 
 Runs
 ----
@@ -40,6 +41,15 @@ Runs
    * - cross
      - ``make crossings`` and the block benches through ``checks/crossings.toml``, on the
        schematics, at commit f60fc99.
+   * - run-11
+     - ``make signoff`` in a clean clone at commit 53a5f33, with the model's command
+       bench, its rows and the slow-latch fault.
+   * - rec-11
+     - ``make records`` on run-11, which runs the delay-against-overdrive bench at the
+       five corners and the model's long records.
+   * - cpu-11
+     - ``grulatch.cputime.run`` of the model and delay_overdrive benches at tt and ss_hot
+       at commit 53a5f33, one run at a time.
 
 Cases
 -----
@@ -238,10 +248,31 @@ Cases
        netlist (4.725 mV before the per-bit cascodes, 4.881 mV after). Pending
        ``hysteresis-ff_hot-trip``.
 
+   * - M1. The StrongARM's metastable tail is slow at ss_cold.
+     - minor
+     - None. A decision still open when CLK falls is lost, and OUT keeps its last value
+       one more cycle, inside the 20 ns quantisation of the output edge. The record's
+       input, uniform over +-2 mV at every decision, sits near the threshold far more
+       often than a sensor's signal.
+     - The model's metastable tail, fitted from the StrongARM's block run at 0.03 to
+       0.3 mV (run-11), and the metastability record (rec-11).
+     - Open, no requirement set. tau_m 222 ps at ss_cold against 24 to 84 ps at the other
+       corners, about 1e-3 lost decisions a year a channel at 50 MHz (rec-11). Pending
+       ``metastability-ss_cold``.
+   * - M2. The model must track a slip in the StrongARM that slows it.
+     - major
+     - The own row ``regeneration_tau`` holds the delay law's time constant to 240 ps,
+       the StrongARM's share of the 2 ns delay budget at 1 mV.
+     - Fault ``strongarm_cross_p_long`` (cross-coupled PMOS at L = 0.5 um), run-11.
+     - Met. 24.7 to 164.9 ps (run-11). The fault gives 580 ps at ss_cold and 233 ps at
+       ss_hot, and the faults check catches it (run-11).
+
 CPU seconds a run
 -----------------
 
-From cpu-7. A sampled row runs its deck once a sample, and the figure is a run's.
+From cpu-7, and cpu-11 for the model's benches. A sampled row runs its deck once a
+sample, and the figure is a run's. The model's command bench runs three simulations and
+the transistor channel in one run.
 The hold bench fails on its listed miss after its simulation ran in full, and pairop
 reads device parameters, which needs ``--schematic``, so its run here fails.
 
@@ -299,6 +330,14 @@ reads device parameters, which needs ``--schematic``, so its run here fails.
    * - recovery
      - 7.6
      - 7.8
+     - 45
+   * - model (cpu-11)
+     - 40.4
+     - 43.2
+     - 45
+   * - delay_overdrive (cpu-11)
+     - 12.3
+     - 12.3
      - 45
 
 Schematic against extracted

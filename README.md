@@ -7,20 +7,10 @@ decision held for a full clock cycle. It decides correctly on +-2 mV at 50 MHz o
 1.62 to 1.98 V and -40 to 125 C, with an untrimmed input offset sigma of at most 2 mV,
 from one 10 uA bench current.
 
-## Block diagram
+## Blocks
 
-```
-            2 kOhm                                    thdac (PMOS current DAC)
- bridge ---/\/\/---+ INP                 TH_NEG TH[3:0] ---+   HYST_EN ---+
- (bench)           |   +---------+ OUTP                     v              v
-            2 kOhm |   | preamp  |------+----------->+-----------+  +------------+
- bridge ---/\/\/---+-->| lvt pair|      |  injects   | strongarm |S | srlatch    |--+--> OUT
-                   INN | R loads |------+----------->| NMOS in,  |->| NOR S-R    |  |
-                       | tail    | OUTN              | PMOS reset|R |            |  |
-                       +----+----+                   +-----^-----+  +-----+------+  |
-                            | VBN                          | CLK          | Q, QB   |
-             IBIAS --> bias (NMOS and PMOS cascode mirrors) |  VBP, VBPC -> thdac <--+
-```
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the block diagram, the pins,
+the operating conditions and the characteristics over the five corners.
 
 | Block | File | What it does |
 |---|---|---|
@@ -35,25 +25,14 @@ The preamplifier and the StrongARM are drawn by `layout/preamp.py` and
 `layout/strongarm.py` and simulated extracted in every channel row. The bias, the DAC and
 the NOR latch are simulated as schematics with estimated wire loads.
 
-## Pins (subcircuit `grulatch`)
-
-| Pin | Dir | Meaning |
-|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V |
-| INP, INN | in | sensor input, common mode 0.95 to 1.15 V; OUT = 1 when V(INP) - V(INN) > threshold |
-| CLK | in | 50 MHz, 0/VDD, 50% duty; the rising edge decides |
-| IBIAS | in | 10 uA pushed in from the bench into an NMOS diode; not counted in the supply current |
-| TH_NEG, TH3..TH0 | in, static | threshold sign and magnitude, LSB about 1 mV, range about +-15 mV; code 0 = no DAC current |
-| HYST_EN | in, static | 1 = hysteresis on |
-| OUT | out | the decision, valid from the delay after a rising CLK edge until the delay after the next |
-
 ## Results
 
 The table is the sign-off's `spec/table.md`, written here by `make`. The line above it
-names the run that made it.
+names the run that made it. The datasheet gives the same figures by corner, with their
+curves.
 
 <!-- results:begin -->
-From `signoff run signoff/grulatch.toml`, 2026-12-25 14:55 UTC, commit f60fc99 with uncommitted changes, verdict OPEN.
+From `signoff run signoff/grulatch.toml`, 2026-12-25 17:04 UTC, commit 53a5f33, verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -66,11 +45,13 @@ From `signoff run signoff/grulatch.toml`, 2026-12-25 14:55 UTC, commit f60fc99 w
 | peak differential disturbance at the channel's input pins behind the sensor's 2 kOhm | at most 1 | 0.13666 | mV | ss_hot | 0.03537 | 0.13666 | met on the schematic |
 | schematic estimate: preamplifier differential output noise from .noise, 1 Hz to 10 GHz, over its DC gain, at 125 C | at most 300 | 214.45 | uV rms | ff_hot temp=125 | 179.22 | 214.45 | met on the schematic |
 | mean current into VDD over whole clock cycles at 50 MHz | at most 160 | 92.278 | uA | tt | 92.278 | 92.278 | met on the schematic |
-| behavioural model against the transistors: magnitude of the difference in delay at 1 mV, over the transistor figure | at most 20 |  | % |  |  |  | not measured |
+| behavioural model against the transistors: magnitude of the difference in delay at 1 mV, over the transistor figure | at most 20 | 3.7697 | % | ss_cold | 0.51069 | 3.7697 | met on the schematic |
 | threshold transfer: largest error of a code's trip-point shift against code times the end-point LSB, codes 0, +-1, +-2, +-4, +-8, +-15, hysteresis off | at most 0.5 | 0.023698 | LSB | tt | 0.023698 | 0.023698 | met on the schematic |
 | threshold transfer held to 0.3 LSB, the threshold bench's own tolerance | at most 0.3 | 0.023698 | LSB | tt | 0.023698 | 0.023698 | met on the schematic |
 | hysteresis width in each of 10 fixed-seed mismatch samples | at least 2.5, at most 6 | 2.975 | mV | ff_cold sample 1 | 2.975 | 5.35 | met on the schematic |
 | error of the code +-1 trip-point steps against the sample's own end-point LSB, in each of 10 fixed-seed mismatch samples | at most 0.5 | 0.21345 | LSB | ff_hot sample 4 | 0.021155 | 0.21345 | met on the schematic |
+| model: regeneration time constant of the StrongARM's delay law, fitted at 0.3 to 10 mV at its input; the StrongARM's 1.5 ns share of the 2 ns delay budget at 1 mV allows about 5.5 tau from the gain times 1 mV to the swing | at most 240 | 164.94 | ps | ss_cold | 24.71 | 164.94 | met on the schematic |
+| supply current held to the specification's limit at every corner, not at tt alone | at most 160 | 96.936 | uA | ff_hot | 87.898 | 96.936 | met on the schematic |
 <!-- results:end -->
 
 The channel in this table simulates the extracted netlists of the preamplifier and the
@@ -79,8 +60,9 @@ sign-off writes "met on the schematic" for a row while any block of the channel 
 a schematic.
 
 The schematic figure beside the extracted one, at the worst corner. Extracted figures
-are from the run named above the table at commit f60fc99, schematic ones from
-`signoff sim signoff/grulatch.toml BENCH --corner C --schematic` at the same commit.
+are from the run named above the table, schematic ones from
+`signoff sim signoff/grulatch.toml BENCH --corner C --schematic` at commit f60fc99. No
+cell has changed since that commit.
 
 | Row | Corner | Schematic | Extracted | Limit |
 |---|---|---|---|---|
@@ -91,8 +73,8 @@ are from the run named above the table at commit f60fc99, schematic ones from
 | kickback | ss_hot | 0.214 mV | 0.137 mV | 1.0 mV |
 | noise at 125 C | ff_hot | 240.6 uV | 214.4 uV | 300 uV |
 
-The drawn cells, from `signoff run signoff/preamp.toml` and `signoff/strongarm.toml` at
-the same commit, both SIGNOFF PASS:
+The drawn cells, from `signoff run signoff/preamp.toml` and `signoff/strongarm.toml` in
+the same `make`, both SIGNOFF PASS:
 
 | Cell | Area | Own row | Worst | Limit |
 |---|---|---|---|---|
@@ -134,6 +116,22 @@ whose misses are listed in `signoff/pending`, prints them, and never fails.
 `doc/design_review.rst` holds each design-review case with its severity, fix and test, and
 `doc/design-notes.md` each design failure met, with its cause and fix.
 
+## Model and long records
+
+`grulatch/model.py` is the channel's behavioural model: the input less the threshold,
+offset and hysteresis, the input-referred noise, the preamplifier's gain and two poles,
+the StrongARM's delay law t_d = t_0 + tau ln(V_swing / v) with its metastable tail, and
+the kickback carried back through the preamplifier. The sign-off's command bench `model`
+(`grulatch/modelbench.py`) runs the blocks at each corner, with the preamplifier and the
+StrongARM extracted, fits the parameters, simulates the transistor channel at 1 mV and
+prints the model's delay error for the `model_delay` row.
+
+`make records` writes the S-curve and the metastability record into `doc/records/` with
+the parameters of the last whole sign-off run, and checks the delay law against the
+channel at 0.3, 1 and 10 mV. `make plots` draws the datasheet's curves from the same run
+and the records. CI runs both after the tests. The committed records and curves name
+the run that made them.
+
 `make tables` writes the gm/ID tables of the kit's devices at the five corners into
 `build/tables/`, and `make sizer` prints the sizer's picks for the preamplifier.
 
@@ -143,8 +141,9 @@ whose misses are listed in `signoff/pending`, prints them, and never fails.
 cells/     one block a file
 benches/   one deck a row, own checks; block benches in benches/blocks/
 layout/    klayout.db scripts, one a drawn cell, and the PNG renderer
-grulatch/  Python: raw reading, measurements, bench post-processing, gm/ID tables and sizer
+grulatch/  Python: raw reading, measurements, bench post-processing, gm/ID tables and sizer,
+           the behavioural model, its bench, records and plots
 signoff/   configurations, locked limits copy, pending list
 tests/     pytest; tests/cases/ (own inputs), tests/faults/ (planted test bugs)
-doc/       design notes, review table, plots
+doc/       datasheet, design notes, review table, plots, records
 ```

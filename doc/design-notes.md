@@ -230,6 +230,7 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
     delay at 1 mV is 3.8 % off there.
 36. **The model bench took 46.4 s of CPU at ss_hot**, over the 45 s a run of the sign-off
     budget (`grulatch.cputime.run`). Its StrongARM run also timed 30 mV decisions that no
-    fit uses. Fix: those two cycles are gone; the transient's largest step stays 10 ps,
-    half that of the channel's delay bench. 43.0 s at ss_hot, its printed figures
-    unchanged.
+    fit uses. Fix: those two cycles are gone. 43.2 s at ss_hot (cpu-11), its printed
+    figures unchanged. The transient's largest step stays 10 ps: at tt, against a 5 ps run,
+    10 ps moves tau and tau_m by 0.3 % and 20 ps moves tau_m by 9 % (scratch runs of
+    the model bench at tt), though 20 ps would halve the run.
