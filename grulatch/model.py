@@ -1,4 +1,4 @@
-"""Behavioural model of the channel: one function a mechanism, parameters from block runs."""
+"""Behavioural model of the channel, one function a mechanism."""
 
 from __future__ import annotations
 

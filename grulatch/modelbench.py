@@ -1,5 +1,4 @@
-"""The model's command bench: block runs at one corner, the model's parameters fitted from
-them, and the channel's delay at 1 mV from the model against the transistors."""
+"""The model's command bench: block runs at one corner, the fits, and the channel's delay."""
 
 from __future__ import annotations
 
@@ -111,6 +110,14 @@ def run_deck(deck: Path, name: str, folder: Path, params: dict[str, float] | Non
     return values
 
 
+def corner_frequency(f: np.ndarray, mag: np.ndarray, name: str) -> float:
+    """First frequency at which a response falls 3 dB under its value at the lowest one."""
+    below = np.nonzero(mag < mag[0] / np.sqrt(2))[0]
+    if below.size == 0 or below[0] == 0:
+        raise BenchError(f"model_preamp: the {name} does not fall 3 dB within the sweep")
+    return float(f[below[0]])
+
+
 def preamp_params(folder: Path) -> dict[str, float]:
     """Gain, poles, offset and noise of copy a; output impedance and reverse coupling of
     copy b."""
@@ -125,7 +132,7 @@ def preamp_params(folder: Path) -> dict[str, float]:
     h = ac["v(outp)"] - ac["v(outn)"]
     gain = float(abs(h[0]))
     # two poles: 1/H = (1 + s (t1 + t2) + s^2 t1 t2) / A, up to twice the -3 dB frequency
-    f3 = f[np.argmax(np.abs(h) < gain / np.sqrt(2))]
+    f3 = corner_frequency(f, np.abs(h), "gain")
     band = f <= 2 * f3
     a = np.column_stack([s[band], s[band] ** 2])
     rhs = gain / h[band] - 1
@@ -135,17 +142,25 @@ def preamp_params(folder: Path) -> dict[str, float]:
     disc = tsum ** 2 - 4 * tprod
     if tsum <= 0 or tprod <= 0:
         raise BenchError(f"model_preamp: no two-pole fit (sum {tsum:.3g}, product {tprod:.3g})")
+    # complex poles: the critically damped pair of the same sum
     root = np.sqrt(max(disc, 0.0))
     tau_pre, tau_in = (tsum + root) / 2, (tsum - root) / 2
     zd = ac["v(outp2)"] - ac["v(outn2)"]
     rd = float(abs(zd[0]))
-    fz = f[np.argmax(np.abs(zd) < rd / np.sqrt(2))]
+    fz = corner_frequency(f, np.abs(zd), "output impedance")
     cd = 1 / (2 * np.pi * fz * rd)
     hrev = (ac["v(inp2)"] - ac["v(inn2)"]) / zd
     return {"gain": gain, "tau_pre": float(tau_pre), "tau_in": float(tau_in),
-            "f3db": float(f3), "vos_pre": -vals["vod0"] / gain, "vocm": vals["vocm"],
+            "f3db": f3, "vos_pre": -vals["vod0"] / gain, "vocm": vals["vocm"],
             "noise_in": vals["onoise_total"] / gain, "rdrv": rd / 2, "cdrv": 2 * cd,
             "_hrev": (f, hrev)}
+
+
+def decided_against(t: np.ndarray, q: np.ndarray, vdd: float, k: int, od: float) -> bool:
+    """OUT sits at the level against the overdrive both before edge k and before the next."""
+    before, after = (float(np.interp(edge(j) - 1e-9, t, q)) for j in (k, k + 1))
+    against = (lambda v: v < 0.1 * vdd) if od > 0 else (lambda v: v > 0.9 * vdd)
+    return against(before) and against(after)
 
 
 def strongarm_points(folder: Path, pre: dict, vdd: float,
@@ -159,12 +174,11 @@ def strongarm_points(folder: Path, pre: dict, vdd: float,
     for k, (od, timed) in enumerate(SA_CYCLES):
         if not timed:
             continue
-        try:
-            d = delay_after_edge(t, clk, q, vdd, edge(k), PERIOD)
-        except MeasurementError:
-            # decided against the overdrive: within the StrongARM's own offset
+        if decided_against(t, q, vdd, k, od):
+            # within the StrongARM's own offset
             wrong.append(od)
             continue
+        d = delay_after_edge(t, clk, q, vdd, edge(k), PERIOD)
         if d.crossings != 1:
             raise BenchError(f"model_strongarm: OUT crossed VDD/2 {d.crossings} times at "
                              f"{od * 1e3:g} mV")

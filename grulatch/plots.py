@@ -20,6 +20,7 @@ from matplotlib.ticker import FuncFormatter
 from grulatch import model
 from grulatch.modelbench import DELAY_CASES, LAW_RANGE, TAIL_RANGE
 from grulatch.rawfile import RawFileError, read_raw
+from grulatch.results import RunError, row_values, run_name
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 COLORS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red",
@@ -37,16 +38,6 @@ class PlotError(Exception):
 
 
 # sources
-
-def run_name(run: Path) -> str:
-    path = run / "run-name.txt"
-    if not path.is_file():
-        raise PlotError(f"{path}: missing; the run is unnamed, so no curve is drawn from it")
-    name = path.read_text(errors="replace").strip()
-    if not name or "\n" in name:
-        raise PlotError(f"{path}: must hold the run's name on one line")
-    return name
-
 
 def check_report(run: Path) -> None:
     """The report marks a whole run. Its figures are each row's worst value only, so a
@@ -78,31 +69,6 @@ def figure(source: tuple[Path, dict[str, float]], name: str) -> float:
     if name not in values or not math.isfinite(values[name]):
         raise PlotError(f"{log}: no figure {name!r}")
     return values[name]
-
-
-def row_values(run: Path, row: str) -> dict[str, tuple[float, str, str]]:
-    """Value, unit and netlist of a row of values.csv, by corner."""
-    path = run / "spec" / "values.csv"
-    if not path.is_file():
-        raise PlotError(f"{path}: missing")
-    with path.open(newline="") as fh:
-        reader = csv.DictReader(fh)
-        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
-            raise PlotError(f"{path}: columns {reader.fieldnames}, not row, where, value, "
-                            "unit, netlist")
-        out = {}
-        for line in reader:
-            if line["row"] != row:
-                continue
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError) as exc:
-                raise PlotError(f"{path}: row {row} at {line['where']}: value "
-                                f"{line['value']!r}") from exc
-            out[line["where"]] = (value, line["unit"], line["netlist"])
-    if not out:
-        raise PlotError(f"{path}: no row {row!r}")
-    return out
 
 
 def spec_bound(config: Path, row: str, bound: str) -> float:
@@ -432,7 +398,7 @@ def main(argv: list[str] | None = None) -> int:
             "noise_density": noise_density(args.run, name),
             "supply_current": supply_current(args.run, args.config, name),
         }
-    except (PlotError, model.ModelError, RawFileError, OSError) as exc:
+    except (PlotError, RunError, model.ModelError, RawFileError, OSError) as exc:
         print(f"grulatch.plots: {exc}", file=sys.stderr)
         return 1
 

@@ -1,5 +1,4 @@
-"""The long records, made by the model with the parameters of one sign-off run: the S-curve
-and the metastability record, with their checks against the run's transistor figures."""
+"""The model's long records from one sign-off run, checked against the transistors."""
 
 from __future__ import annotations
 
@@ -13,6 +12,7 @@ import numpy as np
 
 from grulatch import model
 from grulatch.post import OVERDRIVE_EDGES, edge, overdrive_name
+from grulatch.results import RunError, row_values, run_name
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 SEED = 7
@@ -27,32 +27,6 @@ META_INPUTS_UV = (0.0, 1.0, 10.0, 100.0)
 META_TIMES_NS = np.round(np.arange(0.0, 10.01, 0.25), 2)
 META_DECISIONS = 2_000_000
 META_SPAN = 2e-3   # input uniform over +-2 mV, the decision row's inputs
-
-
-def run_name(run: Path) -> str:
-    f = run / "run-name.txt"
-    if not f.is_file() or not f.read_text().strip():
-        raise model.ModelError(f"{f}: the run has no name (make writes it after the sign-off)")
-    return f.read_text().strip()
-
-
-def row_values(run: Path, row: str) -> dict[str, float]:
-    """A row's figure at each corner, from the run's spec/values.csv."""
-    path = run / "spec" / "values.csv"
-    if not path.is_file():
-        raise model.ModelError(f"{path}: no values table")
-    out = {}
-    with path.open() as fh:
-        for rec in csv.DictReader(fh):
-            if rec.get("row") == row:
-                corner = rec["where"].split(",")[0].split()[0]
-                try:
-                    out[corner] = float(rec["value"])
-                except (TypeError, ValueError) as exc:
-                    raise model.ModelError(f"{path}: row {row} at {corner}: {exc}") from exc
-    if not out:
-        raise model.ModelError(f"{path}: no row {row!r}")
-    return out
 
 
 def corner_params(run: Path) -> dict[str, model.Params]:
@@ -136,11 +110,11 @@ def main(argv: list[str] | None = None) -> int:
     try:
         name = run_name(args.run)
         params = corner_params(args.run)
-        offset = row_values(args.run, "offset_sigma")
-        noise_row = row_values(args.run, "noise")
-        delay_row = row_values(args.run, "delay")
+        offset, noise_row, delay_row = (
+            {c: v[0] for c, v in row_values(args.run, row).items()}
+            for row in ("offset_sigma", "noise", "delay"))
         measured = {c: transistor_delays(args.transistors, c) for c in CORNERS}
-    except model.ModelError as exc:
+    except (model.ModelError, RunError) as exc:
         print(f"records: {exc}", file=sys.stderr)
         return 1
     missing = [c for c in CORNERS if c not in offset]

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import csv
 import json
 import sys
 from datetime import datetime, timezone
@@ -11,13 +12,54 @@ BEGIN = "<!-- results:begin -->"
 END = "<!-- results:end -->"
 
 
+class RunError(Exception):
+    """A sign-off run's folder lacks what is read from it."""
+
+
+def run_name(run: Path) -> str:
+    """The run's name, which make writes beside the report after the run."""
+    path = run / "run-name.txt"
+    if not path.is_file():
+        raise RunError(f"{path}: missing; the run is unnamed (make writes it after the run)")
+    name = path.read_text(errors="replace").strip()
+    if not name or "\n" in name:
+        raise RunError(f"{path}: must hold the run's name on one line")
+    return name
+
+
+def row_values(run: Path, row: str) -> dict[str, tuple[float, str, str]]:
+    """Value, unit and netlist of a row of the run's spec/values.csv, by corner."""
+    path = run / "spec" / "values.csv"
+    if not path.is_file():
+        raise RunError(f"{path}: missing")
+    with path.open(newline="") as fh:
+        reader = csv.DictReader(fh)
+        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise RunError(f"{path}: columns {reader.fieldnames}, not row, where, value, "
+                           "unit, netlist")
+        out = {}
+        for line in reader:
+            if line["row"] != row:
+                continue
+            corner = line["where"].split(",")[0].split()[0]
+            if corner in out:
+                raise RunError(f"{path}: row {row} has more than one figure at {corner}")
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError) as exc:
+                raise RunError(f"{path}: row {row} at {line['where']}: value "
+                               f"{line['value']!r}") from exc
+            out[corner] = (value, line["unit"], line["netlist"])
+    if not out:
+        raise RunError(f"{path}: no row {row!r}")
+    return out
+
+
 def commit(report: Path) -> str:
-    """The commit that the run was made at, from the name that make gave it."""
-    name = report.parent / "run-name.txt"
-    if not name.is_file():
-        raise FileNotFoundError(f"{name}: the run has no name (make writes it after the run)")
-    rev = name.read_text().split()[-1]
-    return rev.removesuffix("-dirty") + (" with uncommitted changes" if rev.endswith("-dirty") else "")
+    """The commit that the run was made at, from its name."""
+    rev = run_name(report.parent).split()[-1]
+    dirty = rev.endswith("-dirty")
+    return rev.removesuffix("-dirty") + (" with uncommitted changes" if dirty else "")
 
 
 def verdict(report: Path) -> str:

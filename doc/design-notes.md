@@ -212,24 +212,26 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
     complex traces over a real frequency axis and still gives transient and dc traces as
     real numbers.
 34. **The StrongARM's own offset swallowed the model bench's smallest overdrives.** The
-    first sequence alternated +-0.03, +-0.1 mV and so on about zero. The extracted
-    StrongARM's systematic offset at its input is about 50 uV, so +0.03 mV decided low
-    and OUT did not toggle, and the timed cycles lost their edge. Fix: each timed cycle
+    first sequence alternated +-0.03, +-0.1 mV and so on about zero (`signoff sim
+    signoff/grulatch.toml model --corner tt` on the working tree before commit 8daa25b).
+    The extracted StrongARM's own trip point lies some tens of uV off zero, so +0.03 mV
+    decided low and OUT did not toggle, and the timed cycles lost their edge. Fix: each timed cycle
     follows one of 30 mV that sets OUT the other way, a cycle decided against its
     overdrive is listed in `model.json` and left out of the fit, and the fit carries the
     StrongARM offset as a parameter. A miss at 1 mV or more fails the bench.
 35. **One delay law did not fit the StrongARM at ss_cold.** Fitted from 0.03 to 10 mV at
     its input, the law's error was 66 ps rms there against 0.4 to 18 ps at the other
-    corners, and its t_0 came out negative. At -40 C and 1.62 V the delay's slope
+    corners, and its t_0 came out negative (a whole run of `signoff/grulatch.toml` on the
+    working tree before commit 8daa25b). At -40 C and 1.62 V the delay's slope
     against ln(1/v) grows from 0.12 ns at 3 to 10 mV to about 0.22 ns below 0.3 mV, as
     the starved stack regenerates more slowly the later it decides. The first offset fit
     also bent the curve with trip points of +-0.2 mV. Fix: the metastable tail (0.03 to
     0.3 mV) is fitted on its own, with a trip point for each direction, which the
     decisions lost below it bound; the delay law (0.3 to 10 mV) takes those trip points.
     At ss_cold the tail fits within 2 ps rms and the law within 27 ps, and the model's
-    delay at 1 mV is 3.8 % off there.
+    delay at 1 mV is 3.8 % off there (run-11).
 36. **The model bench took 46.4 s of CPU at ss_hot**, over the 45 s a run of the sign-off
-    budget (`grulatch.cputime.run`). Its StrongARM run also timed 30 mV decisions that no
+    budget (`grulatch.cputime.run` at commit 8daa25b). Its StrongARM run also timed 30 mV decisions that no
     fit uses. Fix: those two cycles are gone. 43.2 s at ss_hot (cpu-11), its printed
     figures unchanged. The transient's largest step stays 10 ps: at tt, against a 5 ps run,
     10 ps moves tau and tau_m by 0.3 % and 20 ps moves tau_m by 9 % (scratch runs of
