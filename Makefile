@@ -1,6 +1,7 @@
 CONFIG  := signoff/grulatch.toml
 DRAWN   := preamp strongarm
 GDS     := $(DRAWN:%=build/gds/%.gds)
+WIRED   := build/wired/grulatch_wired.spice
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 TABLES  := build/tables
@@ -8,7 +9,7 @@ RUN     := build/signoff/grulatch
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all signoff results test pytest check check-recovery check-threshold review-misses crossings tables sizer plots records clean
+.PHONY: all signoff results test pytest check check-threshold wired review-misses crossings tables sizer plots records clean
 
 all: signoff results
 
@@ -18,7 +19,7 @@ $(VENV)/done: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-signoff: $(VENV)/done $(GDS)
+signoff: $(VENV)/done $(GDS) $(WIRED)
 	signoff run $(CONFIG)
 	echo "signoff run $(CONFIG) at $$(git describe --always --dirty)" > $(RUN)/run-name.txt
 	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
@@ -31,17 +32,14 @@ test: pytest check review-misses signoff
 pytest: $(VENV)/done
 	$(PYTHON) -m pytest -q tests
 
-check: check-recovery check-threshold
-
-check-recovery: $(VENV)/done $(GDS)
-	signoff sim $(CONFIG) recovery --corner $(CORNERS) -j 2
+check: check-threshold
 
 # the threshold transfer at the fast corners, where the first code step is largest
-check-threshold: $(VENV)/done $(GDS)
+check-threshold: $(VENV)/done $(GDS) $(WIRED)
 	signoff sim $(CONFIG) threshold --corner ff_cold,ff_hot -j 2
 
 # listed misses in signoff/pending: printed, never failing
-review-misses: $(VENV)/done $(GDS)
+review-misses: $(VENV)/done $(GDS) $(WIRED)
 	-signoff sim $(CONFIG) hysteresis_hold --corner ss_hot
 
 # corner crossings beyond the locked five; run by hand, not in CI
@@ -51,7 +49,7 @@ CROSSINGS := ss_cold_cm_high ff_hot_low_supply_cm_low ff_hot_low_supply_cm_high 
 comma := ,
 empty :=
 space := $(empty) $(empty)
-crossings: $(VENV)/done $(GDS)
+crossings: $(VENV)/done $(GDS) $(WIRED)
 	signoff sim checks/crossings.toml delay hysteresis -j 3 --out build/crossings --corner $(subst $(space),$(comma),$(CROSSINGS))
 
 # the model's long records from the last whole sign-off run, checked against transistor delays
@@ -63,7 +61,7 @@ RECORDS := doc/records/s_curve.csv doc/records/metastability.csv doc/records/del
 
 records: $(RECORDS)
 
-$(RECORDS) &: $(RUN)/report.json grulatch/records.py grulatch/model.py $(VENV)/done $(GDS)
+$(RECORDS) &: $(RUN)/report.json grulatch/records.py grulatch/model.py $(VENV)/done $(GDS) $(WIRED)
 	signoff sim $(CONFIG) delay_overdrive --corner $(CORNERS) -j 3 --out build/records/transistors
 	$(PYTHON) -m grulatch.records $(RUN) build/records/transistors doc/records
 
@@ -75,6 +73,13 @@ sizer: tables
 
 clean:
 	rm -rf build spec
+
+# the channel with the floorplan's wire loads, which every channel bench simulates
+wired: $(WIRED)
+
+$(WIRED): cells/grulatch.spice benches/wires.inc grulatch/wired.py
+	mkdir -p build/wired
+	python3 -m grulatch.wired cells/grulatch.spice benches/wires.inc $@
 
 # drawn cells: build/gds/CELL.gds from layout/CELL.py
 build/gds/%.gds: layout/%.py

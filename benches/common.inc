@@ -1,6 +1,6 @@
 * channel bench, included after the static pin parameters and the source on node VD
-* first rising CLK edge at 10 ns, input steps on the falling edges; grulatch/post.py
-* uses the same times
+* the clock generator's first rising edge at 10 ns, input steps on the falling edges;
+* grulatch/post.py uses the same times
 
 * supply: only this source counts as the channel's current
 vdd VDD 0 {vdd}
@@ -10,8 +10,7 @@ vss VSS 0 0
 vib VIB 0 {vdd}
 iib VIB IBIAS 10u
 
-* clock
-vclk CLK 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+.include $ROOT/benches/clock.inc
 
 * static pins
 vthneg TH_NEG 0 {thneg*vdd}
@@ -28,8 +27,9 @@ en SN CM VD 0 -0.5
 rsp SP INP 2k
 rsn SN INN 2k
 
-.include $ROOT/cells/grulatch.spice
-xdut VDD VSS INP INN CLK IBIAS TH_NEG TH3 TH2 TH1 TH0 HYST_EN OUT grulatch
+* the channel with its wire loads, made by make from cells/grulatch.spice
+.include $ROOT/build/wired/grulatch_wired.spice
+xdut VDD VSS INP INN CLK IBIAS TH_NEG TH3 TH2 TH1 TH0 HYST_EN OUT grulatch_wired
 
 * output load, from its own bench supply
 vddl VDDL 0 {vdd}

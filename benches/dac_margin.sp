@@ -24,6 +24,7 @@ set tripfile = searches.trials
 * each trip point again, 0.05 mV on the held side, read in the settled half cycle; at
 * code 0 the units and the sign cascodes carry no current and are left out
 compose names values (0) (8) (-8) (15) (-15)
+let worst_mv = 1000
 let s = 0
 while s < 5
   let code = s_code[s]
@@ -115,8 +116,10 @@ while s < 5
   echo "margin_hsrc_mv_$key = $&hsrc_mv"
   echo "margin_steer_mv_$key = $&steer_mv"
   echo "margin_mv_$key = $&least"
+  let worst_mv = min(worst_mv, least)
   destroy all
   let s = s + 1
 end
+echo "margin_mv = $&worst_mv"
 .endc
 .end

@@ -11,7 +11,7 @@ iib2 VIB IBIAS2 10u
 vclkoff CLKOFF 0 0
 rsp2 SP INP2 2k
 rsn2 SN INN2 2k
-xdut2 VDD VSS INP2 INN2 CLKOFF IBIAS2 TH_NEG TH3 TH2 TH1 TH0 HYST_EN OUT2 grulatch
+xdut2 VDD VSS INP2 INN2 CLKOFF IBIAS2 TH_NEG TH3 TH2 TH1 TH0 HYST_EN OUT2 grulatch_wired
 xload2 OUT2 VSS VSS VDDL VDDL OUTB2 sky130_fd_sc_hd__inv_1
 .save v(inp) v(inn) v(inp2) v(inn2) v(out)
 .tran 50p 210n

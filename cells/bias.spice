@@ -26,4 +26,12 @@ xmn6 VBPC IBIAS n5 VSS sky130_fd_pr__nfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58
 * weak inversion at the cascode's L, so V_SD of MP1 tracks over corners (0.09 to 0.14 V)
 xmp3 VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 W=5.6 L=0.5 ad=1.624 as=1.624 pd=11.78 ps=11.78
 
+* estimated wire loads, not drawn
+CWVBN VBN VSS 1.3f
+CWIBIAS IBIAS VSS 1.0f
+* gate line and drain bus along the 21 reference fingers, 40 um of met1
+CWVBP VBP VSS 3.6f
+CWPS1 ps1 VSS 3.6f
+CWVBPC VBPC VSS 1.5f
+
 .ends bias

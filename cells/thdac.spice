@@ -160,4 +160,27 @@ xrtp VBPT VSS VBPC VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 p
 * cbpt and cbpc, 1.7 pF pmos capacitors
 xcbpt VDD VBPT VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcbpc VDD VBPC VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* estimated wire loads, not drawn
+* drain buses along the 16 cascode drains a side, 40 um of met2
+CWOUTP OUTP VSS 3.2f
+CWOUTN OUTN VSS 3.2f
+* unit gate lines and drain nodes, by the count of units a bit
+CWG0 G0 VSS 0.4f
+CWG1 G1 VSS 0.6f
+CWG2 G2 VSS 1.0f
+CWG3 G3 VSS 1.8f
+CWSTH0 STH0 VSS 0.5f
+CWSTH1 STH1 VSS 0.6f
+CWSTH2 STH2 VSS 1.0f
+CWSTH3 STH3 VSS 1.8f
+* sign gate lines to 15 cascodes, 40 um of met1
+CWGTN GTN VSS 3.6f
+CWGTP GTP VSS 3.6f
+CWVBP VBP VSS 3.6f
+CWVBPT VBPT VSS 1.0f
+CWSH SH VSS 1.0f
+CWGHP GHP VSS 1.0f
+CWGHN GHN VSS 1.0f
+CWQ Q VSS 1.0f
+CWQB QB VSS 1.0f
 .ends thdac

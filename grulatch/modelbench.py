@@ -17,7 +17,8 @@ from grulatch.rawfile import RawFileError, read_raw
 
 ROOT = Path.cwd()
 STD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-LOAD_CELL = "sky130_fd_sc_hd__inv_1"
+# the kit's cells that the block decks use: the output load and the clock buffer
+KIT_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__clkbuf_2")
 
 # the StrongARM bench's cycles: overdrive at the StrongARM input, V, and whether it is
 # timed; each timed small overdrive follows a cycle that set OUT the other way
@@ -72,10 +73,13 @@ def inline(path: Path, root: Path) -> list[str]:
 
 def load_cell_text(pdk_root: Path) -> str:
     text = (pdk_root / STD_CELLS).read_text()
-    m = re.search(rf"^\.subckt {LOAD_CELL}\b.*?^\.ends\b.*?$", text, re.M | re.S | re.I)
-    if not m:
-        raise BenchError(f"{LOAD_CELL} not found in the kit's standard cells")
-    return m.group(0)
+    found = []
+    for name in KIT_CELLS:
+        m = re.search(rf"^\.subckt {name}\b.*?^\.ends\b.*?$", text, re.M | re.S | re.I)
+        if not m:
+            raise BenchError(f"{name} not found in the kit's standard cells")
+        found.append(m.group(0))
+    return "\n".join(found)
 
 
 def run_deck(deck: Path, name: str, folder: Path, params: dict[str, float] | None = None,

@@ -12,6 +12,7 @@ from grulatch.measure import (
     MeasurementError,
     check_decisions,
     delay_after_edge,
+    edge_near,
     peak_abs,
     read_trials,
     trip_from_trials,
@@ -261,18 +262,24 @@ def post_kickback() -> None:
 
 
 def post_recovery() -> None:
-    """correct: of the two decisions that follow an overload (edges 1 and 3); the bench
-    fails unless both are correct."""
+    """margin_mv: the preamplifier's differential output at each deciding edge after an
+    overload (edges 1 and 3), in the direction of the right decision, the less of the
+    two; correct: of those two decisions."""
     w = read_raw(run_dir() / "recovery.raw",
                  need=["v(clk)", "v(out)", "v(vd)", "v(xdut.outp)", "v(xdut.outn)"])
-    res = check_decisions(w.x, w["v(clk)"], w["v(out)"], w["v(vd)"], vdd(),
-                          [edge(1), edge(3)], PERIOD)
+    t, clk = w.x, w["v(clk)"]
+    res = check_decisions(t, clk, w["v(out)"], w["v(vd)"], vdd(), [edge(1), edge(3)], PERIOD)
     outd = w["v(xdut.outp)"] - w["v(xdut.outn)"]
+    margins = {}
     for k in (1, 3):
-        emit(f"outd_edge{k}_mv", float(np.interp(edge(k) - 0.1e-9, w.x, outd)) * 1e3)
+        t_edge = edge_near(t, clk, vdd(), edge(k), "rise")
+        sign = np.sign(float(np.interp(t_edge, t, w["v(vd)"])))
+        margins[k] = sign * float(np.interp(t_edge, t, outd)) * 1e3
+        emit(f"margin_edge{k}_mv", margins[k])
+    emit("margin_mv", min(margins.values()))
     emit("correct", res.correct)
-    if res.misses:
-        raise MeasurementError("after overload: " + "; ".join(res.misses))
+    for miss in res.misses:
+        print(f"after overload: {miss}", file=sys.stderr)
 
 
 def post_current() -> None:

@@ -20,7 +20,7 @@ vdn DN 0 {vic}
 vddl VDDL 0 {vdd}
 xload Q 0 0 VDDL VDDL OUTB sky130_fd_sc_hd__inv_1
 
-vclk CLK 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+.include $ROOT/benches/clock.inc
 * overdrive at the StrongARM, mV, one cycle each, changed 5 ns after the edge: -30 first;
 * for each of 0.03 0.05 0.1 0.2 0.3: +od, +30, -od, -30, so that a decision against a small
 * overdrive leaves the next timed cycle clean; then +-1 +-3 +-10 alternating
