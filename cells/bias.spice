@@ -17,7 +17,7 @@ xmn4 VBP IBIAS nd3 VSS sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58
 * narrow-width V_T shift stays out of the ratio
 xmp1 ps1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 m=21 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * at the current density of the DAC cascodes at full scale
-xmp2 VBP VBPC ps1 VDD sky130_fd_pr__pfet_01v8 W=90 L=0.5 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xmp2 VBP VBPC ps1 VDD sky130_fd_pr__pfet_01v8 W=45 L=0.5 ad=13.05 as=13.05 pd=90.58 ps=90.58
 
 * vbpc diode
 * 8 uA, not 5 uA: holds VBPC against the steering charge of the hysteresis drivers

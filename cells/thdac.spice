@@ -56,15 +56,15 @@ xub3 G3 TH3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd
 * with 0.25 V across at ss_hot.
 xinegn NEGB TH_NEG VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinegp NEGB TH_NEG VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmctn0 OUTN GTN0 STH0 VDD sky130_fd_pr__pfet_01v8 W=4.29 L=0.6 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
-xmctp0 OUTP GTP0 STH0 VDD sky130_fd_pr__pfet_01v8 W=4.29 L=0.6 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
-xmctn1 OUTN GTN1 STH1 VDD sky130_fd_pr__pfet_01v8 W=4.29 L=0.6 m=2 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
-xmctp1 OUTP GTP1 STH1 VDD sky130_fd_pr__pfet_01v8 W=4.29 L=0.6 m=2 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
-xmctn2 OUTN GTN2 STH2 VDD sky130_fd_pr__pfet_01v8 W=4.29 L=0.6 m=4 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
-xmctp2 OUTP GTP2 STH2 VDD sky130_fd_pr__pfet_01v8 W=4.29 L=0.6 m=4 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
+xmctn0 OUTN GTN0 STH0 VDD sky130_fd_pr__pfet_01v8 W=2.145 L=0.6 nf=2 ad=0.311 as=0.622 pd=2.725 ps=5.45
+xmctp0 OUTP GTP0 STH0 VDD sky130_fd_pr__pfet_01v8 W=2.145 L=0.6 nf=2 ad=0.311 as=0.622 pd=2.725 ps=5.45
+xmctn1 OUTN GTN1 STH1 VDD sky130_fd_pr__pfet_01v8 W=2.145 L=0.6 nf=2 m=2 ad=0.311 as=0.622 pd=2.725 ps=5.45
+xmctp1 OUTP GTP1 STH1 VDD sky130_fd_pr__pfet_01v8 W=2.145 L=0.6 nf=2 m=2 ad=0.311 as=0.622 pd=2.725 ps=5.45
+xmctn2 OUTN GTN2 STH2 VDD sky130_fd_pr__pfet_01v8 W=2.145 L=0.6 nf=2 m=4 ad=0.311 as=0.622 pd=2.725 ps=5.45
+xmctp2 OUTP GTP2 STH2 VDD sky130_fd_pr__pfet_01v8 W=2.145 L=0.6 nf=2 m=4 ad=0.311 as=0.622 pd=2.725 ps=5.45
 * bit 3 keeps the names that the margin benches read
-xmctn OUTN GTN3 STH3 VDD sky130_fd_pr__pfet_01v8 W=4.29 L=0.6 m=8 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
-xmctp OUTP GTP3 STH3 VDD sky130_fd_pr__pfet_01v8 W=4.29 L=0.6 m=8 ad=1.2441 as=1.2441 pd=9.16 ps=9.16
+xmctn OUTN GTN3 STH3 VDD sky130_fd_pr__pfet_01v8 W=2.145 L=0.6 nf=2 m=8 ad=0.311 as=0.622 pd=2.725 ps=5.45
+xmctp OUTP GTP3 STH3 VDD sky130_fd_pr__pfet_01v8 W=2.145 L=0.6 nf=2 m=8 ad=0.311 as=0.622 pd=2.725 ps=5.45
 
 * sign gates: VBPT on the selected side, else VDD
 xttnn GTN NEGB VBPT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -115,8 +115,8 @@ xup3 GTP3 TH3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 
 xmh SH VBP VDD VDD sky130_fd_pr__pfet_01v8 W=8.25 L=1 m=2 ad=2.3925 as=2.3925 pd=17.08 ps=17.08
 
 * steering cascodes, to OUTP when Q = 1
-xmhp OUTP GHP SH VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmhn OUTN GHN SH VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmhp OUTP GHP SH VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmhn OUTN GHN SH VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * dump when HYST_EN = 0
 xmhd VSS HYST_EN SH VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
