@@ -6,6 +6,11 @@
 * centre, and each takes relative_trials trials.
 * Bracket each element as compose NAME values (a) (b): unbracketed, "-1 -2" is read as one
 * expression, -3.
+* A trip point at 0.05 mV is 0.35 mV at the preamplifier's outputs, under the default
+* reltol's error on a 1.3 V node: with it the decisions about a trip point were not
+* monotonic in the input.
+.options reltol=1e-4
+
 .control
 let nsearch = length(s_lo)
 

@@ -51,7 +51,9 @@ xub3 G3 TH3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd
 * node shared by all 15 units sat low at low codes; the latch's reset kick lifted the
 * loads above it and charged it backwards, and one unit drained it too slowly for the
 * next decision.
-* W=4.29 a unit keeps the width, and so the load capacitance, of one shared W=64 pair.
+* W=2.145 a unit in two fingers about one drain: the 32 drains and their overlap set the
+* preamplifier's output time constant. The bias replica MP2 is halved with them, so the
+* units' vds stays that of the reference.
 * L=0.6 lifts the nodes 23 mV over L=0.5, which left the cascodes 16 mV of vds - vdsat
 * with 0.25 V across at ss_hot.
 xinegn NEGB TH_NEG VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -115,6 +117,7 @@ xup3 GTP3 TH3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 
 xmh SH VBP VDD VDD sky130_fd_pr__pfet_01v8 W=8.25 L=1 m=2 ad=2.3925 as=2.3925 pd=17.08 ps=17.08
 
 * steering cascodes, to OUTP when Q = 1
+* two fingers about one drain, for the output node's capacitance
 xmhp OUTP GHP SH VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmhn OUTN GHN SH VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 

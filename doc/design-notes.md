@@ -236,3 +236,69 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
     figures unchanged. The transient's largest step stays 10 ps: at tt, against a 5 ps run,
     10 ps moves tau and tau_m by 0.3 % and 20 ps moves tau_m by 9 % (scratch runs of
     the model bench at tt), though 20 ps would halve the run.
+
+## Channel as built
+
+37. **Floorplan and wire loads.** The channel's nets between the blocks were ideal wires,
+    and only the NOR latch carried wire loads. The floorplan below puts the five blocks
+    in one macro, the drawn cells at their drawn sizes and the others at a first
+    estimate, and each route's capacitance comes from Magic's figures for the kit
+    (`sky130A.tech`: met1 25.78 aF/um2 and 40.57 aF/um a side, met2 17.5 and 37.76,
+    met3 12.37 and 40.99, met3 sidewall 74 aF/um at 0.4 um), at 0.3 um width: 89, 81
+    and 86 aF/um to the substrate.
+
+    | Block | Size (um) | Place |
+    |---|---|---|
+    | bias | 35 x 25, estimate | left, bottom |
+    | preamp | 30.0 x 40.1, drawn | centre, bottom |
+    | strongarm | 13.4 x 28.6, drawn | right of the preamplifier |
+    | srlatch | 8 x 6, estimate | right of the StrongARM, level with its outputs |
+    | thdac | 60 x 30, estimate | above the preamplifier and the StrongARM |
+
+    | Net | Route | Load |
+    |---|---|---|
+    | OUTP, OUTN | 5 um up into the DAC and 45 um across to the StrongARM's gates, met3 side by side | 4.3 fF each, 3.7 fF between them |
+    | OUTP, OUTN in the DAC | drain buses along 16 cascodes a side, 40 um of met2 | 3.2 fF each |
+    | INP, INN | 15 um of met3 from the pins | 1.3 fF each |
+    | VBN | 25 um of met2 | 2.0 fF |
+    | VBP, VBPC | 35 um of met2 each | 2.8 fF each |
+    | S, R | 8 um of met1 | 0.7 fF each |
+    | OUT, QB | 30 um of met2 back to the DAC's steering, OUT 5 um more to its pin | 2.8 and 2.4 fF |
+    | CLK | 10 um of met3 | 0.9 fF |
+    | IBIAS | 5 um | 0.4 fF |
+
+    The loads between blocks are in `benches/wires.inc`. `make wired` writes
+    `build/wired/grulatch_wired.spice`, the channel of `cells/grulatch.spice` with these
+    loads, which every channel bench simulates; `cells/grulatch.spice` stays the bare
+    netlist that a layout is checked against. The DAC and the bias carry their own
+    internal estimates (gate lines, drain buses and reference nodes) in their cells.
+38. **Overload recovery lost to the wire loads.** With the clock buffer and the loads of
+    note 37, the preamplifier's output at the deciding edge after +-50 mV stood 0.94 mV
+    the right way at ss_hot, against 5.18 mV without the loads (`signoff sim
+    signoff/grulatch.toml recovery`, five corners, commit a478b0a and the working tree
+    before it). An overload swings the whole tail current into one load, and what is
+    left of that step at the next edge decides against a 2 mV input. The output time
+    constant had grown to 2.74 ns at ss_hot (`benches/settling.sp`). Of the output
+    node's capacitance, the DAC's 32 sign-cascode drains and their gate overlap were the
+    largest share after the preamplifier's own. Fix: the sign cascodes run at half the
+    width a unit (W=2.145), each in two fingers about one drain, and the steering
+    cascodes share their drain between two fingers too. The bias replica MP2 is halved
+    with the cascodes, so the units keep the reference's vds and the DAC's headroom
+    grows. The time constant is 2.32 ns and the margin 7.70 mV at ss_hot (commit
+    14a26a2). An earlier attempt with narrower cascodes alone, without the replica,
+    cost 0.71 LSB of threshold error at ff_cold. The DAC's layout must draw the shared
+    drains that these netlist areas assume.
+39. **The falling trip point at ff_hot was not monotonic in the input.** Decisions from
+    OUT = 1 at fixed inputs from -2.45 to -2.65 mV in 0.01 mV steps
+    (`benches/hysteresis_scan.sp`, at ff_hot) flipped back and forth over 0.2 mV when run
+    as the searches ran them, `tran 200p` at the default reltol of 1e-3: 0, 1, 0, 1, 1,
+    0 ... 1, 1, 0, 0, 0, 1, 1, 0 at commit 3293f75, and a lone 1 at -2.59 mV at commit
+    14a26a2. With a 20 ps or 50 ps largest step, or reltol 1e-4 at 200 ps, the same
+    trials fall monotonically, at -2.49 to -2.50 mV at commit 3293f75 and at -2.58 to
+    -2.59 mV at 14a26a2. The cause is the simulator's error, not the circuit: the
+    search resolves 0.05 mV at the input, 0.35 mV at the preamplifier's outputs, and
+    the default reltol allows about 1 mV of error on a 1.3 V node. The waveforms of the
+    preamplifier's outputs, S, R, Q and the steering gates of trials on either side of
+    a flip differ only in the timestep sequence. Fix: `benches/search.inc` sets reltol
+    to 1e-4 for every trip-point search. The hysteresis bench then takes 14 s of CPU a
+    run at ff_hot, and its widths at ff_hot and ss_hot move by +0.06 and -0.06 mV.
