@@ -297,8 +297,10 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
     trials fall monotonically, at -2.49 to -2.50 mV at commit 3293f75 and at -2.58 to
     -2.59 mV at 14a26a2. The cause is the simulator's error, not the circuit: the
     search resolves 0.05 mV at the input, 0.35 mV at the preamplifier's outputs, and
-    the default reltol allows about 1 mV of error on a 1.3 V node. The waveforms of the
-    preamplifier's outputs, S, R, Q and the steering gates of trials on either side of
-    a flip differ only in the timestep sequence. Fix: `benches/search.inc` sets reltol
+    the default reltol allows about 1 mV of error on a 1.3 V node. Read from the
+    trials' waveforms at the last deciding edge (commit 3293f75): the StrongARM set S,
+    R, S for preamplifier outputs of -0.11, -0.17 and -0.22 mV, and S, S, R for -0.64,
+    -0.68 and -0.74 mV, with the steering gates at the same levels in each. With reltol
+    1e-4 (commit 14a26a2) it sets S down to -0.41 mV and R from -0.47 mV. Fix: `benches/search.inc` sets reltol
     to 1e-4 for every trip-point search. The hysteresis bench then takes 14 s of CPU a
     run at ff_hot, and its widths at ff_hot and ss_hot move by +0.06 and -0.06 mV.
