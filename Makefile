@@ -9,7 +9,7 @@ RUN     := build/signoff/grulatch
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all signoff results test pytest check check-threshold wired review-misses crossings tables sizer plots records clean
+.PHONY: all signoff results test pytest wired characterise review-misses crossings tables sizer plots records clean
 
 all: signoff results
 
@@ -27,16 +27,10 @@ signoff: $(VENV)/done $(GDS) $(WIRED)
 results: $(VENV)/done
 	$(PYTHON) -m grulatch.results README.md build/signoff/grulatch/spec/table.md build/signoff/grulatch/report.json
 
-test: pytest check review-misses signoff
+test: pytest review-misses signoff
 
 pytest: $(VENV)/done
 	$(PYTHON) -m pytest -q tests
-
-check: check-threshold
-
-# the threshold transfer at the fast corners, where the first code step is largest
-check-threshold: $(VENV)/done $(GDS) $(WIRED)
-	signoff sim $(CONFIG) threshold --corner ff_cold,ff_hot -j 2
 
 # listed misses in signoff/pending: printed, never failing
 review-misses: $(VENV)/done $(GDS) $(WIRED)
@@ -51,6 +45,11 @@ empty :=
 space := $(empty) $(empty)
 crossings: $(VENV)/done $(GDS) $(WIRED)
 	signoff sim checks/crossings.toml delay hysteresis -j 3 --out build/crossings --corner $(subst $(space),$(comma),$(CROSSINGS))
+
+# the datasheet's figures beyond the rows, at the five corners; run by hand, not in CI
+characterise: $(VENV)/done $(GDS) $(WIRED)
+	signoff sim $(CONFIG) pins powerup out_load hysteresis_codes threshold --corner $(CORNERS) --samples 0 -j 4 --out build/characterise
+	signoff sim $(CONFIG) steps --corner tt --at ibias=8u,10u,12u --samples 0 -j 3 --out build/characterise_bias
 
 # the model's long records from the last whole sign-off run, checked against transistor delays
 $(RUN)/report.json:

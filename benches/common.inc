@@ -7,8 +7,9 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 
 * bias current, from its own bench supply
+.param ibias=10u
 vib VIB 0 {vdd}
-iib VIB IBIAS 10u
+iib VIB IBIAS {ibias}
 
 .include $ROOT/benches/clock.inc
 

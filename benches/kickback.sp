@@ -7,7 +7,7 @@ Grulatch kickback: disturbance at the input pins behind 2 kOhm, clocked copy aga
 vvd VD 0 pulse({amp} {amp*(1-2*alt)} 20n 100p 100p 19.9n 40n)
 .include $ROOT/benches/common.inc
 * idle copy
-iib2 VIB IBIAS2 10u
+iib2 VIB IBIAS2 {ibias}
 vclkoff CLKOFF 0 0
 rsp2 SP INP2 2k
 rsn2 SN INN2 2k

@@ -128,6 +128,13 @@ def post_hysteresis() -> None:
     emit("width_mv", up - down)
 
 
+def post_hysteresis_codes() -> None:
+    """width_p15_mv and width_m15_mv: the hysteresis at the end codes."""
+    up_p, down_p, up_m, down_m = _trips(4)
+    emit("width_p15_mv", up_p - down_p)
+    emit("width_m15_mv", up_m - down_m)
+
+
 HOLD_AGREEMENT_MV = 0.1
 
 
@@ -248,17 +255,21 @@ def post_steps() -> None:
 def post_kickback() -> None:
     """peak_mv: worst over the cases of the peak differential difference of the pin
     voltages of the clocked and the idle copy, over the settled window."""
-    cases = {}
+    cases, common = {}, {}
     for case in ("hold_pos", "hold_neg", "alternate", "alternate_nohyst"):
         w = read_raw(run_dir() / f"kick_{case}.raw",
                      need=["v(inp)", "v(inn)", "v(inp2)", "v(inn2)"])
         diff = (w["v(inp)"] - w["v(inn)"]) - (w["v(inp2)"] - w["v(inn2)"])
+        cm = (w["v(inp)"] + w["v(inn)"] - w["v(inp2)"] - w["v(inn2)"]) / 2
         # settled: from the 5th rising edge's cycle start (4 cycles of settling) on
         t0 = edge(4) - PERIOD / 2
         cases[case] = peak_abs(w.x, diff, t0, w.x[-1]) * 1e3
+        common[case] = peak_abs(w.x, cm, t0, w.x[-1]) * 1e3
         emit(f"peak_{case}_mv", cases[case])
     _, worst = worst_case(cases, "max")
     emit("peak_mv", worst)
+    # the common-mode kick at the pins, for the datasheet; no row bounds it
+    emit("peak_common_mv", worst_case(common, "max")[1])
 
 
 def post_recovery() -> None:
@@ -293,6 +304,44 @@ def post_current() -> None:
     emit("out_toggles", n)
 
 
+# the OUT load bench's added loads, fF, in the order of its runs
+OUT_LOADS_FF = (0, 50, 100, 200, 500)
+
+
+def post_out_load() -> None:
+    """delay_ns at each added load on OUT, the worse of the rising and falling output."""
+    for k, load in enumerate(OUT_LOADS_FF):
+        d = channel_delays(run_dir() / f"out_load_{k}.raw", vdd())
+        emit(f"delay_{load}ff_ns", max(d.values()) * 1e9)
+
+
+def post_powerup() -> None:
+    """OUT's level as VDD passes its 90 % point, and the time from there (negative:
+    before it) to the first rising edge from which every decision to the end of the
+    run is correct, with VDD at that edge."""
+    w = read_raw(run_dir() / "powerup.raw", need=["v(vdd)", "v(clk)", "v(out)", "v(vd)"])
+    t, supply = w.x, w["v(vdd)"]
+    target = vdd()
+    up = crossings(t, supply, 0.9 * target, "rise")
+    if up.size == 0:
+        raise MeasurementError("VDD never reaches 90 % of its final value")
+    t90 = float(up[0])
+    edges = crossings(t, w["v(clk)"], target / 2, "rise")
+    edges = edges[edges < t[-1] - PERIOD]
+    if edges.size == 0:
+        raise MeasurementError("no whole clock cycle in the run")
+    good = [check_decisions(t, w["v(clk)"], w["v(out)"], w["v(vd)"], target, [e], PERIOD).correct
+            for e in edges]
+    last_bad = max((k for k, g in enumerate(good) if not g), default=-1)
+    if last_bad == len(good) - 1:
+        raise MeasurementError("the last decision of the run is wrong")
+    first = float(edges[last_bad + 1])
+    emit("out_at_90pct_v", float(np.interp(t90, t, w["v(out)"])))
+    emit("first_valid_ns", (first - t90) * 1e9)
+    emit("vdd_at_first_valid_v", float(np.interp(first, t, supply)))
+    emit("wrong_after_90pct", sum(1 for e, g in zip(edges, good) if e >= t90 and not g))
+
+
 POSTS = {
     "delay": post_delay,
     "delay_overdrive": post_delay_overdrive,
@@ -305,6 +354,9 @@ POSTS = {
     "recovery": post_recovery,
     "hysteresis_hold": post_hysteresis_hold,
     "steps": post_steps,
+    "powerup": post_powerup,
+    "out_load": post_out_load,
+    "hysteresis_codes": post_hysteresis_codes,
 }
 
 
