@@ -59,8 +59,8 @@ while s < nsearch
     end
   end
 
-  * OUT is read 18 ns after the last deciding edge; a trial away from both rails is -1
-  let tstop = 28e-9 + 20e-9 * s_hold[s]
+  * OUT is read 8 ns after the last deciding edge; a trial away from both rails is -1
+  let tstop = 18e-9 + 20e-9 * s_hold[s]
   let k = 0
   while k < nt
     let mid = (lo + hi) / 2
