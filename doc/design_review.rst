@@ -6,8 +6,9 @@ for none, the test or run that covers it, and its status. Cases R1 to R8 and the
 recovery come from the review of the plan, before any circuit existed. T1 comes from the
 review of the first cut's threshold check. The cases from D1 on come from the review of
 the first cut as a whole, which asked for the corners and the mismatch to be closed and
-the core to be drawn. M1 and M2 came up while the behavioural model was built. A figure
-names the run that made it.
+the core to be drawn. M1 and M2 came up while the behavioural model was built. The cases
+from B1 on come from the review of the built channel, its drawn cells, its model and its
+datasheet. A figure names the run that made it.
 
 Runs
 ----
@@ -50,6 +51,18 @@ Runs
    * - cpu-11
      - ``grulatch.cputime.run`` of the model and delay_overdrive benches at tt and ss_hot
        at commit 53a5f33, one run at a time.
+   * - cmp-12
+     - ``signoff sim signoff/grulatch.toml BENCH --corner C`` at commit a478b0a (clock
+       buffer and wire loads, the DAC as before) and at commit 14a26a2 (the DAC's
+       cascodes repaired), both with the searches at the default reltol, before and
+       after the recovery repair.
+   * - scan-12
+     - ``benches/hysteresis_scan.sp`` at ff_hot, fixed trials from -2.45 to -2.65 mV in
+       0.01 mV steps, at commits 3293f75 and 14a26a2, with the searches' 200 ps step at
+       reltol 1e-3 and 1e-4, and with 20 ps and 50 ps steps.
+   * - sim-12
+     - ``signoff sim signoff/grulatch.toml BENCH --corner C`` on the working tree between
+       commits a478b0a and the commit of run-12, one bench at a time.
 
 Cases
 -----

@@ -7,23 +7,23 @@ decision held for a full clock cycle. It decides correctly on +-2 mV at 50 MHz o
 1.62 to 1.98 V and -40 to 125 C, with an untrimmed input offset sigma of at most 2 mV,
 from one 10 uA bench current.
 
-## Blocks
+```
+            2 kOhm                                    thdac (PMOS current DAC)
+ bridge ---/\/\/---+ INP                 TH_NEG TH[3:0] ---+   HYST_EN ---+
+ (bench)           |   +---------+ OUTP                     v              v
+            2 kOhm |   | preamp  |------+----------->+-----------+  +------------+
+ bridge ---/\/\/---+-->| lvt pair|      |  injects   | strongarm |S | srlatch    |--+--> OUT
+                   INN | R loads |------+----------->| NMOS in,  |->| NOR S-R    |  |
+                       | tail    | OUTN              | PMOS reset|R |            |  |
+                       +----+----+                   +-----^-----+  +-----+------+  |
+                            | VBN                          | CLK          | Q, QB   |
+             IBIAS --> bias (NMOS and PMOS cascode mirrors) |  VBP, VBPC -> thdac <--+
+```
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the block diagram, the pins,
-the operating conditions and the characteristics over the five corners.
-
-| Block | File | What it does |
-|---|---|---|
-| bias | `cells/bias.spice` | cascode mirrors that make every bias from the one bench current |
-| preamp | `cells/preamp.spice` | nfet_01v8_lvt pair, res_high_po loads, one-device tail, gain near 7, neutralised against kickback |
-| thdac | `cells/thdac.spice` | binary PMOS current DAC into the loads (threshold) and a steered hysteresis current |
-| strongarm | `cells/strongarm.spice` | StrongARM latch with NMOS inputs and PMOS reset; each output PMOS is sourced from the opposite latch output, so S and R are never high together |
-| srlatch | `cells/srlatch.spice` | NOR set-reset latch holding the decision for the cycle |
-| grulatch | `cells/grulatch.spice` | the channel, the five blocks connected |
-
-The preamplifier and the StrongARM are drawn by `layout/preamp.py` and
-`layout/strongarm.py` and simulated extracted in every channel row. The bias, the DAC and
-the NOR latch are simulated as schematics with estimated wire loads.
+The preamplifier amplifies the input about seven times. The DAC adds a current into one
+load, which shifts the trip point by the current over the pair's gm; the held decision
+steers the hysteresis current to the side that keeps it. The StrongARM decides on the
+rising CLK edge and the NOR latch holds the decision for the cycle.
 
 ## Results
 
@@ -83,6 +83,30 @@ the same `make`, both SIGNOFF PASS:
 
 ![preamp](doc/preamp.png) ![strongarm](doc/strongarm.png)
 
+## Blocks
+
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the operating
+conditions, the characteristics over the five corners and what an integrator needs.
+
+| Block | File | What it does |
+|---|---|---|
+| bias | `cells/bias.spice` | cascode mirrors that make every bias from the one bench current |
+| preamp | `cells/preamp.spice` | nfet_01v8_lvt pair, res_high_po loads, one-device tail, gain near 7, neutralised against kickback |
+| thdac | `cells/thdac.spice` | binary PMOS current DAC into the loads (threshold) and a steered hysteresis current |
+| strongarm | `cells/strongarm.spice` | StrongARM latch with NMOS inputs and PMOS reset; each output PMOS is sourced from the opposite latch output, so S and R are never high together |
+| srlatch | `cells/srlatch.spice` | NOR set-reset latch holding the decision for the cycle |
+| grulatch | `cells/grulatch.spice` | the channel, the five blocks connected |
+
+The preamplifier and the StrongARM are drawn by `layout/preamp.py` and
+`layout/strongarm.py` and simulated extracted in every channel row. The bias, the DAC and
+the NOR latch are simulated as schematics with estimated wire loads inside each cell. The
+wires between the blocks carry the channel floorplan's estimates, listed in
+`benches/wires.inc`: `make wired` adds them to `cells/grulatch.spice` in
+`build/wired/grulatch_wired.spice`, which every channel bench simulates, and
+`cells/grulatch.spice` stays the bare netlist. Every channel bench takes CLK from a
+sky130_fd_sc_hd__clkbuf_2 on its own supply and times each delay from CLK at the
+channel's pin.
+
 ## Set-up and use
 
 The project needs, on the PATH, ngspice, Magic, netgen, KLayout and `signoff`, the
@@ -109,10 +133,13 @@ One bench at one corner, while designing:
 
 ## Own checks
 
-`make check` runs benches beyond the rows and fails on a miss: the first decision after
-an overload (`benches/recovery.sp`, five corners), and the threshold transfer at ff_cold
-and ff_hot, held to the rows' limits (`benches/threshold.sp`). `make review-misses` runs the benches
-whose misses are listed in `signoff/pending`, prints them, and never fails.
+Rows of the project's own in `signoff/grulatch.toml` hold what the specification's rows
+leave open: the overload recovery margin at every corner, the threshold transfer and the
+DAC's headroom at the fast corners, the hysteresis and code steps in mismatch, the
+model's regeneration time constant and the supply current at every corner.
+`make review-misses` runs the benches whose misses are listed in `signoff/pending`,
+prints them, and never fails. `make characterise` runs the datasheet's benches beyond
+the rows at the five corners.
 `doc/design_review.rst` holds each design-review case with its severity, fix and test, and
 `doc/design-notes.md` each design failure met, with its cause and fix.
 
