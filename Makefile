@@ -57,13 +57,16 @@ $(RUN)/report.json:
 	$(MAKE) signoff
 
 RECORDS := doc/records/s_curve.csv doc/records/metastability.csv doc/records/delay_checks.csv \
-	doc/records/summary.csv
+	doc/records/near_trip.csv doc/records/summary.csv
 
 records: $(RECORDS)
 
+# the noise on the schematic cells: the extracted preamplifier's netlist reads low (pending
+# row pex-tied-junctions)
 $(RECORDS) &: $(RUN)/report.json grulatch/records.py grulatch/model.py $(VENV)/done $(GDS) $(WIRED)
-	signoff sim $(CONFIG) delay_overdrive --corner $(CORNERS) -j 3 --out build/records/transistors
-	$(PYTHON) -m grulatch.records $(RUN) build/records/transistors doc/records
+	signoff sim $(CONFIG) model_noise --corner $(CORNERS) -j 2 --schematic --out build/records/noise
+	signoff sim $(CONFIG) near_trip --corner ss_cold --out build/records/near_trip
+	$(PYTHON) -m grulatch.records $(RUN) build/records/noise build/records/near_trip doc/records
 
 tables: $(VENV)/done
 	$(PYTHON) -m grulatch.gmid --out $(TABLES)

@@ -18,7 +18,7 @@ from matplotlib.lines import Line2D
 from matplotlib.ticker import FuncFormatter
 
 from grulatch import model
-from grulatch.modelbench import DELAY_CASES, LAW_RANGE, TAIL_RANGE
+from grulatch.modelbench import CHANNEL_CASES
 from grulatch.rawfile import RawFileError, read_raw
 from grulatch.results import RunError, row_values, run_name
 
@@ -29,7 +29,7 @@ THRESHOLD_CODES = (-15, -8, -4, -2, -1, 0, 1, 2, 4, 8, 15)
 SIZE_IN = (6.4, 4.0)
 DPI = 100
 SMALL = 7
-FLOOR_UNRESOLVED = 1e-30
+FLOOR_DECADES = -60.0
 PLAIN = FuncFormatter(lambda x, _: f"{x:g}")
 
 
@@ -186,45 +186,40 @@ def delay_overdrive(run: Path, name: str) -> Figure:
     fig, ax = new_figure(name)
     for corner in CORNERS:
         p, extra, path = model_run(run, corner)
-        od = series(extra, ("strongarm_points", "overdrive_v"), path)
+        v = series(extra, ("strongarm_points", "overdrive_v"), path)
         delay = series(extra, ("strongarm_points", "delay_s"), path)
-        if od.shape != delay.shape:
-            raise PlotError(f"{path}: overdrives and delays differ in number")
+        rising = series(extra, ("strongarm_points", "rising"), path).astype(bool)
+        if not v.shape == delay.shape == rising.shape:
+            raise PlotError(f"{path}: overdrives, delays and directions differ in number")
         color = COLORS[corner]
-        for rising, marker, style in ((True, "^", "-"), (False, "v", "--")):
-            sel = od > 0 if rising else od < 0
-            if not np.any(sel):
-                raise PlotError(f"{path}: no point with OUT {'rising' if rising else 'falling'}")
-            x = np.abs(od[sel])
-            ax.plot(x * 1e3, delay[sel] * 1e9, marker, color=color, ms=4, mfc="none")
-            # the law over its fitted range, the tail below it
-            x = np.geomspace(*LAW_RANGE, 60)
-            v = x if rising else -x
-            ax.plot(x * 1e3, model.regeneration_delay(v, p, rising) * 1e9, style,
-                    color=color, lw=0.8)
-        x = np.geomspace(*TAIL_RANGE, 30)
-        ax.plot(x * 1e3, model.tail_delay(0.5 * (p.vos_rise + p.vos_fall) + x, p) * 1e9, ":",
-                color=color, lw=1.0)
+        for up, marker, style in ((True, "^", "-"), (False, "v", "--")):
+            if not np.any(rising == up):
+                raise PlotError(f"{path}: no point with OUT {'rising' if up else 'falling'}")
+            od = v[rising == up] - p.vos_rise if up else p.vos_fall - v[rising == up]
+            ax.plot(od * 1e3, delay[rising == up] * 1e9, marker, color=color, ms=4, mfc="none")
+            x = np.geomspace(1e-6, 0.1, 80)
+            ax.plot(x * 1e3, model.law_delay(x, p.t0_rise if up else p.t0_fall, p) * 1e9,
+                    style, color=color, lw=0.8)
 
-        # the channel at 1 mV, placed at the StrongARM input that the model gives it
-        for case, (before, now, since) in DELAY_CASES.items():
+        # the channel's decisions, placed at the StrongARM overdrive that the model gives them
+        for case, (before, now, since) in CHANNEL_CASES.items():
             t = series(extra, ("channel_delay_s", "transistors", case), path)
             v_sa = model.preamp_output(now, before, since, p)
-            ax.plot(abs(v_sa) * 1e3, float(t) * 1e9, "*", color=color, mec="black",
-                    mew=0.5, ms=9)
+            od = v_sa - p.vos_rise if now > before else p.vos_fall - v_sa
+            ax.plot(od * 1e3, float(t) * 1e9, "*", color=color, mec="black", mew=0.5, ms=8)
 
     ax.set_xscale("log")
     ax.xaxis.set_major_formatter(PLAIN)
-    ax.set_xlabel("|overdrive| at the StrongARM input (mV)", fontsize=SMALL + 1)
+    ax.set_xlabel("overdrive beyond the trip point at the StrongARM input (mV)",
+                  fontsize=SMALL + 1)
     ax.set_ylabel("clock edge to OUT (ns)", fontsize=SMALL + 1)
     ax.set_title("StrongARM and NOR latch delay against overdrive", fontsize=SMALL + 2)
     key = [Line2D([], [], ls="none", marker="^", mfc="none", color="0.3", label="OUT rising"),
            Line2D([], [], ls="none", marker="v", mfc="none", color="0.3", label="OUT falling"),
            Line2D([], [], color="0.3", lw=0.8, label="model law, rising"),
            Line2D([], [], color="0.3", lw=0.8, ls="--", label="model law, falling"),
-           Line2D([], [], color="0.3", lw=1.0, ls=":", label="metastable tail"),
-           Line2D([], [], ls="none", marker="*", color="0.6", mec="black", mew=0.5, ms=9,
-                  label="channel at 1 mV input")]
+           Line2D([], [], ls="none", marker="*", color="0.6", mec="black", mew=0.5, ms=8,
+                  label="channel at 0.3, 1, 10 mV")]
     # the key beside the axes: the five corners' curves fill them
     fig.subplots_adjust(right=0.76)
     two_legends(ax, CORNERS, key, {"loc": "upper left", "bbox_to_anchor": (1.01, 1)},
@@ -246,7 +241,7 @@ def s_curve(records: Path, name: str) -> Figure:
     ax.set_ylim(-0.02, 1.02)
     ax.set_xlabel("differential input (mV)", fontsize=SMALL + 1)
     ax.set_ylabel("P(OUT = 1)", fontsize=SMALL + 1)
-    ax.set_title("S-curve: one channel and the population", fontsize=SMALL + 2)
+    ax.set_title("S-curve of the model: one channel and the population", fontsize=SMALL + 2)
     key = [Line2D([], [], color="0.3", label="one channel"),
            Line2D([], [], color="0.3", ls="--", label="population")]
     two_legends(ax, corners, key, {"loc": "upper left"}, {"loc": "lower right"})
@@ -255,7 +250,7 @@ def s_curve(records: Path, name: str) -> Figure:
 
 def metastability(records: Path, name: str) -> Figure:
     path = records / "metastability.csv"
-    rec = read_record(path, ("corner", "time_ns", "input_uv", "p_unresolved"), name)
+    rec = read_record(path, ("corner", "time_ns", "input_uv", "log10_p_unresolved"), name)
     fig, ax = new_figure(name)
     corners = [c for c in CORNERS if c in set(rec["corner"])]
     inputs = sorted(set(rec["input_uv"]))
@@ -265,15 +260,14 @@ def metastability(records: Path, name: str) -> Figure:
                         f"{len(styles)} line styles of one plot")
     for corner in corners:
         for level, style in zip(inputs, styles):
-            sel = ((rec["corner"] == corner) & (rec["input_uv"] == level)
-                   & (rec["p_unresolved"] > 0))
+            sel = (rec["corner"] == corner) & (rec["input_uv"] == level)
             order = np.argsort(rec["time_ns"][sel])
-            ax.plot(rec["time_ns"][sel][order], rec["p_unresolved"][sel][order], style,
+            ax.plot(rec["time_ns"][sel][order], rec["log10_p_unresolved"][sel][order], style,
                     color=COLORS[corner], lw=1)
-    ax.set_yscale("log")
-    # probabilities far below one failure in 1e9 years would only squeeze the plot
-    low = rec["p_unresolved"][rec["p_unresolved"] > 0].min(initial=1.0)
-    ax.set_ylim(max(low, FLOOR_UNRESOLVED) / 3, 3)
+    # decades far below one failure in 1e9 years would only squeeze the plot
+    low = rec["log10_p_unresolved"].min(initial=0.0)
+    ax.set_ylim(max(low, FLOOR_DECADES) - 2, 2)
+    ax.yaxis.set_major_formatter(FuncFormatter(lambda x, _: f"1e{x:g}"))
     ax.set_xlabel("time after the clock edge (ns)", fontsize=SMALL + 1)
     ax.set_ylabel("probability unresolved", fontsize=SMALL + 1)
     ax.set_title("Metastability: decisions unresolved after the edge", fontsize=SMALL + 2)

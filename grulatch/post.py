@@ -75,24 +75,33 @@ def post_delay() -> None:
     emit("delay_ns", worst * 1e9)
 
 
-# the delay-against-overdrive bench's timed edges: edge, input before, input at the edge
-OVERDRIVE_EDGES = ((1, -10.0, 0.3), (3, 10.0, -0.3), (5, -10.0, 1.0), (7, 10.0, -1.0),
-                   (9, -10.0, 10.0), (11, 10.0, -10.0))
+# the delay-against-overdrive bench's timed edges: edge, input before, input at the edge,
+# mV; 1 mV after 10 mV the other way as in the delay bench
+OVERDRIVE_EDGES = ((1, -10.0, 1.0), (3, 10.0, -1.0), (4, -1.0, 0.3), (5, 0.3, -0.3),
+                   (6, -0.3, 10.0), (7, 10.0, -10.0))
 
 
 def overdrive_name(mv: float) -> str:
     return f"delay_{'m' if mv < 0 else 'p'}{abs(mv):g}".replace(".", "")
 
 
-def post_delay_overdrive() -> None:
-    """Delay at each timed edge; each must show exactly one OUT crossing."""
-    w = read_raw(run_dir() / "delay_overdrive.raw", need=["v(clk)", "v(out)"])
+def overdrive_delays(raw: Path, vdd_v: float) -> dict[str, float]:
+    """Delay at each timed edge of the delay-against-overdrive bench, by name; each must
+    show exactly one OUT crossing."""
+    w = read_raw(raw, need=["v(clk)", "v(out)"])
     t, clk, out = w.x, w["v(clk)"], w["v(out)"]
+    found = {}
     for k, _, mv in OVERDRIVE_EDGES:
-        d = delay_after_edge(t, clk, out, vdd(), edge(k), PERIOD)
+        d = delay_after_edge(t, clk, out, vdd_v, edge(k), PERIOD)
         if d.crossings != 1:
             raise MeasurementError(f"OUT crossed VDD/2 {d.crossings} times at {mv:+g} mV")
-        emit(overdrive_name(mv) + "_ns", d.delay * 1e9)
+        found[overdrive_name(mv)] = d.delay
+    return found
+
+
+def post_delay_overdrive() -> None:
+    for name, delay in overdrive_delays(run_dir() / "delay_overdrive.raw", vdd()).items():
+        emit(name + "_ns", delay * 1e9)
 
 
 def post_decisions() -> None:
@@ -293,6 +302,40 @@ def post_current() -> None:
     emit("out_toggles", n)
 
 
+# the near-trip bench: 13 trials over +-0.05 mV, the decision at edge 1
+NEAR_TRIP_TRIALS = 13
+NEAR_TRIP_RESOLUTION_MV = 0.1 / 2 ** NEAR_TRIP_TRIALS
+
+
+def near_trip_delays(folder: Path, vdd_v: float) -> tuple[float, list[tuple[float, float]]]:
+    """The rising trip point (V) from the bisection's trials, and each trial that set OUT
+    as (input beyond the trip point, V; delay, s)."""
+    records = read_trials(folder / "near_trip.trials")
+    if sorted(records) != [0] or len(records[0]) != NEAR_TRIP_TRIALS:
+        raise MeasurementError(f"expected one bisection of {NEAR_TRIP_TRIALS} trials")
+    trip = trip_from_trials(records[0], NEAR_TRIP_RESOLUTION_MV).trip * 1e-3
+    timed = []
+    for k, (mv, d) in enumerate(records[0]):
+        if d != 1:
+            continue
+        w = read_raw(folder / f"near_trip_{k}.raw", need=["v(clk)", "v(out)"])
+        found = delay_after_edge(w.x, w["v(clk)"], w["v(out)"], vdd_v, edge(1), PERIOD)
+        if found.crossings != 1:
+            raise MeasurementError(f"trial {k}: OUT crossed VDD/2 {found.crossings} times")
+        timed.append((mv * 1e-3 - trip, found.delay))
+    return trip, timed
+
+
+def post_near_trip() -> None:
+    """trip_uv and, for each trial that set OUT, its input beyond the trip point and its
+    delay, nearest last."""
+    trip, timed = near_trip_delays(run_dir(), vdd())
+    emit("trip_uv", trip * 1e6)
+    for n, (beyond, delay) in enumerate(sorted(timed, reverse=True)):
+        emit(f"beyond_{n}_uv", beyond * 1e6)
+        emit(f"delay_{n}_ns", delay * 1e9)
+
+
 POSTS = {
     "delay": post_delay,
     "delay_overdrive": post_delay_overdrive,
@@ -305,6 +348,7 @@ POSTS = {
     "recovery": post_recovery,
     "hysteresis_hold": post_hysteresis_hold,
     "steps": post_steps,
+    "near_trip": post_near_trip,
 }
 
 

@@ -33,17 +33,19 @@ def write_noise_raw(path: Path, gain: float) -> None:
 
 def write_model(folder: Path, corner: str) -> None:
     folder.mkdir(parents=True)
-    p = model.Params(corner=corner, vdd=1.8, gain=7.3, tau_pre=1.2e-9, tau_in=0.7e-9,
-                     vos_pre=0.0, noise_in=170e-6, tau_r=80e-12, t0_rise=0.7e-9,
-                     t0_fall=0.65e-9, vos_rise=50e-6, vos_fall=40e-6, tau_m=120e-12,
-                     t0_m=0.5e-9, kick_sa=0.017, rev_coupling=0.005)
+    p = model.Params(corner=corner, vdd=1.8, gain=7.3, tau_pre=2.0e-9, tau_in=0.7e-9,
+                     tau_zero=-0.2e-9, vos_pre=0.0, noise_in=170e-6, tau_far=50e-12,
+                     tau_m=120e-12, v_tail=1e-3, t0_rise=0.7e-9, t0_fall=0.65e-9,
+                     vos_rise=50e-6, vos_fall=40e-6, kick_sa=0.017, rev_coupling=0.005)
     ods = [x for lv in (0.1e-3, 0.3e-3, 1e-3, 3e-3, 10e-3) for x in (lv, -lv)]
     delays = [float(model.regeneration_delay(v, p, v > 0)) for v in ods]
+    cases = ("delay_p1", "delay_m1", "delay_p03", "delay_m03", "delay_p10", "delay_m10")
     model.save_params(folder / "model.json", p, {
-        "strongarm_points": {"overdrive_v": ods, "delay_s": delays, "decided_against_v": []},
-        "fit": {"max_overdrive_v": 10e-3, "rms_s": 1e-12},
-        "channel_delay_s": {"transistors": {"rise": 1.1e-9, "fall": 1.05e-9},
-                            "model": {"rise": 1.08e-9, "fall": 1.02e-9}},
+        "strongarm_points": {"overdrive_v": ods, "delay_s": delays,
+                             "rising": [v > 0 for v in ods]},
+        "fit": {"law_rms_s": 1e-12},
+        "channel_delay_s": {"transistors": {c: 1.1e-9 for c in cases},
+                            "model": {c: 1.08e-9 for c in cases}},
     })
     write_noise_raw(folder / "model_preamp_noise.raw", p.gain)
     (folder / "header.spice").write_text(f"* {corner}\n.temp {TEMPS[corner]}\n")
