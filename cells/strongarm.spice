@@ -11,10 +11,24 @@ XM2 Y IN T VSS sky130_fd_pr__nfet_01v8 W=16 L=0.3 nf=4 ad=2.32 as=4.06 pd=17.16 
 
 * cross-coupled pairs
 * minimum length for regeneration against the drawn wiring, width for the offset
-XM3 DP DN X VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM4 DN DP Y VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM5 DP DN VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM6 DN DP VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* four fingers a device, each its own instance as Magic extracts it: W=8 nf=4 takes
+* another model bin, 15 % stronger at tt and with a negative Eta0 at ff
+XM3A DP DN X VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XM3B DP DN X VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XM3C DP DN X VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XM3D DP DN X VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XM4A DN DP Y VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XM4B DN DP Y VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XM4C DN DP Y VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XM4D DN DP Y VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XM5A DP DN VDD VDD sky130_fd_pr__pfet_01v8 W=1.25 L=0.15 ad=0.18125 as=0.3625 pd=1.54 ps=3.08
+XM5B DP DN VDD VDD sky130_fd_pr__pfet_01v8 W=1.25 L=0.15 ad=0.18125 as=0.3625 pd=1.54 ps=3.08
+XM5C DP DN VDD VDD sky130_fd_pr__pfet_01v8 W=1.25 L=0.15 ad=0.18125 as=0.3625 pd=1.54 ps=3.08
+XM5D DP DN VDD VDD sky130_fd_pr__pfet_01v8 W=1.25 L=0.15 ad=0.18125 as=0.3625 pd=1.54 ps=3.08
+XM6A DN DP VDD VDD sky130_fd_pr__pfet_01v8 W=1.25 L=0.15 ad=0.18125 as=0.3625 pd=1.54 ps=3.08
+XM6B DN DP VDD VDD sky130_fd_pr__pfet_01v8 W=1.25 L=0.15 ad=0.18125 as=0.3625 pd=1.54 ps=3.08
+XM6C DN DP VDD VDD sky130_fd_pr__pfet_01v8 W=1.25 L=0.15 ad=0.18125 as=0.3625 pd=1.54 ps=3.08
+XM6D DN DP VDD VDD sky130_fd_pr__pfet_01v8 W=1.25 L=0.15 ad=0.18125 as=0.3625 pd=1.54 ps=3.08
 
 * reset switches
 XM7 DP CLK VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -4,51 +4,92 @@ import klayout.db as db
 
 from sky130 import *
 
-# sizes in nm, as in cells/strongarm.spice
-PAIR_W = 4000
-PAIR_FINGERS = 4
-PAIR_L = 300
-TAIL_W = 2800
-TAIL_L = 600
-CROSS_N = (8000, 150)
-CROSS_P = (5000, 150)
+# sizes in nm, as in cells/strongarm.spice: finger width, length
+PAIR = (4000, 300)
+CROSS_N = (2000, 150)
+CROSS_P = (1250, 150)
+TAIL = (2800, 600)
 RESET = (500, 150)
 INVERTER_N = (500, 150)
 INVERTER_P = (1500, 150)
 
-BUS = 260
-PAD = 370
-RAIL = 400
-PAD_GAP = 450
+STRIP = SOURCE_DRAIN
+PAD = 330
+NEAR = 450
+BAR = 260
+RING_GAP = 400
 
-# rows, bottom to top
-RING_BOTTOM = 0
-TAIL_Y = 1000
-TAIL_STRIP = 400
-T_BAR_Y = TAIL_Y + 2 * TAIL_STRIP + TAIL_L - TAIL_STRIP // 2
-GATE_BAR_Y = 2600
-PAIR_Y = 3300
-STUB_Y = PAIR_Y + PAIR_W + 1000
-ROW_N = STUB_Y + 700
-LEVEL = [ROW_N + CROSS_N[0] + 1100 + 600 * k for k in range(6)]
-CROSS_A, CROSS_B, DN2, S, DP, CLOCK = range(6)
-ROW_P = LEVEL[CLOCK] + 600 + PAD_GAP
-NTAP_Y = ROW_P + max(CROSS_P[0], INVERTER_P[0]) + 550
+# Each matched island is two fingers around their drain. The left half holds one island
+# of each device, one row above the other, and the right half mirrors it with the
+# devices swapped, so both devices of a pair share their centroid on the axis.
+CENTRE = 1320
+CROSS_GAP = 2 * CENTRE - (3 * STRIP + 2 * CROSS_N[1])
+
+
+def island_half(length):
+    return STRIP * 3 // 2 + length
+
+
+def dummy_width(length):
+    return 2 * STRIP + length
+
 
 # columns of the left half, x in nm; the right half mirrors them
-RING_X = -4700
-M3_X = -1175
-MIN_X = -2885
-M7_X = -1175
-M9_X = -2355
-MIP_X = -4225
-M5_X = -6025
-INNER_PAD = -400
-MIN_PAD = -3200
-M9_PAD = -2700
-MIP_PAD = -4840
-M5_PAD = -6040
-NTAP_END = -6400
+DP_X = -CENTRE
+INNER_X = -CENTRE + 2 * (STRIP + CROSS_N[1])
+OUTER_X = -(CENTRE + max(island_half(CROSS_N[1]), island_half(CROSS_P[1])) + 315)
+S_X = OUTER_X - (STRIP + INVERTER_P[1])
+VDD_OUTER = -CENTRE - (STRIP + CROSS_P[1])
+VDD_INNER = -CENTRE + (STRIP + CROSS_P[1])
+RESET_VDD = -CENTRE + STRIP + RESET[1]
+PAIR_STRIPS = [-CENTRE - (STRIP + PAIR[1]), -CENTRE, -CENTRE + (STRIP + PAIR[1])]
+UPPER_GATE_X = -1500
+LOWER_GATE_X = -900
+INPUT_PORT = -2400
+DUMMY_GAP = 650
+
+
+def dummy_centre(size):
+    # its gate contact 640 nm clear of those on the outer column for the npc spacing,
+    # whichever row sets that column
+    beside = CENTRE + island_half(size[1]) + DUMMY_GAP + dummy_width(size[1]) // 2
+    return max(beside, -OUTER_X + 640)
+
+
+RING_IN = max(dummy_centre(size) + dummy_width(size[1]) // 2 for size in (PAIR, CROSS_N, CROSS_P)) + RING_GAP
+RING_OUT = RING_IN + TAP_WIDTH
+CLOCK_X = -(RING_IN + TAP_WIDTH // 2)
+
+# rows, bottom to top
+TAIL_Y = 900
+TAIL_STRIP = 400
+TAIL_TOP = TAIL_Y + 2 * TAIL_STRIP + TAIL[1]
+T_BAR_Y = TAIL_TOP - TAIL_STRIP // 2
+PAIR2_Y = TAIL_TOP + 400
+PAIR2_TOP = PAIR2_Y + PAIR[0]
+LOW_Y = PAIR2_TOP + NEAR
+HIGH_Y = LOW_Y + 1880
+PAIR1_Y = HIGH_Y + NEAR
+PAIR1_TOP = PAIR1_Y + PAIR[0]
+X_JOG_Y = PAIR1_TOP + 300
+N2_Y = X_JOG_Y + 3230
+PAD_Y = N2_Y - 275
+N2_TOP = N2_Y + CROSS_N[0]
+N1_Y = N2_TOP + 1070
+N1_TOP = N1_Y + CROSS_N[0]
+MIN_Y = N1_TOP + 725
+PTAP_Y = MIN_Y + 2 * STRIP + INVERTER_N[1] + 305
+NWELL_Y = PTAP_Y + TAP_WIDTH + 300
+NTAP_Y = NWELL_Y + 180
+RESET_Y = NTAP_Y + TAP_WIDTH + 730
+RESET_TOP = RESET_Y + INVERTER_P[0]
+P2_Y = RESET_TOP + 960
+P2_TOP = P2_Y + CROSS_P[0]
+P1_Y = P2_TOP + 960
+P1_TOP = P1_Y + CROSS_P[0]
+DN_JOG_Y = P1_TOP + 300
+NTAP_TOP = P1_TOP + 600
+TOP = NTAP_TOP + TAP_WIDTH
 
 
 class MirroredCell(Cell):
@@ -57,180 +98,342 @@ class MirroredCell(Cell):
         self.rect(layer, x0, y0, x1, y1)
         self.rect(layer, -x0, y0, -x1, y1)
 
-    def square(self, layer, x, y, size, mirror=True):
-        draw = self.pair if mirror else self.rect
-        draw(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+    def draw(self, mirror):
+        return self.pair if mirror else self.rect
 
 
-def strip(c, x, bottom, top, mirror=True):
-    draw = c.pair if mirror else c.rect
+def strip(c, x, bottom, top, metal=None, mirror=True):
+    # contacts along a source or drain, and met1 over the part given by metal
+    draw = c.draw(mirror)
     starts = cuts(bottom, top, CONTACT, CONTACT_SPACE, 60)
     for y in starts:
         draw(LICON, x - CONTACT // 2, y, x + CONTACT // 2, y + CONTACT)
-    li_bottom, li_top = starts[0] - 80, starts[-1] + CONTACT + 80
-    draw(LI, x - CONTACT // 2, li_bottom, x + CONTACT // 2, li_top)
-    for y in cuts(li_bottom, li_top, CONTACT, MCON_SPACE, 60):
-        draw(MCON, x - CONTACT // 2, y, x + CONTACT // 2, y + CONTACT)
-    draw(MET1, x - STRIP_MET1 // 2, li_bottom, x + STRIP_MET1 // 2, li_top)
+    draw(LI, x - CONTACT // 2, starts[0] - 80, x + CONTACT // 2, starts[-1] + CONTACT + 80)
+    if metal:
+        low, high = metal
+        for y in cuts(max(low, starts[0] - 80), min(high, starts[-1] + CONTACT + 80), CONTACT, MCON_SPACE, 30):
+            draw(MCON, x - CONTACT // 2, y, x + CONTACT // 2, y + CONTACT)
+        draw(MET1, x - STRIP_MET1 // 2, low, x + STRIP_MET1 // 2, high)
 
 
-def poly_pad(c, x, y, mirror=True):
-    draw = c.pair if mirror else c.rect
-    draw(POLY, x - 200, y - 200, x + 200, y + 200)
+def poly_contact(c, x, y, metal=True, mirror=True):
+    draw = c.draw(mirror)
+    draw(POLY, x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2)
     draw(LICON, x - CONTACT // 2, y - CONTACT // 2, x + CONTACT // 2, y + CONTACT // 2)
     draw(NPC, x - 185, y - 185, x + 185, y + 185)
     draw(LI, x - CONTACT // 2 - 80, y - CONTACT // 2, x + CONTACT // 2 + 80, y + CONTACT // 2)
+    if metal:
+        mcon(c, x, y, mirror)
+
+
+def mcon(c, x, y, mirror=True):
+    draw = c.draw(mirror)
     draw(MCON, x - CONTACT // 2, y - CONTACT // 2, x + CONTACT // 2, y + CONTACT // 2)
     draw(MET1, x - 160, y - 160, x + 160, y + 160)
 
 
-def mos(c, x, y, size, implant, gate_up, pad_x):
-    # one finger, its gate run out to a pad beside it
-    width, length = size
-    right = x + 2 * SOURCE_DRAIN + length
-    c.pair(DIFF, x, y, right, y + width)
-    if implant:
-        c.pair(implant, x - IMPLANT, y - IMPLANT, right + IMPLANT, y + width + IMPLANT)
-    strips = (x + SOURCE_DRAIN // 2, right - SOURCE_DRAIN // 2)
-    for at in strips:
-        strip(c, at, y, y + width)
-    gate = x + SOURCE_DRAIN
-    pad_y = y + width + PAD_GAP if gate_up else y - PAD_GAP
-    c.pair(POLY, gate, min(y - 130, pad_y), gate + length, max(y + width + 130, pad_y))
-    c.pair(POLY, min(gate, pad_x), pad_y - 200, max(gate + length, pad_x), pad_y + 200)
-    poly_pad(c, pad_x, pad_y)
-    return strips, pad_y
-
-
-def vertical(c, x, y0, y1, mirror=True):
-    draw = c.pair if mirror else c.rect
-    y0, y1 = sorted((y0, y1))
-    draw(MET1, x - STRIP_MET1 // 2, y0 - 160, x + STRIP_MET1 // 2, y1 + 160)
-
-
 def via1(c, x, y, mirror=True):
-    draw = c.pair if mirror else c.rect
-    c.square(VIA1, x, y, VIA1_SIZE, mirror)
-    draw(MET2, x - 160, y - BUS // 2, x + 160, y + BUS // 2)
+    draw = c.draw(mirror)
+    draw(VIA1, x - VIA1_SIZE // 2, y - VIA1_SIZE // 2, x + VIA1_SIZE // 2, y + VIA1_SIZE // 2)
+    draw(MET1, x - 160, y - 160, x + 160, y + 160)
+    draw(MET2, x - 160, y - 160, x + 160, y + 160)
 
 
-def via2(c, x, y, mirror=True):
-    c.square(VIA2, x, y, VIA2_SIZE, mirror)
-    c.square(MET2, x, y, PAD, mirror)
-    c.square(MET3, x, y, RAIL, mirror)
+def via2(c, x, y):
+    c.square(VIA2, x, y, VIA2_SIZE)
+    c.square(MET2, x, y, 370)
+    c.square(MET3, x, y, 400)
 
 
-def bus(c, y, x0, x1, mirror=True):
-    draw = c.pair if mirror else c.rect
+def twist(c, low, high, jogger, hopper, li):
+    # The jogger runs on the low track from one end to the axis, jogs up there and runs
+    # on the high track to its other end; the hopper runs the other way round and hops
+    # over the jog: tracks in met2 with a met3 hop, or in li with a met1 hop.
+    track, hop = (LI, 400) if li else (MET2, 600)
+    width = CONTACT if li else BAR
+    (jog_low, jog_high), (hop_high, hop_low) = jogger, hopper
+    side_high = -1 if hop_high < 0 else 1
+    side_low = -side_high
+    for y, x0, x1 in ((low, jog_low, 0), (high, 0, jog_high), (high, hop_high, side_high * hop), (low, side_low * hop, hop_low)):
+        x0, x1 = sorted((x0, x1))
+        c.rect(track, x0 - width // 2, y - width // 2, x1 + width // 2, y + width // 2)
+    c.rect(track, -width // 2, low - width // 2, width // 2, high + width // 2)
+    middle = (low + high) // 10 * 5
+    upper, lower = side_high * hop, side_low * hop
+    if li:
+        for x, y in ((upper, high), (lower, low)):
+            mcon(c, x, y, mirror=False)
+        c.rect(MET1, upper - 130, middle - 130, upper + 130, high)
+        c.rect(MET1, -hop - 130, middle - 130, hop + 130, middle + 130)
+        c.rect(MET1, lower - 130, low, lower + 130, middle + 130)
+        return
+    for x, y in ((upper, high), (lower, low)):
+        c.square(VIA2, x, y, VIA2_SIZE)
+        c.square(MET2, x, y, 370)
+    c.rect(MET3, upper - 200, middle - 150, upper + 200, high + 200)
+    c.rect(MET3, -hop - 200, middle - 150, hop + 200, middle + 150)
+    c.rect(MET3, lower - 200, low - 200, lower + 200, middle + 150)
+
+
+def cross(c, bottom, a, b, li=False):
+    # Two nets cross the axis twice over four tracks; the second crossing is the mirror
+    # image of the first with the nets swapped, so each net's wiring is the mirror image
+    # of the other's: a and b each run low at their left end on the first and third
+    # tracks and high at their right end on the second and fourth.
+    pitch, gap = (340, 460) if li else (485, 700)
+    tracks = [bottom, bottom + pitch, bottom + pitch + gap, bottom + 2 * pitch + gap]
+    (a_left, a_right), (b_left, b_right) = a, b
+    twist(c, tracks[0], tracks[1], (a_left, a_right), (b_left, b_right), li)
+    twist(c, tracks[2], tracks[3], (b_right, b_left), (a_right, a_left), li)
+    return tracks
+
+
+def vertical(c, layer, x, y0, y1, mirror=True):
+    y0, y1 = sorted((y0, y1))
+    c.draw(mirror)(layer, x - BAR // 2, y0 - BAR // 2, x + BAR // 2, y1 + BAR // 2)
+
+
+def horizontal(c, layer, y, x0, x1, mirror=True):
     x0, x1 = sorted((x0, x1))
-    draw(MET2, x0 - 160, y - BUS // 2, x1 + 160, y + BUS // 2)
+    c.draw(mirror)(layer, x0 - BAR // 2, y - BAR // 2, x1 + BAR // 2, y + BAR // 2)
 
 
-def rail(c, x, y0, y1, mirror=True):
-    draw = c.pair if mirror else c.rect
-    draw(MET3, x - RAIL // 2, y0 - 220, x + RAIL // 2, y1 + 220)
+def island(c, centre, y, size, side, contacts, metal=None, dummy=False, contact_metal=True):
+    # two fingers around their drain, or one finger for a dummy; the gates are joined
+    # by a poly bar beyond the diffusion edge on the given side, contacted at contacts
+    width, length = size
+    top = y + width
+    fingers = 1 if dummy else 2
+    span = fingers * length + (fingers + 1) * STRIP
+    left = centre - span // 2
+    c.pair(DIFF, left, y, left + span, top)
+    strips = [left + STRIP // 2 + k * (STRIP + length) for k in range(fingers + 1)]
+    metal = metal or {}
+    for x in strips:
+        strip(c, x, y, top, metal.get(x))
+    gates = [left + STRIP + k * (STRIP + length) for k in range(fingers)]
+    edge = top if side > 0 else y
+    far = y - 130 if side > 0 else top + 130
+    near = edge + side * 130
+    outer = edge + side * (NEAR + PAD // 2)
+    for x in gates:
+        c.pair(POLY, x, far, x + length, near)
+    low = min([gates[0]] + [x - PAD // 2 for x in contacts])
+    high = max([gates[-1] + length] + [x + PAD // 2 for x in contacts])
+    c.pair(POLY, low, near, high, outer)
+    for x in contacts:
+        poly_contact(c, x, edge + side * NEAR, metal=contact_metal and not dummy)
+    return strips
 
 
-def drop(c, x, y_from, y_to):
-    vertical(c, x, y_from, y_to)
-    via1(c, x, y_to)
+def dummy(c, size, y, side, ring_y):
+    # gate, source and drain tied in li to the ring beside the row
+    width, length = size
+    centre = -dummy_centre(size)
+    island(c, centre, y, size, side, [centre], dummy=True)
+    reach = (STRIP + length) // 2 + CONTACT // 2
+    low, high = sorted((y + width // 2, y + width // 2 + side * (width // 2 + NEAR + CONTACT // 2)))
+    c.pair(LI, centre - reach, low, centre + reach, high)
+    c.pair(LI, -RING_IN - 100, ring_y - 200, centre - reach + CONTACT, ring_y + 200)
 
 
-def tap_bar(c, x0, y0, x1, y1, implant, metal, mirror=False):
-    draw = c.pair if mirror else c.rect
-    draw(TAP, x0, y0, x1, y1)
-    draw(implant, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
-    draw(LI, x0, y0, x1, y1)
+def tap_bar(c, x0, y0, x1, y1, implant, metal):
+    c.rect(TAP, x0, y0, x1, y1)
+    c.rect(implant, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+    c.rect(LI, x0, y0, x1, y1)
     if metal:
-        draw(MET1, x0, y0, x1, y1)
+        c.rect(MET1, x0, y0, x1, y1)
     if x1 - x0 >= y1 - y0:
         middle = (y0 + y1) // 2
         for x in cuts(x0, x1, CONTACT, 330, 120):
-            draw(LICON, x, middle - CONTACT // 2, x + CONTACT, middle + CONTACT // 2)
+            c.rect(LICON, x, middle - CONTACT // 2, x + CONTACT, middle + CONTACT // 2)
             if metal:
-                draw(MCON, x, middle - CONTACT // 2, x + CONTACT, middle + CONTACT // 2)
+                c.rect(MCON, x, middle - CONTACT // 2, x + CONTACT, middle + CONTACT // 2)
     else:
         middle = (x0 + x1) // 2
         for y in cuts(y0, y1, CONTACT, 330, 120):
-            draw(LICON, middle - CONTACT // 2, y, middle + CONTACT // 2, y + CONTACT)
+            c.rect(LICON, middle - CONTACT // 2, y, middle + CONTACT // 2, y + CONTACT)
             if metal:
-                draw(MCON, middle - CONTACT // 2, y, middle + CONTACT // 2, y + CONTACT)
+                c.rect(MCON, middle - CONTACT // 2, y, middle + CONTACT // 2, y + CONTACT)
 
 
-def draw_ring(c):
-    # substrate guard below and beside the nmos
-    top = ROW_N + CROSS_N[0] + 300
-    tap_bar(c, RING_X, RING_BOTTOM, -RING_X, RING_BOTTOM + TAP_WIDTH, PSDM, True)
-    tap_bar(c, RING_X, RING_BOTTOM + TAP_WIDTH, RING_X + TAP_WIDTH, top, PSDM, True, True)
+def ring(c, bottom, top, implant, metal_bottom, metal_top):
+    # closed: bars at the bottom and top, sides between them
+    tap_bar(c, -RING_OUT, bottom, RING_OUT, bottom + TAP_WIDTH, implant, metal_bottom)
+    tap_bar(c, -RING_OUT, top - TAP_WIDTH, RING_OUT, top, implant, metal_top)
+    for x in (-RING_OUT, RING_IN):
+        tap_bar(c, x, bottom + TAP_WIDTH, x + TAP_WIDTH, top - TAP_WIDTH, implant, True)
 
 
 def draw_tail(c):
     # gate across the axis, contacted at both ends
-    half = TAIL_W // 2
-    top = TAIL_Y + 2 * TAIL_STRIP + TAIL_L
-    c.rect(DIFF, -half, TAIL_Y, half, top)
-    c.rect(NSDM, -half - IMPLANT, TAIL_Y - IMPLANT, half + IMPLANT, top + IMPLANT)
-    gate_y = TAIL_Y + TAIL_STRIP + TAIL_L // 2
+    half = TAIL[0] // 2
+    c.rect(DIFF, -half, TAIL_Y, half, TAIL_TOP)
+    gate_y = TAIL_Y + TAIL_STRIP + TAIL[1] // 2
     pad = half + 550
-    c.rect(POLY, -pad - 200, gate_y - TAIL_L // 2, pad + 200, gate_y + TAIL_L // 2)
-    poly_pad(c, -pad, gate_y)
-    via1(c, -pad, gate_y)
-    c.rect(MET2, -pad - BUS // 2, gate_y - BUS // 2, pad + BUS // 2, gate_y + BUS // 2)
-    via2(c, 0, gate_y, mirror=False)
+    c.rect(POLY, -pad - 200, gate_y - TAIL[1] // 2, pad + 200, gate_y + TAIL[1] // 2)
+    for x in (-pad, pad):
+        c.rect(POLY, x - 200, gate_y - 200, x + 200, gate_y + 200)
+        c.square(LICON, x, gate_y, CONTACT)
+        c.square(NPC, x, gate_y, 370)
+        c.rect(LI, x - 165, gate_y - CONTACT // 2, x + 165, gate_y + CONTACT // 2)
+        c.square(MCON, x, gate_y, CONTACT)
+        c.square(MET1, x, gate_y, 320)
+        c.square(VIA1, x, gate_y, VIA1_SIZE)
+        c.square(MET2, x, gate_y, 320)
+    c.rect(MET2, CLOCK_X - 185, gate_y - BAR // 2, -CLOCK_X + 185, gate_y + BAR // 2)
 
-    for middle in (TAIL_Y + TAIL_STRIP // 2, top - TAIL_STRIP // 2):
+    for middle in (TAIL_Y + TAIL_STRIP // 2, TAIL_TOP - TAIL_STRIP // 2):
         for x in cuts(-half, half, CONTACT, CONTACT_SPACE, 100):
             c.rect(LICON, x, middle - CONTACT // 2, x + CONTACT, middle + CONTACT // 2)
         for x in cuts(-half, half, CONTACT, MCON_SPACE, 100):
             c.rect(MCON, x, middle - CONTACT // 2, x + CONTACT, middle + CONTACT // 2)
         c.rect(LI, -half + 40, middle - CONTACT // 2 - 80, half - 40, middle + CONTACT // 2 + 80)
     source_y = TAIL_Y + TAIL_STRIP // 2
-    c.rect(MET1, -half + 40, RING_BOTTOM + TAP_WIDTH // 2, half - 40, source_y + 130)
-    c.rect(MET1, -3300, T_BAR_Y - 130, 3300, T_BAR_Y + 130)
+    c.rect(MET1, -half + 40, TAP_WIDTH // 2, half - 40, source_y + 130)
+    reach = -PAIR_STRIPS[0] + BAR // 2
+    c.rect(MET1, -reach, T_BAR_Y - 130, reach, T_BAR_Y + 130)
     return gate_y
 
 
 def draw_pair(c):
-    # four fingers a side from a shared source on the axis, dummy at each end
-    pitch = SOURCE_DRAIN + PAIR_L
-    top = PAIR_Y + PAIR_W
-    nets = ["T"] + ["X" if k % 2 == 0 else "T" for k in range(PAIR_FINGERS)] + ["T"]
-    outer = -((len(nets) - 1) * pitch + SOURCE_DRAIN // 2)
-    c.rect(DIFF, outer, PAIR_Y, -outer, top)
-    c.rect(NSDM, outer - IMPLANT, PAIR_Y - IMPLANT, -outer + IMPLANT, top + IMPLANT)
+    # A over B on the left, B over A on the right; sources run to the tail in met1
+    column = (T_BAR_Y, PAIR1_TOP - 100)
+    outer, drain, inner = PAIR_STRIPS
+    island(c, -CENTRE, PAIR1_Y, PAIR, -1, [UPPER_GATE_X], contact_metal=False, metal={
+        outer: column, drain: (PAIR1_TOP - 800, PAIR1_TOP)})
+    island(c, -CENTRE, PAIR2_Y, PAIR, +1, [LOWER_GATE_X], contact_metal=False, metal={
+        outer: column, drain: (PAIR2_TOP - 800, PAIR2_TOP)})
 
-    drains = []
-    for k, net in enumerate(nets):
-        x = -k * pitch
-        strip(c, x, PAIR_Y, top, mirror=k > 0)
-        if net == "X":
-            drains.append(x)
-        else:
-            vertical(c, x, PAIR_Y + 200, T_BAR_Y, mirror=k > 0)
+    # Inner sources reach the tail in li, the upper row's through its outer source, so no
+    # source metal stands beside the crossing of the inputs.
+    c.pair(LI, inner - 85, T_BAR_Y, inner + 85, PAIR2_Y + 200)
+    c.pair(LI, outer - 85, PAIR1_TOP + 190, inner + 85, PAIR1_TOP + 360)
+    for x in (outer, inner):
+        c.pair(LI, x - 85, PAIR1_TOP - 200, x + 85, PAIR1_TOP + 360)
+    dummy(c, PAIR, PAIR1_Y, -1, PAIR1_Y + PAIR[0] // 2)
+    dummy(c, PAIR, PAIR2_Y, +1, PAIR2_Y + PAIR[0] // 2)
 
-    gates = [-(SOURCE_DRAIN // 2 + k * pitch + PAIR_L // 2) for k in range(PAIR_FINGERS)]
+    # inputs cross in li between the rows, each from its gate contact down or up a met1 line
+    tracks = cross(c, LOW_Y + 340, (UPPER_GATE_X, -LOWER_GATE_X), (LOWER_GATE_X, -UPPER_GATE_X), li=True)
+    vertical(c, MET1, UPPER_GATE_X, tracks[0] - 60, HIGH_Y + 60)
+    vertical(c, MET1, LOWER_GATE_X, LOW_Y - 60, tracks[3] + 60)
+    for x, ys in ((UPPER_GATE_X, (tracks[0], tracks[2], HIGH_Y)), (LOWER_GATE_X, (LOW_Y, tracks[1], tracks[3]))):
+        for y in ys:
+            c.pair(MCON, x - CONTACT // 2, y - CONTACT // 2, x + CONTACT // 2, y + CONTACT // 2)
+    c.pair(LI, INPUT_PORT - 85, HIGH_Y - 85, UPPER_GATE_X, HIGH_Y + 85)
+    mcon(c, INPUT_PORT, HIGH_Y)
+    c.label(MET1_LABEL, INPUT_PORT, HIGH_Y, "IP")
+    c.label(MET1_LABEL, -INPUT_PORT, HIGH_Y, "IN")
+
+    # lower row's drain, up through the channel to the drain bus above the upper row
+    via1(c, drain, PAIR2_TOP - 300)
+    vertical(c, MET2, drain, PAIR2_TOP - 300, PAD_Y)
+
+
+def draw_latch(c):
+    # nmos rows: the upper row's gates face the rings, the lower row's face the upper row
+    island(c, -CENTRE, N1_Y, CROSS_N, +1, [OUTER_X], metal={DP_X: (N1_Y, N1_TOP)})
+    island(c, -CENTRE, N2_Y, CROSS_N, +1, [DP_X], metal={DP_X: (PAD_Y, N2_TOP - 100)})
+    dummy(c, CROSS_N, N1_Y, +1, N1_Y + CROSS_N[0] // 2)
+    dummy(c, CROSS_N, N2_Y, +1, N2_Y + CROSS_N[0] // 2)
+
+    # sources joined in li below each island, x over to its column, y to its pad
+    sources = (-CENTRE - (STRIP + CROSS_N[1]), -CENTRE + STRIP + CROSS_N[1])
+    for row, reach in ((N1_Y, INNER_X), (N2_Y, sources[1])):
+        y = row - 275
+        c.pair(LI, sources[0] - 85, y - 85, reach + 85, y + 85)
+        for x in sources:
+            c.pair(LI, x - 85, y, x + 85, row)
+    mcon(c, INNER_X, N1_Y - 275)
+    mcon(c, sources[1], PAD_Y)
+
+    # pmos rows: both rows' gates face down, sources run in met1 to the ring below
+    island(c, -CENTRE, P2_Y, CROSS_P, -1, [OUTER_X], metal={
+        DP_X: (P2_Y, P2_TOP), VDD_OUTER: (P2_Y, P2_TOP), VDD_INNER: (P2_Y, P2_TOP)})
+    island(c, -CENTRE, P1_Y, CROSS_P, -1, [DP_X], metal={
+        DP_X: (P1_Y + 100, DN_JOG_Y), VDD_OUTER: (P1_Y, P1_TOP - 100), VDD_INNER: (P1_Y, P1_TOP - 100)})
+    dummy(c, CROSS_P, P2_Y, -1, P2_Y + CROSS_P[0] // 2)
+    dummy(c, CROSS_P, P1_Y, -1, P1_Y + CROSS_P[0] // 2)
+    for x in (VDD_OUTER, VDD_INNER):
+        c.pair(LI, x - CONTACT // 2, P1_Y + CROSS_P[0] // 2, x + CONTACT // 2, NTAP_TOP)
+    vertical(c, MET1, VDD_OUTER, NTAP_Y + 230, P1_TOP - 100 - BAR // 2)
+    c.pair(MCON, VDD_OUTER - CONTACT // 2, NTAP_Y + 165, VDD_OUTER + CONTACT // 2, NTAP_Y + 335)
+    joint = RESET_TOP - 100 if VDD_INNER == RESET_VDD else RESET_TOP + 300
+    vertical(c, MET1, VDD_INNER, joint, P1_TOP - 100 - BAR // 2)
+    if VDD_INNER != RESET_VDD:
+        horizontal(c, MET1, RESET_TOP + 300, RESET_VDD, VDD_INNER)
+        vertical(c, MET1, RESET_VDD, RESET_TOP - 100, RESET_TOP + 300)
+
+    # latch nodes: DP down the island column, DN beside it, X and Y inside
+    vertical(c, MET1, DP_X, N2_TOP + NEAR, P1_Y - NEAR)
+    vertical(c, MET1, OUTER_X, PAD_Y, DN_JOG_Y)
+    horizontal(c, MET1, PAD_Y, OUTER_X, DP_X)
+    horizontal(c, MET1, DN_JOG_Y, OUTER_X, DP_X)
+    vertical(c, MET1, DP_X, PAD_Y, N2_Y + 200)
+    c.label(MET1_LABEL, DP_X, (N1_TOP + PTAP_Y) // 2, "DP")
+    c.label(MET1_LABEL, -DP_X, (N1_TOP + PTAP_Y) // 2, "DN")
+
+    # x and y, from the reset switch down to the pair's upper drain
+    vertical(c, MET1, INNER_X, X_JOG_Y, RESET_Y + INVERTER_P[0] - RESET[0] // 2)
+    horizontal(c, MET1, X_JOG_Y, INNER_X, DP_X)
+    vertical(c, MET1, DP_X, PAIR1_TOP - 800 + BAR // 2, X_JOG_Y)
+    c.label(MET1_LABEL, INNER_X, N2_TOP + 500, "X")
+    c.label(MET1_LABEL, -INNER_X, N2_TOP + 500, "Y")
+
+    # lower nmos row's other node, over to the pair's lower drain
+    y_pad = -CENTRE + STRIP + CROSS_N[1]
+    via1(c, y_pad, PAD_Y)
+    horizontal(c, MET2, PAD_Y, y_pad, DP_X)
+
+
+def draw_reset(c):
+    # reset switches for x and the latch node share vdd; the output pmos stands outside
+    width, length = RESET
+    top = RESET_TOP
+    bottom = top - width
+    strips = [INNER_X, RESET_VDD, DP_X]
+    c.pair(DIFF, DP_X - STRIP // 2, bottom, INNER_X + STRIP // 2, top)
+    for x in strips:
+        strip(c, x, bottom, top, (bottom, top))
+    gates = [DP_X + STRIP // 2, RESET_VDD + STRIP // 2]
+    clock_y = bottom - NEAR
     for x in gates:
-        c.pair(POLY, x - PAIR_L // 2, GATE_BAR_Y, x + PAIR_L // 2, top + 130)
-    input_x = outer - 600
-    c.pair(POLY, input_x - 200, GATE_BAR_Y, gates[0] + PAIR_L // 2, GATE_BAR_Y + 300)
-    c.pair(LICON, input_x - CONTACT // 2, GATE_BAR_Y + 65, input_x + CONTACT // 2, GATE_BAR_Y + 235)
-    c.pair(NPC, input_x - 185, GATE_BAR_Y - 35, input_x + 185, GATE_BAR_Y + 335)
-    c.pair(LI, input_x - 165, GATE_BAR_Y + 65, input_x + 165, GATE_BAR_Y + 235)
-    c.square(MCON, input_x, GATE_BAR_Y + 150, CONTACT)
-    c.pair(MET1, input_x - 160, GATE_BAR_Y - 10, input_x + 160, GATE_BAR_Y + 310)
-    c.label(MET1_LABEL, input_x, GATE_BAR_Y + 150, "IP")
-    c.label(MET1_LABEL, -input_x, GATE_BAR_Y + 150, "IN")
+        c.pair(POLY, x, clock_y, x + length, top + 130)
+    c.pair(POLY, gates[0], clock_y - PAD // 2, gates[1] + length, bottom - 130)
+    poly_contact(c, RESET_VDD, clock_y)
+    c.rect(LI, RESET_VDD - 165, clock_y - 85, -RESET_VDD + 165, clock_y + 85)
+    c.pair(VIA1, RESET_VDD - VIA1_SIZE // 2, clock_y - VIA1_SIZE // 2, RESET_VDD + VIA1_SIZE // 2, clock_y + VIA1_SIZE // 2)
+    c.pair(MET2, CLOCK_X - 185, clock_y - BAR // 2, RESET_VDD + 160, clock_y + BAR // 2)
+    c.pair(MET2, RESET_VDD - 160, clock_y - 160, RESET_VDD + 160, clock_y + 160)
 
-    dummy_x = -(SOURCE_DRAIN // 2 + PAIR_FINGERS * pitch + PAIR_L // 2)
-    pad_y = top + PAD_GAP
-    c.pair(POLY, dummy_x - PAIR_L // 2, PAIR_Y - 130, dummy_x + PAIR_L // 2, pad_y - 200)
-    c.pair(POLY, dummy_x - PAIR_L // 2, pad_y - 200, dummy_x + PAIR_L // 2, pad_y + 200)
-    c.pair(LICON, dummy_x - CONTACT // 2, pad_y - CONTACT // 2, dummy_x + CONTACT // 2, pad_y + CONTACT // 2)
-    c.pair(NPC, dummy_x - 185, pad_y - 185, dummy_x + 185, pad_y + 185)
-    end_x = -(len(nets) - 1) * pitch
-    c.pair(LI, end_x - CONTACT // 2, top - 300, end_x + CONTACT // 2, pad_y + CONTACT // 2)
-    c.pair(LI, end_x - CONTACT // 2, pad_y - CONTACT // 2, dummy_x + CONTACT // 2 + 80, pad_y + CONTACT // 2)
-    return drains
+    width, length = INVERTER_P
+    c.pair(DIFF, S_X - STRIP // 2, RESET_Y, OUTER_X + STRIP // 2, RESET_TOP)
+    strip(c, OUTER_X, RESET_Y, RESET_TOP, (RESET_Y, RESET_TOP))
+    strip(c, S_X, RESET_Y, RESET_TOP, (RESET_Y, RESET_TOP))
+    gate = S_X + STRIP // 2
+    bar_y = RESET_Y - NEAR
+    c.pair(POLY, gate, bar_y, gate + length, RESET_TOP + 130)
+    c.pair(POLY, gate, bar_y - PAD // 2, DP_X, bar_y + PAD // 2)
+    poly_contact(c, DP_X, bar_y)
+    return clock_y
+
+
+def draw_output_n(c):
+    # horizontal gate, S on top towards the pmos, vss below to the ring
+    width, length = INVERTER_N
+    left = S_X - width // 2
+    c.pair(DIFF, left, MIN_Y, left + width, MIN_Y + 2 * STRIP + length)
+    gate_y = MIN_Y + STRIP
+    c.pair(POLY, left - 130, gate_y, DP_X, gate_y + length)
+    poly_contact(c, DP_X, gate_y + length // 2)
+    for y in (MIN_Y + STRIP // 2, MIN_Y + 3 * STRIP // 2 + length):
+        c.pair(LICON, S_X - CONTACT // 2, y - CONTACT // 2, S_X + CONTACT // 2, y + CONTACT // 2)
+        c.pair(LI, S_X - 165, y - CONTACT // 2, S_X + 165, y + CONTACT // 2)
+    s_y = MIN_Y + 3 * STRIP // 2 + length
+    mcon(c, S_X, s_y)
+    c.pair(LI, -RING_IN - 100, MIN_Y + STRIP // 2 - 85, S_X, MIN_Y + STRIP // 2 + 85)
+    return s_y
 
 
 def draw(path):
@@ -238,77 +441,40 @@ def draw(path):
     layout.dbu = 0.001
     c = MirroredCell(layout, "strongarm")
 
-    draw_ring(c)
     clock_y = draw_tail(c)
-    drains = draw_pair(c)
+    draw_pair(c)
+    draw_latch(c)
+    reset_clock = draw_reset(c)
+    s_y = draw_output_n(c)
 
-    # nmos row
-    (vss, s_n), min_pad = mos(c, MIN_X, ROW_N, INVERTER_N, NSDM, True, MIN_PAD)
-    (dp_n, x_n), m3_pad = mos(c, M3_X, ROW_N, CROSS_N, NSDM, True, INNER_PAD)
-    top_n = ROW_N + CROSS_N[0]
-    c.pair(MET1, RING_X + TAP_WIDTH // 2, ROW_N + 120, vss + STRIP_MET1 // 2, ROW_N + 380)
+    # outputs
+    vertical(c, MET1, S_X, s_y, RESET_TOP - 200)
+    c.label(MET1_LABEL, S_X, NTAP_Y - 300, "S")
+    c.label(MET1_LABEL, -S_X, NTAP_Y - 300, "R")
 
-    # pmos row
-    (dp_p, vdd7), m7_pad = mos(c, M7_X, ROW_P, RESET, None, False, INNER_PAD)
-    (vdd9, x_p), m9_pad = mos(c, M9_X, ROW_P, RESET, None, False, M9_PAD)
-    (dn_p, s_p), mip_pad = mos(c, MIP_X, ROW_P, INVERTER_P, None, False, MIP_PAD)
-    (vdd5, dp5), m5_pad = mos(c, M5_X, ROW_P, CROSS_P, None, False, M5_PAD)
-    c.rect(PSDM, M5_X - IMPLANT, ROW_P - IMPLANT, -M5_X + IMPLANT, NTAP_Y - 550 + IMPLANT)
-    for x, height in ((vdd7, RESET[0]), (vdd9, RESET[0]), (vdd5, CROSS_P[0])):
-        vertical(c, x, ROW_P + height - 200, NTAP_Y + TAP_WIDTH // 2)
+    # latch nodes cross over the lower pmos row
+    tracks = cross(c, P2_Y + 100, (DP_X, -OUTER_X), (OUTER_X, -DP_X))
+    for k, x in ((0, DP_X), (2, DP_X), (1, OUTER_X), (3, OUTER_X)):
+        via1(c, x, tracks[k])
 
-    # x node
-    vertical(c, drains[0], PAIR_Y + PAIR_W - 200, ROW_N + 200)
-    vertical(c, drains[1], PAIR_Y + PAIR_W - 200, ROW_P + 200)
-    for x in drains:
-        via1(c, x, STUB_Y)
-    bus(c, STUB_Y, drains[0], drains[1])
+    # x and y cross below the lower nmos row, y on the left and x on the right already in met2
+    tracks = cross(c, X_JOG_Y + 800, (INNER_X, -DP_X), (DP_X, -INNER_X))
+    for y in (tracks[0], tracks[2]):
+        via1(c, INNER_X, y)
 
-    # columns down and up to the channel
-    vertical(c, dp_n, top_n - 200, ROW_P + 200)
-    vertical(c, INNER_PAD, m3_pad, LEVEL[DN2])
-    vertical(c, INNER_PAD, m7_pad, LEVEL[CLOCK])
-    via1(c, MIN_PAD, min_pad)
-    via1(c, dp_n, min_pad)
-    bus(c, min_pad, MIN_PAD, dp_n)
-    drop(c, s_n, ROW_N + INVERTER_N[0] - 200, LEVEL[S])
-    drop(c, M9_PAD, m9_pad, LEVEL[CLOCK])
-    via1(c, INNER_PAD, LEVEL[CLOCK])
-    drop(c, MIP_PAD, mip_pad, LEVEL[DP])
-    drop(c, s_p, ROW_P + 200, LEVEL[S])
-    drop(c, dn_p, ROW_P + 200, LEVEL[DN2])
-    drop(c, dp5, ROW_P + 200, LEVEL[DP])
-    drop(c, M5_PAD, m5_pad, LEVEL[DN2])
-    via1(c, INNER_PAD, LEVEL[DN2])
-    via1(c, dp_n, LEVEL[DP])
-    c.label(MET1_LABEL, s_n, LEVEL[DN2], "S")
-    c.label(MET1_LABEL, -s_n, LEVEL[DN2], "R")
+    # The clock runs up both sides over the rings, away from the crossings on the axis:
+    # 63 aF more clock coupling on DN than DP gave 0.9 mV at ff_hot.
+    c.pair(MET2, CLOCK_X - 185, clock_y - BAR // 2, CLOCK_X + 185, reset_clock + BAR // 2)
+    c.label(MET2_LABEL, CLOCK_X, (clock_y + reset_clock) // 2, "CLK")
 
-    # channel buses
-    bus(c, LEVEL[DN2], M5_PAD, INNER_PAD)
-    bus(c, LEVEL[DP], dp5, dp_n)
-    bus(c, LEVEL[S], s_p, s_n)
-
-    # Keep the crossing two levels below the clock bar: 8 aF more clock coupling on one
-    # latch node than the other gave 0.2 mV of offset.
-    for x in (-dp_n, INNER_PAD):
-        via1(c, x, LEVEL[CROSS_A], mirror=False)
-    c.rect(MET2, INNER_PAD - 160, LEVEL[CROSS_A] - BUS // 2, -dp_n + 160, LEVEL[CROSS_A] + BUS // 2)
-    for x in (dp_n, -INNER_PAD):
-        via1(c, x, LEVEL[CROSS_B], mirror=False)
-    c.rect(MET2, dp_n - 160, LEVEL[CROSS_B] - BUS // 2, -INNER_PAD + 160, LEVEL[CROSS_B] + BUS // 2)
-
-    # clock
-    c.rect(MET2, M9_PAD - 185, LEVEL[CLOCK] - PAD // 2, -(M9_PAD) + 185, LEVEL[CLOCK] + PAD // 2)
-    via2(c, 0, LEVEL[CLOCK], mirror=False)
-    rail(c, 0, clock_y, LEVEL[CLOCK], mirror=False)
-    c.label(MET3_LABEL, 0, (clock_y + LEVEL[CLOCK]) // 2, "CLK")
-
-    # n-well and tap
-    c.rect(NWELL, NTAP_END - 300, ROW_P - 300, -NTAP_END + 300, NTAP_Y + TAP_WIDTH + 300)
-    tap_bar(c, NTAP_END, NTAP_Y, -NTAP_END, NTAP_Y + TAP_WIDTH, NSDM, True)
-    c.label(MET1_LABEL, 0, NTAP_Y + TAP_WIDTH // 2, "VDD")
-    c.label(MET1_LABEL, 0, RING_BOTTOM + TAP_WIDTH // 2, "VSS")
+    # rings, wells and implants
+    ring(c, 0, PTAP_Y + TAP_WIDTH, PSDM, True, False)
+    ring(c, NTAP_Y, TOP, NSDM, False, True)
+    c.rect(NWELL, -RING_OUT - 180, NWELL_Y, RING_OUT + 180, TOP + 180)
+    c.rect(NSDM, -RING_IN + IMPLANT, TAP_WIDTH + IMPLANT, RING_IN - IMPLANT, PTAP_Y - IMPLANT)
+    c.rect(PSDM, -RING_IN + IMPLANT, NTAP_Y + TAP_WIDTH + IMPLANT, RING_IN - IMPLANT, NTAP_TOP - IMPLANT)
+    c.label(MET1_LABEL, 0, TOP - TAP_WIDTH // 2, "VDD")
+    c.label(MET1_LABEL, 0, TAP_WIDTH // 2, "VSS")
 
     layout.write(path)
 
