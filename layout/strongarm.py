@@ -50,8 +50,8 @@ DUMMY_GAP = 650
 
 
 def dummy_centre(size):
-    # its gate contact 640 nm clear of those on the outer column for the npc spacing,
-    # whichever row sets that column
+    # gate contact clear of the outer column's by the npc spacing, whichever row's
+    # island width sets that column
     beside = CENTRE + island_half(size[1]) + DUMMY_GAP + dummy_width(size[1]) // 2
     return max(beside, -OUTER_X + 640)
 
@@ -462,8 +462,8 @@ def draw(path):
     for y in (tracks[0], tracks[2]):
         via1(c, INNER_X, y)
 
-    # The clock runs up both sides over the rings, away from the crossings on the axis:
-    # 63 aF more clock coupling on DN than DP gave 0.9 mV at ff_hot.
+    # The clock runs up both sides over the rings, away from the crossings on the axis,
+    # so that it couples equally into DP and DN: a difference there offsets the latch.
     c.pair(MET2, CLOCK_X - 185, clock_y - BAR // 2, CLOCK_X + 185, reset_clock + BAR // 2)
     c.label(MET2_LABEL, CLOCK_X, (clock_y + reset_clock) // 2, "CLK")
 
