@@ -12,7 +12,7 @@ TAIL_L = 1000
 TAIL_W = 2000
 TAIL_FINGERS = 6
 RES_W = 690
-RES_L = 33400
+SEGMENT_L = 16300
 
 ISLAND_GAP = 600
 BUS_MET2 = 300
@@ -21,8 +21,24 @@ SLOT_WIDTH = 190
 SLOT_LENGTH = 2000
 HEAD = 2100
 RES_SPACE = 600
+RES_PITCH = RES_W + RES_SPACE
 NEAR = 450
 FAR = 1150
+CROSSOVER = 1300
+BRIDGE = 600
+
+
+class Mirror:
+    # each shape of the upper half, and its image below the axis y = 0
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.cell.rect(layer, x0, y0, x1, y1)
+        self.cell.rect(layer, x0, -y0, x1, -y1)
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
 
 
 def strip(cell, x, bottom, top, metal=True, bus_at=None):
@@ -73,6 +89,30 @@ def tap_bar(cell, x0, y0, x1, y1):
             cell.rect(MCON, middle - CONTACT // 2, y, middle + CONTACT // 2, y + CONTACT)
 
 
+def crossover(cell, x_left, x_right):
+    # The trunks change places on the axis. The one at x_left above it comes down in met2
+    # to the axis and steps right; the other comes down in met2 at x_right and bridges the
+    # first in met3. The first one's met3 reaches nearer the axis and its met2 runs on past
+    # its vias, which gives both nets the same area and edge of met2 and of met3.
+    half = TRUNK_MET3 // 2
+    pad = 185
+    middle = (x_left + x_right) // 2
+    step = CROSSOVER - BRIDGE - half
+    cell.rect(MET3, x_left - half, step - half, x_left + half, CROSSOVER)
+    cell.rect(MET3, x_right - half, -CROSSOVER, x_right + half, -step + half)
+    cell.rect(MET3, middle - half, -BRIDGE - half, middle + half, BRIDGE + half)
+    for x, y in ((x_left, step), (x_right, -step), (x_right, CROSSOVER), (x_left, -CROSSOVER),
+                 (middle, BRIDGE), (middle, -BRIDGE)):
+        cell.square(VIA2, x, y, VIA2_SIZE)
+    cell.rect(MET2, x_left - pad, -pad, x_left + pad, step + pad + 350)
+    cell.rect(MET2, x_left - pad, -pad, x_right + pad, pad)
+    cell.rect(MET2, x_right - pad, -step - pad - 350, x_right + pad, pad)
+    cell.rect(MET2, x_right - pad, BRIDGE - pad, x_right + pad, CROSSOVER + pad)
+    cell.rect(MET2, middle - pad, BRIDGE - pad, x_right + pad, BRIDGE + pad)
+    cell.rect(MET2, x_left - pad, -BRIDGE - pad, middle + pad, -BRIDGE + pad)
+    cell.rect(MET2, x_left - pad, -CROSSOVER - pad, x_left + pad, -BRIDGE + pad)
+
+
 class Island:
     def __init__(self, nets, gates, dummy=False):
         self.nets = nets
@@ -83,15 +123,12 @@ class Island:
         return len(self.nets) * SOURCE_DRAIN + sum(gate[2] for gate in self.gates)
 
 
-def draw_row(cell, x, centre, islands, outward, buses):
-    # gates contacted on the outward side, dummies on the inward side
+def draw_row(cell, x, bottom, islands, buses):
+    # gates contacted above the row, dummies below it
     strips = {}
     contacts = []
     dummies = []
-    bottom = centre - PAIR_W // 2
-    top = centre + PAIR_W // 2
-    edge_out = top if outward > 0 else bottom
-    edge_in = bottom if outward > 0 else top
+    top = bottom + PAIR_W
     for island in islands:
         cell.rect(DIFF, x, bottom, x + island.span(), top)
         if island.dummy:
@@ -109,12 +146,12 @@ def draw_row(cell, x, centre, islands, outward, buses):
             gate_net, reach, length = island.gates[k]
             gate_x = at + length // 2
             if island.dummy:
-                y = edge_in - outward * NEAR
-                cell.rect(POLY, at, edge_out + outward * 130, at + length, y - outward * 165)
+                y = bottom - NEAR
+                cell.rect(POLY, at, top + 130, at + length, y - 165)
                 poly_contact(cell, gate_x, y, length, metal=False)
             else:
-                y = edge_out + outward * (NEAR if reach == "near" else FAR)
-                cell.rect(POLY, at, edge_in - outward * 130, at + length, y + outward * 165)
+                y = top + (NEAR if reach == "near" else FAR)
+                cell.rect(POLY, at, bottom - 130, at + length, y + 165)
                 poly_contact(cell, gate_x, y, length)
                 contacts.append((gate_net, gate_x, y))
             at += length
@@ -122,21 +159,19 @@ def draw_row(cell, x, centre, islands, outward, buses):
     return strips, contacts, dummies
 
 
-def row_islands(order, inp_reach):
-    # A is the INP half and B the INN half. Two fingers share each source, and at
-    # each row end the neutraliser shares the outer finger's drain.
-    drain = {"A": "OUTN", "B": "OUTP"}
-    gate = {"A": "INP", "B": "INN"}
-    other = {"near": "far", "far": "near"}
-    reach = {"A": inp_reach, "B": other[inp_reach]}
-    outer = order[0]
-    inner = "B" if outer == "A" else "A"
-    neutraliser = (gate[inner], reach[inner], NEUTRAL_L)
-    nets = [drain[outer], drain[outer]]
-    for k, half in enumerate(order):
-        nets.append("CS" if k % 2 == 0 else drain[half])
-    nets.append(drain[outer])
-    gates = [neutraliser] + [(gate[half], reach[half], PAIR_L) for half in order] + [neutraliser]
+def pair_row():
+    # The upper row; the lower one is its mirror image, with INP and INN and with OUTP
+    # and OUTN exchanged. Each neutraliser shares the drains of the fingers beside it: the
+    # INN one at the left end, the INP one between the two INN fingers.
+    nets = ["OUTN", "OUTN", "CS", "OUTP", "OUTP", "CS", "OUTN"]
+    gates = [
+        ("INN", "far", NEUTRAL_L),
+        ("INP", "near", PAIR_L),
+        ("INN", "far", PAIR_L),
+        ("INP", "near", NEUTRAL_L),
+        ("INN", "far", PAIR_L),
+        ("INP", "near", PAIR_L),
+    ]
     dummy = Island(["VSS", "VSS"], [(None, None, PAIR_L)], dummy=True)
     return [dummy, Island(nets, gates), dummy]
 
@@ -149,160 +184,164 @@ def draw(path):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = Cell(layout, "preamp")
+    halves = Mirror(cell)
 
-    # floorplan: pair rows over the tail, loads standing to their right
-    row1 = row_islands("ABBA", "near")
-    row2 = row_islands("BAAB", "far")
+    # floorplan: the tail on the axis between the pair rows, input trunks to their left,
+    # output trunks and loads to their right
+    row = pair_row()
     x_row = 4000
-    x_row_end = x_row + row_width(row1)
-    x_centre = x_row + row_width(row1) // 2
-    x_tap = x_row_end + 3400
+    x_row_end = x_row + row_width(row)
+    x_tap = x_row_end + 700 + RES_PITCH + 600
     x_res = x_tap + TAP_WIDTH + 600
-    res_pitch = RES_W + RES_SPACE
-    x_res_end = x_res + 3 * res_pitch + RES_W
+    x_res_end = x_res + 5 * RES_PITCH + RES_W
     width = x_res_end + 600 + TAP_WIDTH
-    y_tail = 1100
-    y_row2 = y_tail + FAR + 3250
-    y_row2_top = y_row2 + PAIR_W
-    y_middle_tap = y_row2_top + 850
-    y_row1 = y_row2_top + 2300
-    y_row1_top = y_row1 + PAIR_W
-    y_res = TAP_WIDTH + 600
-    y_res_end = y_res + RES_L + 2 * HEAD
-    height = y_res_end + 600 + TAP_WIDTH
+    y_tail = TAIL_W // 2
+    y_bar = y_tail + 130
+    y_tap = y_bar + 620
+    y_row = y_tap + 600 + 850
+    y_row_top = y_row + PAIR_W
+    y_ring = y_row_top + FAR + 1620
+    height = y_ring + TAP_WIDTH
 
-    # input pair: ABBA over BAAB, dummies at the row ends
-    bus_order = ("OUTN", "CS", "OUTP")
-    buses1 = {net: y_row1 + 2000 + k * 2665 for k, net in enumerate(bus_order)}
-    buses2 = {net: y_row2 + 2000 + k * 2665 for k, net in enumerate(bus_order)}
-    strips1, gates1, dummies1 = draw_row(cell, x_row, y_row1 + PAIR_W // 2, row1, +1, buses1)
-    strips2, gates2, dummies2 = draw_row(cell, x_row, y_row2 + PAIR_W // 2, row2, -1, buses2)
-    for bottom, top in ((y_row1, y_row1_top), (y_row2, y_row2_top)):
-        cell.rect(NSDM, x_row - IMPLANT, bottom - IMPLANT, x_row_end + IMPLANT, top + IMPLANT)
-        cell.rect(LVTN, x_row - 180, bottom - 180, x_row_end + 180, top + 180)
-    for edge, sign in ((y_row1_top, 1), (y_row2, -1)):
-        cell.rect(NPC, x_row, edge + sign * (NEAR - 185), x_row_end, edge + sign * (FAR + 185))
-    for edge, sign in ((y_row1, -1), (y_row2_top, 1)):
-        cell.rect(NPC, x_row, edge + sign * (NEAR - 185), x_row_end, edge + sign * (NEAR + 185))
-
-    # dummies tied in li to the tap between the rows
-    tap_bar(cell, 0, y_middle_tap, x_tap + TAP_WIDTH, y_middle_tap + 600)
-    for dummies, centre in ((dummies1, y_row1 + PAIR_W // 2), (dummies2, y_row2 + PAIR_W // 2)):
-        for x0, x1 in dummies:
-            cell.rect(LI, x0, centre, x1, y_middle_tap + 300)
-
-    # trunks in met3
+    # trunks in met3, named by the net that they carry above the axis
     trunk = {
-        "INP": x_row - 1000,
-        "INN": x_row - 2600,
-        "CS": x_centre,
+        "INP": x_row - 2000,
+        "INN": x_row - 600,
         "OUTP": x_row_end + 700,
-        "OUTN": x_row_end + 2700,
+        "OUTN": x_row_end + 700 + RES_PITCH,
     }
-    reach = {net: [] for net in trunk}
+    reach = {net: [] for net in ("INP", "INN", "CS", "OUTP", "OUTN")}
+
+    # input pair and neutralisers: ABBA over BAAB, dummies at the row ends
+    buses = {"OUTN": y_row + 2000, "CS": y_row + 4665, "OUTP": y_row + 7330}
+    strips, gates, dummies = draw_row(halves, x_row, y_row, row, buses)
+    # the tail and its trunk stand at the pair's centroid, midway between the shared sources
+    x_pair = sum(strips["CS"]) // 2
+    trunk["CS"] = x_pair
+    halves.rect(NSDM, x_row - IMPLANT, y_row - IMPLANT, x_row_end + IMPLANT, y_row_top + IMPLANT)
+    halves.rect(LVTN, x_row - 180, y_row - 180, x_row_end + 180, y_row_top + 180)
+    halves.rect(NPC, x_row, y_row_top + NEAR - 185, x_row_end, y_row_top + FAR + 185)
+    halves.rect(NPC, x_row, y_row - NEAR - 185, x_row_end, y_row - NEAR + 185)
+
+    # dummies tied in li to the tap between their row and the tail
+    tap_bar(halves, 0, y_tap, x_tap + TAP_WIDTH, y_tap + 600)
+    for x0, x1 in dummies:
+        halves.rect(LI, x0, y_row + PAIR_W // 2, x1, y_tap + 300)
 
     # gate lines
-    for gates in (gates1, gates2):
-        lines = {}
-        for net, x, y in gates:
-            lines.setdefault((net, y), []).append(x)
-        for (net, y), xs in lines.items():
-            cell.rect(MET1, trunk[net] - 200, y - 150, max(xs) + 200, y + 150)
-            via_stack(cell, trunk[net], y)
-            reach[net].append(y)
+    lines = {}
+    for net, x, y in gates:
+        lines.setdefault((net, y), []).append(x)
+    for (net, y), xs in lines.items():
+        halves.rect(MET1, trunk[net] - 200, y - 150, max(xs) + 200, y + 150)
+        via_stack(halves, trunk[net], y)
+        reach[net].append(y)
     for net in ("INP", "INN"):
         cell.label(MET1_LABEL, trunk[net], max(reach[net]), net)
 
     # row buses in met2
-    for strips, buses in ((strips1, buses1), (strips2, buses2)):
-        for net, y in buses.items():
-            xs = strips[net] + [trunk[net]]
-            cell.rect(MET2, min(xs) - 200, y - BUS_MET2 // 2, max(xs) + 200, y + BUS_MET2 // 2)
-            for x in strips[net]:
-                cell.square(VIA1, x, y, VIA1_SIZE)
-            cell.square(VIA2, trunk[net], y, VIA2_SIZE)
-            reach[net].append(y)
+    for net, y in buses.items():
+        xs = strips[net] + [trunk[net]]
+        halves.rect(MET2, min(xs) - 200, y - BUS_MET2 // 2, max(xs) + 200, y + BUS_MET2 // 2)
+        for x in strips[net]:
+            halves.square(VIA1, x, y, VIA1_SIZE)
+        halves.square(VIA2, trunk[net], y, VIA2_SIZE)
+        reach[net].append(y)
 
-    # tail: six fingers of the bias unit, sources straight down to the ring
+    # tail: six fingers of the bias unit, gates joined by a poly ring, sources up and
+    # down to the taps
     tail = TAIL_FINGERS * TAIL_L + (TAIL_FINGERS + 1) * SOURCE_DRAIN
-    x_tail = x_centre - tail // 2
-    x_tail -= x_tail % 5
-    y_tail_top = y_tail + TAIL_W
-    y_tail_bus = y_tail + TAIL_W // 2
-    y_bar = y_tail_top + 250
-    cell.rect(DIFF, x_tail, y_tail, x_tail + tail, y_tail_top)
-    cell.rect(NSDM, x_tail - IMPLANT, y_tail - IMPLANT, x_tail + tail + IMPLANT, y_tail_top + IMPLANT)
+    x_tail = x_pair - tail // 2
+    cell.rect(DIFF, x_tail, -y_tail, x_tail + tail, y_tail)
+    cell.rect(NSDM, x_tail - IMPLANT, -y_tail - IMPLANT, x_tail + tail + IMPLANT, y_tail + IMPLANT)
     drains = []
     for k in range(TAIL_FINGERS + 1):
         x = x_tail + k * (SOURCE_DRAIN + TAIL_L) + SOURCE_DRAIN // 2
-        strip(cell, x, y_tail, y_tail_top)
+        strip(cell, x, -y_tail, y_tail)
         if k % 2 == 1:
-            cell.square(VIA1, x, y_tail_bus, VIA1_SIZE)
+            cell.square(VIA1, x, 0, VIA1_SIZE)
             drains.append(x)
         else:
-            cell.rect(LI, x - CONTACT // 2, TAP_WIDTH // 2, x + CONTACT // 2, y_tail_top - 100)
-            cell.rect(MET1, x - STRIP_MET1 // 2, TAP_WIDTH // 2, x + STRIP_MET1 // 2, y_tail_top - 100)
+            halves.rect(LI, x - CONTACT // 2, 0, x + CONTACT // 2, y_tap + 300)
+            halves.rect(MET1, x - STRIP_MET1 // 2, 0, x + STRIP_MET1 // 2, y_tap + 300)
         if k < TAIL_FINGERS:
             gate_x = x + SOURCE_DRAIN // 2
-            cell.rect(POLY, gate_x, y_tail - 130, gate_x + TAIL_L, y_bar)
-            contact_x = gate_x + TAIL_L // 2
-            cell.rect(LICON, contact_x - CONTACT // 2, y_bar + 90, contact_x + CONTACT // 2, y_bar + 260)
-            cell.rect(MCON, contact_x - CONTACT // 2, y_bar + 90, contact_x + CONTACT // 2, y_bar + 260)
-    bar_left, bar_right = x_tail + SOURCE_DRAIN, x_tail + tail - SOURCE_DRAIN
-    cell.rect(POLY, bar_left, y_bar, bar_right, y_bar + 350)
-    cell.rect(LI, bar_left, y_bar + 90, bar_right, y_bar + 260)
-    cell.rect(MET1, bar_left, y_bar + 60, bar_right, y_bar + 290)
-    cell.rect(NPC, bar_left, y_bar - 10, bar_right, y_bar + 360)
-    cell.label(MET1_LABEL, x_centre, y_bar + 175, "VBN")
-    cell.rect(MET2, min(drains) - 200, y_tail_bus - BUS_MET2 // 2, max(drains) + 200, y_tail_bus + BUS_MET2 // 2)
-    cell.square(VIA2, x_centre, y_tail_bus, VIA2_SIZE)
-    reach["CS"].append(y_tail_bus)
+            cell.rect(POLY, gate_x, -y_bar, gate_x + TAIL_L, y_bar)
+    ring_left, ring_right = x_tail - 650, x_tail + tail + 650
+    halves.rect(POLY, ring_left, y_bar, ring_right, y_bar + 350)
+    for x in (ring_left, ring_right - 400):
+        cell.rect(POLY, x, -y_bar - 350, x + 400, y_bar + 350)
+    x_vbn = ring_left + 200
+    cell.square(LICON, x_vbn, 0, CONTACT)
+    cell.square(NPC, x_vbn, 0, 370)
+    cell.rect(LI, x_vbn - 165, -CONTACT // 2, x_vbn + 165, CONTACT // 2)
+    cell.square(MCON, x_vbn, 0, CONTACT)
+    cell.square(MET1, x_vbn, 0, 320)
+    cell.label(MET1_LABEL, x_vbn, 0, "VBN")
+    cell.rect(MET2, min(drains) - 200, -BUS_MET2 // 2, max(drains) + 200, BUS_MET2 // 2)
+    cell.square(VIA2, x_pair, 0, VIA2_SIZE)
+    reach["CS"].append(0)
 
-    # loads side by side between two dummies, VDD at the top heads
+    # loads: ABBA segments between two dummies, each load two segments in series, the
+    # outputs and VDD at the top heads
+    heads = [("VSS", "VSS"), ("OUTP", "OUTP_MID"), ("OUTN", "OUTN_MID"),
+             ("VDD", "OUTN_MID"), ("VDD", "OUTP_MID"), ("VSS", "VSS")]
+    y_res_end = buses["OUTN"] - 500 - SLOT_LENGTH // 2 + HEAD
+    y_res = y_res_end - SEGMENT_L - 2 * HEAD
     middles = []
-    for k, net in enumerate(["VSS", "OUTP", "OUTN", "VSS"]):
-        left = x_res + k * res_pitch
+    for k, nets in enumerate(heads):
+        left = x_res + k * RES_PITCH
         middle = left + RES_W // 2
         middles.append(middle)
         cell.rect(POLY, left, y_res, left + RES_W, y_res_end)
         # the marker runs from one slot's inner edge to the other's, which Magic reads as L
         cell.rect(POLY_RESISTOR, left, y_res + HEAD, left + RES_W, y_res_end - HEAD)
-        for slot in (y_res + HEAD - SLOT_LENGTH, y_res_end - HEAD):
+        for slot, net in zip((y_res_end - HEAD, y_res + HEAD - SLOT_LENGTH), nets):
             cell.rect(LICON, middle - SLOT_WIDTH // 2, slot, middle + SLOT_WIDTH // 2, slot + SLOT_LENGTH)
             cell.rect(LI, middle - 175, slot - 80, middle + 175, slot + SLOT_LENGTH + 80)
             if net == "VSS":
                 tap_x = x_tap + TAP_WIDTH // 2 if k == 0 else width - TAP_WIDTH // 2
                 cell.rect(LI, middle, slot + 500, tap_x, slot + 1500)
-            else:
+            elif net != "OUTN_MID":
                 for y in cuts(slot - 80, slot + SLOT_LENGTH + 80, CONTACT, MCON_SPACE, 60):
                     cell.rect(MCON, middle - CONTACT // 2, y, middle + CONTACT // 2, y + CONTACT)
                 cell.rect(MET1, middle - 200, slot - 80, middle + 200, slot + SLOT_LENGTH + 80)
-        if net != "VSS":
-            y = y_res + (600 if net == "OUTP" else 1500)
-            cell.square(VIA1, middle, y, VIA1_SIZE)
-            cell.rect(MET2, trunk[net] - 185, y - 185, middle + 185, y + 185)
-            cell.square(VIA2, trunk[net], y, VIA2_SIZE)
-            reach[net].append(y)
-    y_vdd = y_res_end - 1050
-    cell.rect(MET1, middles[1], y_vdd - 250, middles[2], y_vdd + 250)
-    cell.label(MET1_LABEL, (middles[1] + middles[2]) // 2, y_vdd, "VDD")
+    y_mid = y_res + HEAD - SLOT_LENGTH // 2
+    cell.rect(LI, middles[2], y_mid - 400, middles[3], y_mid + 400)
+    cell.rect(MET1, middles[1], y_mid - 250, middles[4], y_mid + 250)
+    y_vdd = y_res_end - HEAD + SLOT_LENGTH // 2
+    cell.rect(MET1, middles[3], y_vdd - 250, middles[4], y_vdd + 250)
+    cell.label(MET1_LABEL, (middles[3] + middles[4]) // 2, y_vdd, "VDD")
+
+    # Both outputs reach their top heads through the same length of met2 from their trunks,
+    # OUTN in line with its row bus and OUTP 1 um below, either side of the dummy head's tie
+    # to the tap, which both wires cross.
+    for net, y in (("OUTP", y_vdd - 500), ("OUTN", y_vdd + 500)):
+        middle = middles[heads.index((net, net + "_MID"))]
+        cell.square(VIA1, middle, y, VIA1_SIZE)
+        cell.rect(MET2, trunk[net] - 185, y - 185, middle + 185, y + 185)
+        cell.square(VIA2, trunk[net], y, VIA2_SIZE)
+        reach[net].append(y)
     cell.rect(RPM, x_res - 200, y_res - 200, x_res_end + 200, y_res_end + 200)
     cell.rect(NPC, x_res - 200, y_res - 200, x_res_end + 200, y_res_end + 200)
-    cell.rect(PSDM, x_tap, 0, width, height)
+    cell.rect(PSDM, x_tap, -height, width, height)
 
+    # trunks, crossed over on the axis
     for net, x in trunk.items():
-        cell.rect(MET3, x - TRUNK_MET3 // 2, min(reach[net]) - 200, x + TRUNK_MET3 // 2, max(reach[net]) + 200)
+        bottom = 0 if net == "CS" else CROSSOVER - TRUNK_MET3 // 2
+        halves.rect(MET3, x - TRUNK_MET3 // 2, bottom, x + TRUNK_MET3 // 2, max(reach[net]) + 200)
+    crossover(cell, trunk["INP"], trunk["INN"])
+    crossover(cell, trunk["OUTP"], trunk["OUTN"])
     for net in ("OUTP", "OUTN"):
         cell.label(MET3_LABEL, trunk[net], max(reach[net]), net)
 
     # guard ring, with a bar between the pair and the loads
-    tap_bar(cell, 0, 0, width, TAP_WIDTH)
-    tap_bar(cell, 0, height - TAP_WIDTH, width, height)
+    tap_bar(halves, 0, y_ring, width, height)
     for x in (0, x_tap):
-        tap_bar(cell, x, TAP_WIDTH, x + TAP_WIDTH, y_middle_tap)
-        tap_bar(cell, x, y_middle_tap + 600, x + TAP_WIDTH, height - TAP_WIDTH)
-    tap_bar(cell, width - TAP_WIDTH, TAP_WIDTH, width, height - TAP_WIDTH)
-    cell.label(MET1_LABEL, width // 2, TAP_WIDTH // 2, "VSS")
+        tap_bar(halves, x, y_tap + 600, x + TAP_WIDTH, y_ring)
+        tap_bar(cell, x, -y_tap, x + TAP_WIDTH, y_tap)
+    tap_bar(cell, width - TAP_WIDTH, -y_ring, width, y_ring)
+    cell.label(MET1_LABEL, width // 2, -(y_ring + TAP_WIDTH // 2), "VSS")
 
     layout.write(path)
 
