@@ -19,11 +19,11 @@ xn2a OUTN INN OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=9.33 L=0.35 ad=2.706 as=1.3
 xn2b OUTN INN OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=9.33 L=0.35 ad=1.353 as=1.353 pd=9.62 ps=9.62
 
 * loads, each two segments in series
-* W*L of 22.5 um2 for the load mismatch; 0.8 um shorter than one L=33.4 for the second head's contact
-xr1a VDD OUTP_MID VSS sky130_fd_pr__res_high_po W=0.69 L=16.3
-xr1b OUTP_MID OUTP VSS sky130_fd_pr__res_high_po W=0.69 L=16.3
-xr2a VDD OUTN_MID VSS sky130_fd_pr__res_high_po W=0.69 L=16.3
-xr2b OUTN_MID OUTN VSS sky130_fd_pr__res_high_po W=0.69 L=16.3
+* W*L of 22.3 um2 for the load mismatch; 1.11 um shorter than one L=33.4, as the second head adds its resistance
+xr1a VDD OUTP_MID VSS sky130_fd_pr__res_high_po W=0.69 L=16.145
+xr1b OUTP_MID OUTP VSS sky130_fd_pr__res_high_po W=0.69 L=16.145
+xr2a VDD OUTN_MID VSS sky130_fd_pr__res_high_po W=0.69 L=16.145
+xr2b OUTN_MID OUTN VSS sky130_fd_pr__res_high_po W=0.69 L=16.145
 
 * tail
 * six fingers of the bias unit's width, which the binned models need to copy it six times

@@ -224,8 +224,12 @@ def extract(path):
     for device in circuit.each_device():
         kind = device.device_class().name
         centre = device.trans.disp
-        key = (kind, round(2 * centre.x / dbu), round(2 * centre.y / dbu))
-        if key not in shapes:
+        # The device's place is its gate's centre snapped to the grid, half a step off
+        # when the gate spans an odd number of steps, so a key one step either side is its.
+        x2, y2 = round(2 * centre.x / dbu), round(2 * centre.y / dbu)
+        keys = [(kind, x2 + dx, y2 + dy) for dx in (0, -1, 1) for dy in (0, -1, 1)]
+        key = next((key for key in keys if key in shapes), None)
+        if key is None:
             raise MatchingError(f"no {kind} gate or body at ({centre.x}, {centre.y})")
         polygon = shapes[key]
         points = [(point.x * dbu, point.y * dbu) for point in polygon.each_point_hull()]
