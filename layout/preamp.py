@@ -205,7 +205,7 @@ def draw(path):
 
     # trunks in met3, named by the net that they carry above the axis
     trunk = {
-        "INP": x_row - 2000,
+        "INP": x_row - 2800,
         "INN": x_row - 600,
         "OUTP": x_row_end + 700,
         "OUTN": x_row_end + 700 + RES_PITCH,
