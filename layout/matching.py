@@ -224,8 +224,8 @@ def extract(path):
     for device in circuit.each_device():
         kind = device.device_class().name
         centre = device.trans.disp
-        # The device's place is its gate's centre snapped to the grid, half a step off
-        # when the gate spans an odd number of steps, so a key one step either side is its.
+        # A device stands at its gate's centre rounded to the grid, half a step off where
+        # the gate spans an odd number of steps, so the keys one step either side count too.
         x2, y2 = round(2 * centre.x / dbu), round(2 * centre.y / dbu)
         keys = [(kind, x2 + dx, y2 + dy) for dx in (0, -1, 1) for dy in (0, -1, 1)]
         key = next((key for key in keys if key in shapes), None)
