@@ -304,3 +304,59 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
     1e-4 (commit 14a26a2) it sets S down to -0.41 mV and R from -0.47 mV. Fix: `benches/search.inc` sets reltol
     to 1e-4 for every trip-point search. The hysteresis bench then takes 14 s of CPU a
     run at ff_hot, and its widths at ff_hot and ss_hot move by +0.06 and -0.06 mV.
+
+## Drawn cells matched
+
+40. **The StrongARM's pairs were not matched.** Read from the GDS and Magic's
+    extraction, the input pair stood side by side with its centroids 2.36 um apart, the
+    cross-coupled NMOS were single 8 um fingers 1.62 um apart with each gate contacted at
+    one end (about 2.6 kOhm of poly end to end), the cross-coupled PMOS stood 11.32 um
+    apart at the two ends of the cell, no pair had dummies, and the guard ring was open
+    at the top. Fix: each device is split into two-finger units that share a drain, one
+    unit of each side in a row and the row above or below swapped, so that the two
+    sides share one centroid in x and y. Every row ends in a dummy, every gate is
+    contacted on a short poly bar (about 160 Ohm and 1 ps a cross-coupled NMOS, against
+    a regeneration time constant of 27 to 156 ps), and both rings are closed. The cell is
+    9.33 by 33.375 um (311.4 um2, from 383.6 um2). Its 1 mV delay fell from 1.30 to
+    1.24 ns at ss_hot and its systematic offset reads -0.04 to -0.09 mV at the five
+    corners (`signoff run signoff/strongarm.toml` and `benches/blocks/strongarm_offset.sp`
+    without mismatch, at commit 41f4ceb). The residue comes from unequal couplings of
+    about 17 aF (T to Y over T to X), 12 aF (VSS to Y) and 4 aF (CLK to DN).
+41. **The cross-coupled devices at W=8 nf=4 fell in the wrong model bin.** The kit bins a
+    model by a finger's width, and Magic extracts each W=2 finger as its own device. The
+    W=8 nf=4 instance gave 377 against 327 uA at 0.9 V gate and drain at tt, and ngspice
+    warned of a negative Eta0 at ff. Fix: `cells/strongarm.spice` lists four W=2 (NMOS)
+    and W=1.25 (PMOS) instances a device, with drain and source perimeters in Magic's
+    convention.
+42. **The long-PMOS fault copy of the StrongARM failed LVS.** At L=0.5 the layout script
+    shorted VDD to X at the reset switch and broke the poly, li and npc spacing of the
+    NMOS dummies, so the fault could not reach its simulation. Fix: the VDD jog starts
+    above the reset switch when the two columns differ, and the dummies keep 640 nm from
+    the outer gate-contact column.
+43. **The preamplifier's differential nets were unequal.** Extracted, OUTP carried
+    10.52 fF against 10.05 fF on OUTN, INN-OUTP 2.02 against INP-OUTN 1.91 fF, and
+    INP-VBN 0.687 against INN-VBN 0.101 fF, where the far INP gate line ran about 0.5 um
+    above the VBN bar. The neutraliser halves sat in different rows 11.63 um apart and
+    the two loads side by side. Fix: the output and input buses mirrored between the two
+    rows with equal tap heights and trunk lengths, the input trunks 2.2 um apart, VBN
+    moved clear of the gate lines, one neutraliser of each side in each row, and each
+    load split into two segments in series placed in common centroid. Extracted after:
+    OUTP 10.56 and OUTN 10.57 fF, INN-OUTP and INP-OUTN 1.91 fF each, INP-VBN 0.093 and
+    INN-VBN 0.091 fF (`signoff extract`, commit d933828). The cell is 1011.9 um2, from
+    1201.5 um2.
+44. **The split loads raised the load resistance by 0.85 %.** Each segment of
+    `res_high_po` carries its own head resistance in the kit's model, about 409 Ohm, and
+    two segments of half the length add one head. Fix: segments of L=16.145 um, which
+    bring the gain back within 0.1 % of the single load at every corner.
+45. **Recovery lost 0.6 mV at ss_hot to the balanced preamplifier.** With the
+    neutralisers one a side in each row, one end of each row is a pair finger's unshared
+    drain, and the extraction gives that finger the whole drain area where the old rows
+    gave both ends to neutralisers (the tied-junction count of pending row
+    `pex-tied-junctions`; the drawn drain area is 13.53 um2 an output in both layouts).
+    That is 0.47 mV of the loss at ss_hot, the wiring of the load mid-nodes 0.16 mV
+    (decks edited by hand from the sign-off's recovery deck, before the wire loads). No
+    fix. The margin held by the recovery row is given in the review record.
+46. **The matching check met a load body half a grid step off its centre.** KLayout's
+    device extraction places a resistor half a grid step off the centre of a body that
+    spans an odd number of grid steps, and the check found no body at the device's
+    position. Fix: `layout/matching.py` also looks one grid step to either side.
