@@ -32,26 +32,33 @@ names the run that made it. The datasheet gives the same figures by corner, with
 curves.
 
 <!-- results:begin -->
-From `signoff run signoff/grulatch.toml`, 2026-12-25 17:04 UTC, commit 53a5f33, verdict PASS.
+From `signoff run signoff/grulatch.toml`, 2026-12-25 20:21 UTC, commit ee7a700, verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input offset before trim, one fixed-seed mismatch sample a run, schematic channel, hysteresis off, zero threshold | at most 2 | 1.4532 | mV | ff_hot, sigma of 40 samples | 1.2462 | 1.4532 | met on the schematic |
-| stretch goal for the untrimmed offset | at most 1.5 | 1.4532 | mV | ff_hot, sigma of 40 samples | 1.2462 | 1.4532 | met on the schematic (stretch) |
-| clock rising edge to output at 1 mV input, worst of the rising and the falling output | at most 5 | 1.3323 | ns | ss_hot | 0.45712 | 1.3323 | met on the schematic |
-| stretch goal for the delay at 1 mV | at most 3 | 1.3323 | ns | ss_hot | 0.45712 | 1.3323 | met on the schematic (stretch) |
+| input offset before trim, one fixed-seed mismatch sample a run, schematic channel, hysteresis off, zero threshold | at most 2 | 1.2598 | mV | ff_hot, sigma of 40 samples | 1.1454 | 1.2598 | met on the schematic |
+| stretch goal for the untrimmed offset | at most 1.5 | 1.2598 | mV | ff_hot, sigma of 40 samples | 1.1454 | 1.2598 | met on the schematic (stretch) |
+| clock rising edge to output at 1 mV input, worst of the rising and the falling output | at most 5 | 1.3994 | ns | ss_hot | 0.50768 | 1.3994 | met on the schematic |
+| stretch goal for the delay at 1 mV | at most 3 | 1.3994 | ns | ss_hot | 0.50768 | 1.3994 | met on the schematic (stretch) |
 | correct of 100 pseudo-random decisions at +-2 mV and 50 MHz, hysteresis off | at least 100 | 100 | decisions | tt | 100 | 100 | met on the schematic |
-| distance between the rising and the falling trip point, hysteresis on | at least 2.5, at most 6 | 3.35 | mV | ff_cold | 3.35 | 4.9125 | met on the schematic |
-| peak differential disturbance at the channel's input pins behind the sensor's 2 kOhm | at most 1 | 0.13666 | mV | ss_hot | 0.03537 | 0.13666 | met on the schematic |
-| schematic estimate: preamplifier differential output noise from .noise, 1 Hz to 10 GHz, over its DC gain, at 125 C | at most 300 | 214.45 | uV rms | ff_hot temp=125 | 179.22 | 214.45 | met on the schematic |
-| mean current into VDD over whole clock cycles at 50 MHz | at most 160 | 92.278 | uA | tt | 92.278 | 92.278 | met on the schematic |
-| behavioural model against the transistors: magnitude of the difference in delay at 1 mV, over the transistor figure | at most 20 | 3.7697 | % | ss_cold | 0.51069 | 3.7697 | met on the schematic |
-| threshold transfer: largest error of a code's trip-point shift against code times the end-point LSB, codes 0, +-1, +-2, +-4, +-8, +-15, hysteresis off | at most 0.5 | 0.023698 | LSB | tt | 0.023698 | 0.023698 | met on the schematic |
-| threshold transfer held to 0.3 LSB, the threshold bench's own tolerance | at most 0.3 | 0.023698 | LSB | tt | 0.023698 | 0.023698 | met on the schematic |
-| hysteresis width in each of 10 fixed-seed mismatch samples | at least 2.5, at most 6 | 2.975 | mV | ff_cold sample 1 | 2.975 | 5.35 | met on the schematic |
-| error of the code +-1 trip-point steps against the sample's own end-point LSB, in each of 10 fixed-seed mismatch samples | at most 0.5 | 0.21345 | LSB | ff_hot sample 4 | 0.021155 | 0.21345 | met on the schematic |
-| model: regeneration time constant of the StrongARM's delay law, fitted at 0.3 to 10 mV at its input; the StrongARM's 1.5 ns share of the 2 ns delay budget at 1 mV allows about 5.5 tau from the gain times 1 mV to the swing | at most 240 | 164.94 | ps | ss_cold | 24.71 | 164.94 | met on the schematic |
-| supply current held to the specification's limit at every corner, not at tt alone | at most 160 | 96.936 | uA | ff_hot | 87.898 | 96.936 | met on the schematic |
+| distance between the rising and the falling trip point, hysteresis on | at least 2.5, at most 6 | 3.4438 | mV | ff_cold | 3.4438 | 5.0375 | met on the schematic |
+| peak differential disturbance at the channel's input pins behind the sensor's 2 kOhm | at most 1 | 0.14066 | mV | ss_hot | 0.027965 | 0.14066 | met on the schematic |
+| schematic estimate: preamplifier differential output noise from .noise, 1 Hz to 10 GHz, over its DC gain, at 125 C | at most 300 | 217.91 | uV rms | ff_hot temp=125 | 182.66 | 217.91 | met on the schematic |
+| mean current into VDD over whole clock cycles at 50 MHz | at most 160 | 91.665 | uA | tt | 91.665 | 91.665 | met on the schematic |
+| behavioural model against the transistors: magnitude of the difference in delay at 1 mV, over the transistor figure | at most 20 | 0.58144 | % | ss_hot | 0.10215 | 0.58144 | met on the schematic |
+| threshold transfer: largest error of a code's trip-point shift against code times the end-point LSB, codes 0, +-1, +-2, +-4, +-8, +-15, hysteresis off | at most 0.5 | 0.022971 | LSB | tt | 0.022971 | 0.022971 | met on the schematic |
+| threshold transfer held to 0.3 LSB, the threshold bench's own tolerance | at most 0.3 | 0.022971 | LSB | tt | 0.022971 | 0.022971 | met on the schematic |
+| threshold transfer at the fast corners, held to the threshold bench's own tolerance | at most 0.3 | 0.05807 | LSB | ff_hot | 0.027488 | 0.05807 | met on the schematic |
+| least vds - vdsat of the DAC's conducting units, sign cascodes, hysteresis source and steering cascode at the trip points of codes 0, +-8 and +-15 with hysteresis on the same side; one thermal voltage at 27 C | at least 25 | 44.251 | mV | ff_hot | 44.251 | 52.533 | met on the schematic |
+| preamplifier's differential output at the deciding edge of the first decision at -+2 mV after +-50 mV, in the direction of the right decision, the less of the two | at least 5 | 6.7151 | mV | ss_hot | 6.7151 | 14.355 | met on the schematic |
+| correct of the two first decisions at -+2 mV after +-50 mV | at least 2 | 2 | decisions | tt | 2 | 2 | met on the schematic |
+| hysteresis width in each of 10 fixed-seed mismatch samples | at least 2.5, at most 6 | 2.9438 | mV | ff_cold sample 9 | 2.9438 | 5.35 | met on the schematic |
+| error of the code +-1 trip-point steps against the sample's own end-point LSB, in each of 10 fixed-seed mismatch samples | at most 0.5 | 0.059368 | LSB | ff_hot sample 4 | 0.018565 | 0.059368 | met on the schematic |
+| model: regeneration time constant of the StrongARM's delay law, its mean over 0.3 to 10 mV at its input; the StrongARM's 1.5 ns share of the 2 ns delay budget at 1 mV allows about 5.5 tau from the gain times 1 mV to the swing | at most 240 | 155.04 | ps | ss_cold | 27.318 | 155.04 | met on the schematic |
+| behavioural model against the transistors: magnitude of the difference in delay at 0.3 mV after -+0.3 to 1 mV, over the transistor figure, the worse direction | at most 20 | 0.5771 | % | ff_hot | 0.34565 | 0.5771 | met on the schematic |
+| behavioural model against the transistors: magnitude of the difference in delay at 10 mV after 0.3 and 10 mV the other way, over the transistor figure, the worse direction | at most 20 | 0.7996 | % | tt | 0.096809 | 0.7996 | met on the schematic |
+| behavioural model against the transistors: magnitude of the difference in the fall of the delay from 0.3 to 10 mV, over the transistor figure, the worse direction | at most 20 | 4.8014 | % | tt | 2.3161 | 4.8014 | met on the schematic |
+| supply current held to the specification's limit at every corner, not at tt alone | at most 160 | 96.425 | uA | ff_hot | 87.37 | 96.425 | met on the schematic |
 <!-- results:end -->
 
 The channel in this table simulates the extracted netlists of the preamplifier and the
