@@ -63,6 +63,20 @@ Runs
    * - sim-12
      - ``signoff sim signoff/grulatch.toml BENCH --corner C`` on the working tree between
        commits a478b0a and the commit of run-12, one bench at a time.
+   * - blk-12
+     - ``signoff run signoff/strongarm.toml`` and ``benches/blocks/strongarm_offset.sp``
+       without mismatch at commits 3293f75 and 41f4ceb, and ``signoff extract`` of the
+       preamplifier at commits 3293f75 and d933828, before and after each redraw.
+   * - run-12
+     - ``make`` at commit ee7a700, which runs ``signoff run`` of ``signoff/grulatch.toml``,
+       ``signoff/preamp.toml`` and ``signoff/strongarm.toml``, each SIGNOFF PASS.
+   * - rec-12
+     - ``make records plots`` on run-12.
+   * - char-12
+     - ``make characterise`` at commit ee7a700.
+   * - cmp-12b
+     - ``signoff sim signoff/grulatch.toml BENCH --corner C --schematic`` at commit
+       ee7a700, beside the same bench in run-12.
 
 Cases
 -----
@@ -124,12 +138,15 @@ Cases
    * - R6. Large setting steps in the search benches widen the measured hysteresis.
      - major
      - None adopted. The row benches hold each trial 2 cycles. Smaller sign cascodes
-       (W=32) settled faster but cost R8 margin and threshold linearity.
+       (W=32) settled faster but cost R8 margin and threshold linearity. The recovery
+       repair of B6 shortened the time constant from 2.74 to 2.32 ns and left the
+       difference at 0.50 mV.
      - ``benches/hysteresis_hold.sp`` at ss_hot, ``make review-misses`` (pending
        ``review-R6``).
-     - Open. 5.51 mV held 1 cycle against 4.91 mV held 3 cycles at ss_hot, extracted,
-       at commit f60fc99. The output time constant is 2.49 ns there
-       (``benches/settling.sp``).
+     - Open. 5.506 mV held 1 cycle against 5.006 mV held 3 cycles at ss_hot, extracted,
+       with the clock buffer and the wire loads, after the recovery repair (sim-12,
+       commit 2088013). The output time constant is 2.32 ns there
+       (``benches/settling.sp``, cmp-12).
    * - R7. The sign-off time budget did not add up.
      - minor
      - Successive-approximation searches. The threshold bench searches code 0 and the
@@ -142,19 +159,19 @@ Cases
      - major
      - Units and cascodes saturated at 0.25 V across. Each bit has its own cascodes at
        full-scale density (note 29).
-     - ``benches/dac_margin.sp`` at ff_cold and ff_hot (cross),
-       ``benches/blocks/thdac_codes.sp`` (block, five corners).
-     - Met. At the channel's trip point the least vds - vdsat is 41.4 mV (ff_cold, units
-       of code +15) and 41.5 mV at ff_hot (cross). With 0.25 V across, 27.4 mV at worst
-       (steering cascode, ss_hot, block).
+     - Own row ``dac_headroom`` (``benches/dac_margin.sp`` at ff_cold and ff_hot, at
+       least 25 mV), ``benches/blocks/thdac_codes.sp`` (block, five corners).
+     - Met. At the channel's trip point the least vds - vdsat is 52.5 mV at ff_cold and
+       44.3 mV at ff_hot (run-12). With 0.25 V across, 27.4 mV at worst (steering
+       cascode, ss_hot, block, before B6).
    * - Overload recovery. The first decision after +-50 mV must be correct.
      - major
      - Preamplifier output capacitor removed (note 16), neutralisers sharing the pair's
        drains (note 21).
-     - ``benches/recovery.sp`` at the five corners, ``make check``.
-     - Met, with a thin margin at ss_hot. The output stands at -4.16 mV at the deciding
-       edge at ss_hot against -11.6 mV at tt (extracted, commit f60fc99). Pending
-       ``recovery-ss_hot``.
+     - ``benches/recovery.sp`` at the five corners, own rows ``recovery_margin`` and
+       ``recovery_decisions`` (B6).
+     - Met. 6.72 mV the right way at ss_hot and 10.4 to 14.4 mV at the other corners,
+       with the clock buffer and the wire loads (run-12).
    * - T1. The threshold check was blind to swapped or mis-weighted low bits.
      - major
      - Trip points at codes 0, +-1, +-2, +-4, +-8, +-15 against code times the end-point
@@ -209,10 +226,9 @@ Cases
    * - D8. First threshold code step large at the fast corners.
      - major
      - Each bit drains its own node through its own sign cascodes (note 29).
-     - ``benches/threshold.sp`` at tt (rows) and at ff_cold and ff_hot (``make check``),
-       ``benches/threshold_step.sp``, the steps row.
-     - Met. 0.22 LSB at ff_hot, 0.03 at ff_cold, 0.02 at tt (sim-6, threshold bench
-       tolerance 0.3 LSB).
+     - ``benches/threshold.sp`` at tt (rows) and at ff_cold and ff_hot (own row
+       ``threshold_transfer_fast``), ``benches/threshold_step.sp``, the steps row.
+     - Met. 0.058 LSB at ff_hot, 0.027 at ff_cold, 0.023 at tt (run-12, limit 0.3 LSB).
    * - D9. VBPC rise under continuous hysteresis toggling only estimated.
      - minor
      - Measured (note 32).
@@ -224,7 +240,8 @@ Cases
        StrongARM. Each channel row simulates their extracted netlists.
      - ``signoff run signoff/preamp.toml`` and ``signoff/strongarm.toml``: DRC in
        KLayout and Magic, LVS, extraction and one row each (run-7).
-     - Met. Both SIGNOFF PASS. Preamplifier 1201.5 um2, StrongARM 383.6 um2 (run-7).
+     - Met. Both SIGNOFF PASS. Preamplifier 1011.9 um2, StrongARM 311.4 um2 (run-12),
+       from 1201.5 and 383.6 um2 before B2 and B3 (run-7).
    * - D11. The drawn StrongARM was slow and offset by its routing.
      - major
      - Minimum-length cross-coupled pairs and a compact floorplan (note 25), the latch
@@ -232,34 +249,39 @@ Cases
      - Row ``delay`` of ``signoff/strongarm.toml``; ``strongarm_offset``
        without mismatch (block).
      - Met. 1.30 ns at ss_hot against the 1.5 ns target; systematic offset 0.03 to
-       0.08 mV (block).
+       0.08 mV (block). After the redraw of B2, 1.236 ns (run-12) and -0.04 to -0.09 mV
+       (blk-12).
    * - D12. A slip in a layout script could pass unseen.
      - minor
      - Planted faults ``via_missing`` (preamplifier) and ``cross_via_missing``
        (StrongARM), each a via the layout script forgets.
-     - Faults checks of ``signoff/preamp.toml`` and ``signoff/strongarm.toml`` (run-7).
+     - Faults checks of ``signoff/preamp.toml`` and ``signoff/strongarm.toml`` (run-7,
+       run-12 with the patches regenerated for the redrawn cells).
      - Met. Both caught by LVS.
    * - D13. The extraction counts a tied device's junction twice.
      - minor
      - None in the design. The rows are judged on the tool's netlist (pending
        ``pex-tied-junctions``).
-     - The schematic runs of cmp-7 stand in.
-     - Open. Noise at ff_hot 214.4 uV extracted, 240.6 uV on the schematic, both under
-       300 uV.
+     - The schematic runs of cmp-7 and cmp-12b stand in.
+     - Open. Noise at ff_hot 217.9 uV extracted (run-12), 252.2 uV on the schematic
+       (cmp-12b), both under 300 uV. The balanced layout of B3 moved the count onto a
+       pair finger's unshared drain (note 45).
    * - D14. The input pole behind 2 kOhm exceeds its 0.7 ns budget.
      - minor
      - None. The recovery and decisions benches, which include it, pass.
      - ``benches/blocks/preamp_input.sp`` (block, five corners).
-     - Open. 0.710 to 0.774 ns extracted, 0.664 to 0.727 ns on the schematic (block).
-       Pending ``preamp-input-pole``.
+     - Open. 0.709 to 0.775 ns extracted with the balanced layout of B3 (sim-12, commit
+       2088013), 0.664 to 0.727 ns on the schematic (block). Pending
+       ``preamp-input-pole``.
    * - D15. The falling trip point at ff_hot is not monotonic in the input.
      - minor
-     - None yet. Found by a scan of eight inputs between -2.45 and -2.65 mV, with the
-       DAC before and after its per-bit cascodes.
-     - A scratch scan of the hysteresis bench's falling search at ff_hot (sim-6).
-     - Open. The measured width there moves by up to 0.16 mV with any change of the
-       netlist (4.725 mV before the per-bit cascodes, 4.881 mV after). Pending
-       ``hysteresis-ff_hot-trip``.
+     - Cause found in the trials' waveforms: the simulator's error at the default
+       reltol, about 1 mV on a 1.3 V node against the 0.35 mV that the search resolves
+       at the preamplifier's outputs (note 39). ``benches/search.inc`` sets reltol to
+       1e-4 for every trip-point search.
+     - ``benches/hysteresis_scan.sp`` at ff_hot (scan-12).
+     - Closed. Monotonic at reltol 1e-4 or with a 20 or 50 ps step (scan-12). The
+       threshold bench takes 43.2 s of CPU at ss_hot with it (sim-12).
 
    * - M1. The StrongARM's metastable tail is slow at ss_cold.
      - minor
@@ -267,18 +289,203 @@ Cases
        one more cycle, inside the 20 ns quantisation of the output edge. The record's
        input, uniform over +-2 mV at every decision, sits near the threshold far more
        often than a sensor's signal.
-     - The model's metastable tail, fitted from the StrongARM's block run at 0.03 to
-       0.3 mV (run-11), and the metastability record (rec-11).
-     - Open, no requirement set. tau_m 222 ps at ss_cold against 24 to 84 ps at the other
-       corners, about 1e-3 lost decisions a year a channel at 50 MHz (rec-11). Pending
-       ``metastability-ss_cold``.
+     - The model's metastable tail, tau_m from the latch's exponential growth near its
+       trip point (B8), the near-trip record and the metastability record (rec-12).
+     - Open, no requirement set. tau_m 214.6 ps at ss_cold against 37 to 123 ps at the
+       other corners, about 4e-4 lost decisions a year a channel at 50 MHz (rec-12).
+       Pending ``metastability-ss_cold``.
    * - M2. The model must track a slip in the StrongARM that slows it.
      - major
      - The own row ``regeneration_tau`` holds the delay law's time constant to 240 ps,
        the StrongARM's share of the 2 ns delay budget at 1 mV.
      - Fault ``strongarm_cross_p_long`` (cross-coupled PMOS at L = 0.5 um), run-11.
-     - Met. 24.7 to 164.9 ps (run-11). The fault gives 580 ps at ss_cold and 233 ps at
-       ss_hot, and the faults check catches it (run-11).
+     - Met. 27.3 to 155.0 ps (run-12). The fault gives 561.9 ps at ss_cold and 240.5 ps
+       at ss_hot, and the faults check catches it (run-12).
+   * - B1. CLK came from an ideal pulse source, and delays were timed from its nominal
+       edge.
+     - major
+     - ``benches/clock.inc`` drives CLK through a sky130_fd_sc_hd__clkbuf_2 from its own
+       bench supply, in every channel bench and in the model's StrongARM runs. The edge is
+       CLK at the channel's pin crossing VDD/2, found in each run, and every delay and the
+       recovery margin are read from it.
+     - Every channel row and the model bench (run-12).
+     - Met. Delay at 1 mV 0.508 to 1.399 ns (run-12), against 0.457 to 1.332 ns with the
+       ideal clock and no wire loads (run-11).
+   * - B2. The StrongARM's pairs were not matched: input pair side by side, centroids
+       2.36 um apart, cross-coupled pairs single fingers 1.62 and 11.32 um apart, no
+       dummies, ring open.
+     - major
+     - Redrawn in two-finger units, one unit of each side in a row and the other row
+       swapped, dummies at every row end, gates contacted on short poly bars, closed
+       rings (design notes, note 40). The cross-coupled devices are netlisted finger by
+       finger as the extraction gives them (note 41).
+     - Matching rows and the delay row of ``signoff/strongarm.toml``, its fault
+       ``cross_via_missing`` and the fault ``strongarm_cross_p_long`` of
+       ``signoff/grulatch.toml`` (run-12); ``benches/blocks/strongarm_offset.sp``
+       without mismatch (blk-12).
+     - Met. Centroid distances 0 in x and y and no open row end for the input pair and
+       both cross-coupled pairs (run-12). Delay 1.236 ns at ss_hot against 1.30 ns
+       before; systematic offset -0.04 to -0.09 mV (blk-12); 311.4 um2 from 383.6 um2.
+       Along a row the order is dummy, A A, B B, dummy: the units alternate between
+       the rows, not finger by finger along one row.
+   * - B3. The preamplifier's differential wiring was unequal, and its neutralisers and
+       loads were not in common centroid.
+     - major
+     - Buses mirrored between the rows with equal taps and trunks, VBN moved clear of the
+       gate lines, one neutraliser of each side in each row, each load two segments in
+       common centroid (notes 43 and 44).
+     - Extraction (blk-12), matching rows of ``signoff/preamp.toml`` (run-12).
+     - Met. OUTP 10.56 against OUTN 10.57 fF, INN-OUTP and INP-OUTN 1.91 fF each,
+       INP-VBN 0.093 against INN-VBN 0.091 fF (blk-12, before 10.52 against 10.05,
+       2.02 against 1.91, 0.687 against 0.101 fF). All nine matching figures 0
+       (run-12). It cost 0.6 mV of recovery margin at ss_hot (note 45).
+   * - B4. Neither DRC nor LVS sees matching.
+     - major
+     - ``layout/matching.py``, a command bench ``matching`` with ``no_corners`` in each
+       drawn cell's configuration, prints the centroid distances in x and y of each
+       matched group's two halves and the count of row ends without a dummy. Rows of
+       each configuration hold them to one grid step and to none. The planted fault
+       ``dummy_dropped`` leaves out the pair row's left dummy in the preamplifier, which
+       DRC and LVS pass. The fault patches were regenerated and apply with no offset.
+     - Faults check of ``signoff/preamp.toml`` (run-12); ``tests/test_matching.py``.
+     - Met. The fault is caught by the row ``pair_open_ends`` (2 open ends), 2 of 2
+       preamplifier faults and 1 of 1 StrongARM fault caught (run-12).
+   * - B5. Wire loads were claimed for the undrawn cells and the nets between blocks,
+       but only the NOR latch had any.
+     - major
+     - A floorplan with its routes and lengths (note 37). Estimated loads inside the DAC
+       and the bias cells, and on every net between the blocks in
+       ``benches/wires.inc``, which ``make wired`` adds to ``cells/grulatch.spice`` in a
+       generated top that only the benches include.
+     - Every channel row (run-12); ``tests/test_wired.py``.
+     - Met. Every figure from cmp-12 on includes them.
+   * - B6. Overload recovery at ss_hot hung on the latch's evaluation time once the
+       wires were loaded.
+     - major
+     - The own row ``recovery_margin`` holds the preamplifier's output at the deciding
+       edge, in the direction of the right decision, to 5 mV at every corner, and
+       ``recovery_decisions`` both first decisions. Before the repair, the own rows
+       ``threshold_transfer_fast`` (0.3 LSB at ff_cold and ff_hot) and
+       ``dac_headroom`` (25 mV) went in. Repair at the output node's capacitance: sign
+       cascodes at half a unit's width in two fingers about one drain, steering
+       cascodes sharing their drain, bias replica halved (note 38).
+     - Rows ``recovery_margin``, ``recovery_decisions``, ``threshold_transfer_fast`` and
+       ``dac_headroom`` (run-12); before and after in the table below (cmp-12).
+     - Met. 6.72 mV at ss_hot and 10.4 to 14.4 mV elsewhere (run-12), from 0.94 mV at
+       ss_hot before the repair (cmp-12). The noise bound on the schematic rose to
+       251.8 uV at ff_hot, above its 250 uV design target and under the 300 uV row.
+   * - B7. The model's delay row could not fail on a wrong law, since its 1 mV point lay
+       inside the fit.
+     - major
+     - The law is fitted over what the channel puts on the latch, 0.1 to 10 mV at the
+       channel's input, both signs, each point timed against the latch's own input at
+       the measured edge. Own rows ``model_delay_0p3mv``, ``model_delay_10mv`` and
+       ``model_delay_slope`` hold the model to 20 % at 0.3 mV, at 10 mV and on the fall
+       of the delay between them.
+     - The model bench at the five corners (run-12).
+     - Met. 0.35 to 0.58 % at 0.3 mV, 0.10 to 0.80 % at 10 mV, 2.3 to 4.8 % on the
+       slope (run-12), where the law had missed 10 mV at ss_cold by 26 to 31 % (rec-11).
+   * - B8. The fitted tail at ss_cold was not physical (t0 = -0.29 ns, tau 1.35 times
+       the regeneration tau).
+     - major
+     - The fit refuses a t0 at or below zero. tau_m is read from the exponential growth
+       of the latch's outputs, from 1 mV to a tenth of the supply, on the decision
+       nearest the trip point. A near-trip bench of the channel at ss_cold
+       (``benches/blocks/model_near_trip.sp``) times decisions within uV of the trip
+       point.
+     - The model bench (run-12), the near-trip record ``doc/records/near_trip.csv``
+       (rec-12), ``tests/test_model.py``.
+     - Met. At ss_cold t0 is 0.88 ns rising and 0.72 ns falling, tau_m 214.6 ps
+       (run-12). The channel's delay grows from 2.22 ns at 3.1 uV beyond the trip point
+       to 3.48 ns at 0.006 uV, about 0.20 ns an e-fold, and the model meets each of the
+       three decisions within 2.4 % (rec-12).
+   * - B9. The metastability record sat on a rounding floor of 5.55e-17.
+     - major
+     - The tail is computed in decades (``model.log10_unresolved_probability``), clear
+       of the difference of two values of the normal CDF near 0.5.
+     - ``tests/test_model.py``, the record (rec-12).
+     - Met. The record falls to 10 ns at every corner without a floor, to 1e-17.6 at
+       ss_cold and 1e-112 at ff_cold (rec-12).
+   * - B10. The S-curve carried the preamplifier's extracted noise alone.
+     - minor
+     - The StrongARM's input-referred noise, from a .noise run of the latch in its
+       sampling phase checked against an S-curve of the latch alone with a seeded noise
+       source, is added through the gain. The preamplifier's figure is the schematic one
+       while ``pex-tied-junctions`` stands. The records and the datasheet call the
+       S-curve a model record. The model's kickback counts the StrongARM's evaluation
+       kick only; the datasheet says so and no row uses it.
+     - ``make records`` (rec-12).
+     - Met. 271.4 uV at ff_hot, of which the StrongARM gives 100.2 uV referred to the
+       input (rec-12).
+   * - B11. The datasheet lacked what an integrator needs.
+     - major
+     - Power-up, IBIAS compliance and the LSB's scaling with IBIAS, the static pins'
+       switching level, LSB and threshold range at every corner, delay against the load
+       on OUT, the hysteresis at codes +-15, the common-mode kick at the pins, and the
+       offset's 40-sample estimate with its uncertainty. ``make characterise`` runs their
+       benches.
+     - char-12, run-12.
+     - Closed. Each figure names its run.
+   * - B12. README opened without the block diagram and the results.
+     - minor
+     - README opens with what the IP is, its block diagram and the results table.
+     - Reading.
+     - Closed.
+
+Recovery repair, before and after
+---------------------------------
+
+cmp-12, extracted preamplifier and StrongARM before their redraw, with the clock buffer
+and the wire loads. Before is commit a478b0a, after is commit 14a26a2. The threshold
+figures are at the default reltol, before B7's change to the searches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Before
+     - After
+   * - recovery margin, mV
+     - tt, ss_cold, ss_hot, ff_cold, ff_hot
+     - 9.44, 8.13, 0.94, 13.33, 8.91
+     - 12.64, 13.56, 7.70, 14.47, 10.59
+   * - output time constant, ns
+     - tt, ss_cold, ss_hot, ff_cold, ff_hot
+     - 2.216, 2.451, 2.741, 1.856, 2.010
+     - 1.889, 2.093, 2.321, 1.608, 1.712
+   * - preamplifier gain
+     - tt, ss_cold, ss_hot, ff_cold, ff_hot
+     - 7.369, 9.027, 7.257, 7.520, 5.736
+     - unchanged
+   * - threshold LSB, mV
+     - tt, ff_cold, ff_hot, ss_hot
+     - 0.991, 0.816, 1.183, 1.191
+     - 1.020, 0.852, 1.211, 1.217
+   * - threshold transfer error, LSB
+     - tt, ff_cold, ff_hot, ss_hot
+     - 0.024, 0.029, 0.059, 0.059
+     - 0.023, 0.028, 0.097, 0.096
+   * - hysteresis width, mV
+     - tt, ss_cold, ss_hot, ff_cold, ff_hot
+     - 4.069, 3.538, 4.850, 3.381, 4.913
+     - 4.225, 3.694, 5.069, 3.444, 4.975
+   * - kickback, mV
+     - tt, ss_hot
+     - 0.038, 0.125
+     - 0.045, 0.145
+   * - noise at 125 C, uV
+     - ff_hot extracted, ff_hot schematic
+     - 202.0, 223.4
+     - 222.2, 251.8
+   * - offset sigma, 20 samples, mV
+     - ff_hot
+     - 1.260
+     - 1.255
+   * - DAC headroom, mV
+     - ff_cold, ff_hot
+     - 42.0, not run
+     - 52.9, 44.2
 
 CPU seconds a run
 -----------------
@@ -356,7 +563,7 @@ reads device parameters, which needs ``--schematic``, so its run here fails.
 Schematic against extracted
 ---------------------------
 
-At the worst corner of run-7. The schematic figures are cmp-7. Only the preamplifier
+At the worst corner of run-12. The schematic figures are cmp-12b. Only the preamplifier
 and the StrongARM are drawn, so the schematic differs from the extracted channel in
 those two cells.
 
@@ -370,33 +577,33 @@ those two cells.
      - Limit
    * - offset sigma, 40 samples
      - ff_hot
-     - 1.11 mV
-     - 1.45 mV
+     - 1.17 mV
+     - 1.26 mV
      - 2.0 mV
    * - delay at 1 mV
      - ss_hot
-     - 1.06 ns
-     - 1.33 ns
+     - 1.14 ns
+     - 1.40 ns
      - 5 ns
    * - hysteresis width, least
      - ff_cold
-     - 3.38 mV
-     - 3.35 mV
+     - 3.51 mV
+     - 3.44 mV
      - 2.5 to 6.0 mV
-   * - hysteresis width, greatest
+   * - hysteresis width
      - ss_hot
-     - 4.26 mV
-     - 4.91 mV
+     - 4.94 mV
+     - 5.01 mV
      - 2.5 to 6.0 mV
    * - kickback
      - ss_hot
-     - 0.214 mV
-     - 0.137 mV
+     - 0.225 mV
+     - 0.141 mV
      - 1.0 mV
    * - noise at 125 C
      - ff_hot
-     - 240.6 uV
-     - 214.4 uV
+     - 252.2 uV
+     - 217.9 uV
      - 300 uV
 
 Crossings

@@ -68,25 +68,30 @@ a schematic.
 
 The schematic figure beside the extracted one, at the worst corner. Extracted figures
 are from the run named above the table, schematic ones from
-`signoff sim signoff/grulatch.toml BENCH --corner C --schematic` at commit f60fc99. No
+`signoff sim signoff/grulatch.toml BENCH --corner C --schematic` at commit ee7a700. No
 cell has changed since that commit.
 
 | Row | Corner | Schematic | Extracted | Limit |
 |---|---|---|---|---|
-| offset sigma, 40 samples | ff_hot | 1.11 mV | 1.45 mV | 2.0 mV |
-| delay at 1 mV | ss_hot | 1.06 ns | 1.33 ns | 5 ns |
-| hysteresis width, least | ff_cold | 3.38 mV | 3.35 mV | 2.5 to 6.0 mV |
-| hysteresis width, greatest | ss_hot | 4.26 mV | 4.91 mV | 2.5 to 6.0 mV |
-| kickback | ss_hot | 0.214 mV | 0.137 mV | 1.0 mV |
-| noise at 125 C | ff_hot | 240.6 uV | 214.4 uV | 300 uV |
+| offset sigma, 40 samples | ff_hot | 1.17 mV | 1.26 mV | 2.0 mV |
+| delay at 1 mV | ss_hot | 1.14 ns | 1.40 ns | 5 ns |
+| hysteresis width, least | ff_cold | 3.51 mV | 3.44 mV | 2.5 to 6.0 mV |
+| hysteresis width, at ss_hot | ss_hot | 4.94 mV | 5.01 mV | 2.5 to 6.0 mV |
+| kickback | ss_hot | 0.225 mV | 0.141 mV | 1.0 mV |
+| noise at 125 C | ff_hot | 252.2 uV | 217.9 uV | 300 uV |
 
 The drawn cells, from `signoff run signoff/preamp.toml` and `signoff/strongarm.toml` in
-the same `make`, both SIGNOFF PASS:
+the same `make`, both SIGNOFF PASS. The matching check (`layout/matching.py`) reads each
+matched group's centroids and row ends from the drawn cell:
 
 | Cell | Area | Own row | Worst | Limit |
 |---|---|---|---|---|
-| preamp | 1201.5 um2 | differential gain | 5.74 (ff_hot) | at least 5.0 |
-| strongarm | 383.6 um2 | clock to output at 1 mV | 1.30 ns (ss_hot) | at most 1.5 ns |
+| preamp | 1011.9 um2 | differential gain | 5.73 (ff_hot) | at least 5.0 |
+| preamp | | centroid distance, input pair, neutralisers, loads, x and y | 0 um | at most 0.005 um |
+| preamp | | row ends without a dummy, each group | 0 | 0 |
+| strongarm | 311.4 um2 | clock to output at 1 mV | 1.24 ns (ss_hot) | at most 1.5 ns |
+| strongarm | | centroid distance, input pair, cross-coupled NMOS and PMOS, x and y | 0 um | at most 0.005 um |
+| strongarm | | row ends without a dummy, each group | 0 | 0 |
 
 ![preamp](doc/preamp.png) ![strongarm](doc/strongarm.png)
 
@@ -129,8 +134,8 @@ Both make a virtual environment under `build/venv` from `requirements.txt` on fi
 
 `signoff run` judges each configuration under `signoff/`: `grulatch.toml` holds every row
 of the specification on the channel, with the locked limits `grulatch.limits.toml`, and
-`preamp.toml` and `strongarm.toml` check the drawn cells (DRC, LVS, extraction and one
-row each). The last line of a run is its verdict. Only **SIGNOFF PASS** is signed off.
+`preamp.toml` and `strongarm.toml` check the drawn cells (DRC, LVS, extraction, one
+electrical row each and the matching rows). The last line of a run is its verdict. Only **SIGNOFF PASS** is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also
 holds every part of the specification not built yet.
 
@@ -157,12 +162,13 @@ offset and hysteresis, the input-referred noise, the preamplifier's gain and two
 the StrongARM's delay law t_d = t_0 + tau ln(V_swing / v) with its metastable tail, and
 the kickback carried back through the preamplifier. The sign-off's command bench `model`
 (`grulatch/modelbench.py`) runs the blocks at each corner, with the preamplifier and the
-StrongARM extracted, fits the parameters, simulates the transistor channel at 1 mV and
-prints the model's delay error for the `model_delay` row.
+StrongARM extracted, fits the parameters, simulates the transistor channel at 0.3, 1 and
+10 mV and prints the model's delay errors for the `model_delay` rows.
 
 `make records` writes the S-curve and the metastability record into `doc/records/` with
-the parameters of the last whole sign-off run, and checks the delay law against the
-channel at 0.3, 1 and 10 mV. `make plots` draws the datasheet's curves from the same run
+the parameters of the last whole sign-off run. It adds the StrongARM's noise to the
+S-curve from the bench `model_noise`, and times the channel near its trip point at
+ss_cold against the law's tail. `make plots` draws the datasheet's curves from the same run
 and the records. CI runs both after the tests. The committed records and curves name
 the run that made them.
 

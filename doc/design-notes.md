@@ -272,6 +272,10 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
     loads, which every channel bench simulates; `cells/grulatch.spice` stays the bare
     netlist that a layout is checked against. The DAC and the bias carry their own
     internal estimates (gate lines, drain buses and reference nodes) in their cells.
+
+    After the redraws of notes 40 and 43 the preamplifier is 31.8 by 31.9 um and the
+    StrongARM 9.3 by 33.4 um (read from their GDS). The routes change by a few um
+    against lengths of 10 to 50 um, and the loads were not estimated again.
 38. **Overload recovery lost to the wire loads.** With the clock buffer and the loads of
     note 37, the preamplifier's output at the deciding edge after +-50 mV stood 0.94 mV
     the right way at ss_hot, against 5.18 mV without the loads (`signoff sim
@@ -360,3 +364,36 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
     device extraction places a resistor half a grid step off the centre of a body that
     spans an odd number of grid steps, and the check found no body at the device's
     position. Fix: `layout/matching.py` also looks one grid step to either side.
+
+## Model beyond its fit
+
+47. **The model's delay row compared an interpolation with the channel.** At 1 mV the
+    channel puts about 7 mV on the StrongARM, inside the 0.3 to 10 mV on which the law
+    was fitted, and a constant delay, a delay linear in the overdrive or a law with tau
+    tripled, each refitted to the same points, met the 20 % row as well. The law missed
+    the channel by 26 to 31 % at 10 mV at ss_cold (rec-11 in the review record). Fix:
+    the law is fitted over the overdrives that 0.1 to 10 mV at the channel's input puts
+    on the latch, both signs, each point timed against the latch's own input at the
+    measured edge, and the model is held at 0.3 mV, at 10 mV and on the fall of the
+    delay between them (rows `model_delay_0p3mv`, `model_delay_10mv`,
+    `model_delay_slope`). The preamplifier's fit gained its input pole and a zero. All
+    are within 4.8 % at the five corners (run-12 in the review record).
+48. **The tail fitted at ss_cold was not physical.** Its t0 was -0.29 ns and its tau
+    1.35 times the regeneration tau, with the 0.1 mV rising point slower than the 0.2 and
+    0.3 mV ones. The tail was a second law, its tau, its t0 and the trip points fitted
+    together to the points from 0.03 to 0.3 mV at the latch's input, where they trade
+    against each other. Fix:
+    tau_m is read from the exponential growth of the latch's outputs, from 1 mV to a
+    tenth of the supply, on the decision nearest the trip point, and the law turns from
+    tau_far to tau_m about a fitted v_tail. The fit refuses a t0 at or below zero. At
+    ss_cold t0 is 0.88 and 0.72 ns and tau_m 214.6 ps, and a near-trip run of the channel
+    confirms the tail within 2.4 %.
+49. **The metastability record stopped at 5.55e-17.** The probability was the difference
+    of two values of the normal CDF near 0.5, whose rounding floor every curve reached,
+    and at ss_cold the record read 0 from 9.75 ns on. Fix: the tail is computed in
+    decades from the log of the window and the log of the complementary error function.
+50. **The S-curve's noise left out the StrongARM.** Fix: the bench `model_noise` takes
+    the latch's input-referred noise from a .noise run in its sampling phase, checks it
+    against an S-curve of the latch alone with a seeded noise source, and adds it over
+    the gain to the schematic preamplifier's noise. At ff_hot the latch adds 100 uV at
+    the input to 252 uV (rec-12 in the review record).
