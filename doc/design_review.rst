@@ -51,6 +51,9 @@ Runs
    * - cpu-11
      - ``grulatch.cputime.run`` of the model and delay_overdrive benches at tt and ss_hot
        at commit 53a5f33, one run at a time.
+   * - cpu-12
+     - ``grulatch.cputime.run`` of each row bench at tt and at ss_hot at commit f1ca6f8,
+       the two corners side by side, one bench at a time in each.
    * - cmp-12
      - ``signoff sim signoff/grulatch.toml BENCH --corner C`` at commit a478b0a (clock
        buffer and wire loads, the DAC as before) and at commit 14a26a2 (the DAC's
@@ -152,9 +155,11 @@ Cases
      - Successive-approximation searches. The threshold bench searches code 0 and the
        end points first, then the other codes near their line (note 31).
      - Whole run timed; threshold bench CPU at tt and ss_hot.
-     - Met. Every row bench is within its budget a run (table below, cpu-7). The
-       whole sign-off of ``signoff/grulatch.toml`` took 395 s of spec and 56 s of faults
-       on 8 cores (run-7).
+     - Open for three benches a run. The whole sign-off is within its 90 CPU-minutes,
+       65.9 CPU-minutes and 471 s of spec and 150 s of faults on 8 cores (run-12). The
+       threshold bench takes 58.4 s a run at tt against its 45 s target, the DAC-margin
+       bench 47.7 s and the kickback bench 45.7 s (table below, cpu-12). Pending
+       ``sign-off-run-budget``.
    * - R8. The top threshold codes can leave the DAC units out of saturation.
      - major
      - Units and cascodes saturated at 0.25 V across. Each bit has its own cascodes at
@@ -490,11 +495,14 @@ figures are at the default reltol, before B7's change to the searches.
 CPU seconds a run
 -----------------
 
-From cpu-7, and cpu-11 for the model's benches. A sampled row runs its deck once a
-sample, and the figure is a run's. The model's command bench runs three simulations and
-the transistor channel in one run.
-The hold bench fails on its listed miss after its simulation ran in full, and pairop
-reads device parameters, which needs ``--schematic``, so its run here fails.
+From cpu-12: each row bench at tt and at ss_hot, with the two corners running side by
+side and nothing else on the machine. A sampled row runs its deck once a sample, and the
+figure is a run's. The model's command bench runs its block simulations and the
+transistor channel in one run. The threshold bench is over its 45 s target by 13 s, the
+DAC-margin bench by 3 s at tt (its row runs it at the ff corners) and the kickback bench
+by 0.7 s, since the redrawn cells and the split loads add devices and parasitics to every
+channel run (pending ``sign-off-run-budget``). The whole sign-off stays within its
+90 CPU-minutes: run-12 took 65.9 CPU-minutes, 10.7 minutes on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -504,60 +512,52 @@ reads device parameters, which needs ``--schematic``, so its run here fails.
      - ss_hot
      - Budget
    * - offset
-     - 8.9
-     - 9.4
+     - 11.4
+     - 10.3
      - 12
    * - delay
-     - 7.1
-     - 6.9
+     - 9.5
+     - 7.7
      - 45
    * - decisions
-     - 27.7
-     - 26.0
+     - 38.1
+     - 32.3
      - 45
    * - hysteresis
-     - 13.6
-     - 13.3
+     - 18.1
+     - 18.2
      - 45
    * - kickback
-     - 37.1
-     - 35.4
+     - 45.7
+     - 44.9
      - 45
    * - noise
-     - 2.3
-     - 2.6
-     - 45
-   * - current
-     - 8.7
-     - 8.6
-     - 45
-   * - threshold
-     - 43.4
-     - 42.9
-     - 45
-   * - steps
-     - 30.2
-     - 30.9
-     - 45
-   * - hysteresis_hold
-     - 38.4, miss
-     - 37.9, miss
-     - 45
-   * - settling
-     - 3.5
+     - 3.2
      - 3.6
      - 45
+   * - current
+     - 11.3
+     - 11.1
+     - 45
+   * - model
+     - 42.5
+     - 42.3
+     - 45
+   * - threshold
+     - 58.4
+     - 54.4
+     - 45
    * - recovery
-     - 7.6
-     - 7.8
+     - 8.9
+     - 8.0
      - 45
-   * - model (cpu-11)
-     - 40.4
-     - 43.2
+   * - dac_margin
+     - 47.7
+     - 41.3
      - 45
-   * - delay_overdrive (cpu-11)
-     - 12.3
-     - 12.3
+   * - steps
+     - 37.9
+     - 36.2
      - 45
 
 Schematic against extracted
