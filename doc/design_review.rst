@@ -373,7 +373,9 @@ Cases
        ``threshold_transfer_fast`` (0.3 LSB at ff_cold and ff_hot) and
        ``dac_headroom`` (25 mV) went in. Repair at the output node's capacitance: sign
        cascodes at half a unit's width in two fingers about one drain, steering
-       cascodes sharing their drain, bias replica halved (note 38).
+       cascodes sharing their drain, bias replica halved (note 38). The DAC's unit
+       stays at IBIAS over 21: the repair did not need it, and the datasheet publishes
+       the LSB and the compliance with it.
      - Rows ``recovery_margin``, ``recovery_decisions``, ``threshold_transfer_fast`` and
        ``dac_headroom`` (run-12); before and after in the table below (cmp-12).
      - Met. 6.72 mV at ss_hot and 10.4 to 14.4 mV elsewhere (run-12), from 0.94 mV at

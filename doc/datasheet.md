@@ -170,6 +170,11 @@ passes 90 % of its value. The first decision from which every later one is corre
 VDD passes 90 % is wrong (char-12). Discard OUT until VDD and IBIAS are within range and
 two clock cycles have passed.
 
+The bias has no start-up circuit and needs none, since IBIAS flows into an NMOS diode.
+VBN is within 1.8 mV of its final value 2 ns after the end of the supply ramp at every
+corner, and VBPC, the slowest bias node, within 1.03 us after it at ss_hot (read from
+the power-up bench's waveforms, char-12).
+
 ### Clock and output
 
 The rising edge of CLK starts a decision. The StrongARM evaluates while CLK is high and
