@@ -444,7 +444,7 @@ Recovery repair, before and after
 
 cmp-12, extracted preamplifier and StrongARM before their redraw, with the clock buffer
 and the wire loads. Before is commit a478b0a, after is commit 14a26a2. The threshold
-figures are at the default reltol, before B7's change to the searches.
+figures are at the default reltol, before the change to the searches of D15.
 
 .. list-table::
    :header-rows: 1
