@@ -74,7 +74,8 @@ Runs
      - ``make`` at commit ee7a700, which runs ``signoff run`` of ``signoff/grulatch.toml``,
        ``signoff/preamp.toml`` and ``signoff/strongarm.toml``, each SIGNOFF PASS.
    * - rec-12
-     - ``make records plots`` on run-12.
+     - ``make records plots`` on run-12, run again once the near-trip bench took
+       reltol 1e-4 (design notes, note 52), which changed only the near-trip record.
    * - char-12
      - ``make characterise`` at commit ee7a700.
    * - cmp-12b
@@ -404,8 +405,8 @@ Cases
        (rec-12), ``tests/test_model.py``.
      - Met. At ss_cold t0 is 0.88 ns rising and 0.72 ns falling, tau_m 214.6 ps
        (run-12). The channel's delay grows from 2.22 ns at 3.1 uV beyond the trip point
-       to 3.48 ns at 0.006 uV, about 0.20 ns an e-fold, and the model meets each of the
-       three decisions within 2.4 % (rec-12).
+       to 3.44 ns at 0.006 uV, about 0.20 ns an e-fold, and the model meets each of the
+       three decisions within 3.5 % (rec-12).
    * - B9. The metastability record sat on a rounding floor of 5.55e-17.
      - major
      - The tail is computed in decades (``model.log10_unresolved_probability``), clear
@@ -415,9 +416,10 @@ Cases
        ss_cold and 1e-112 at ff_cold (rec-12).
    * - B10. The S-curve carried the preamplifier's extracted noise alone.
      - minor
-     - The StrongARM's input-referred noise, from a .noise run of the latch in its
-       sampling phase checked against an S-curve of the latch alone with a seeded noise
-       source, is added through the gain. The preamplifier's figure is the schematic one
+     - The StrongARM's input-referred noise is added through the gain: its white
+       density from a .noise run of the latch in its sampling phase, the rms that this
+       density moves the decisions by from an S-curve of the latch alone with a seeded
+       source, and the flicker noise below the bandwidth that rms implies. The preamplifier's figure is the schematic one
        while ``pex-tied-junctions`` stands. The records and the datasheet call the
        S-curve a model record. The model's kickback counts the StrongARM's evaluation
        kick only; the datasheet says so and no row uses it.

@@ -1,6 +1,4 @@
 Grulatch model: the channel near its trip point, clock edge to OUT within uV of it
-* bisection of the rising trip point over +-50 uV in 13 trials, each one decision after
-* -1 mV; every trial is kept, and those that set OUT time the law's tail
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param thneg=0 th3=0 th2=0 th1=0 th0=0 hyst=0
 .param vpre_mv=-1 vtrial_mv=0
@@ -8,6 +6,12 @@ Grulatch model: the channel near its trip point, clock edge to OUT within uV of 
 vvd VD 0 pwl(0 {vpre_mv*1m} 20n {vpre_mv*1m} 20.1n {vtrial_mv*1m})
 .include $ROOT/benches/common.inc
 .save v(clk) v(out)
+
+* the searches' reltol: the default's error on the preamplifier's outputs exceeds what the
+* bisection resolves
+.options reltol=1e-4
+
+* bisection over +-50 uV, one decision after -1 mV a trial; every trial is kept
 .control
 let lo = -0.05
 let hi = 0.05

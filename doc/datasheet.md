@@ -275,9 +275,11 @@ transistor simulations.
 
 The S-curve counts 100 000 decisions at each input from -5 to 5 mV in 0.05 mV steps. Its
 noise is the schematic preamplifier's .noise, which bounds the extracted one, and the
-StrongARM's input-referred noise over the gain. The latch's noise comes from a .noise run
-in its sampling phase, checked against an S-curve of the latch alone with a seeded noise
-source (the bench `model_noise`). At ff_hot the latch gives 568 uV at its input, 100 uV at
+StrongARM's input-referred noise over the gain (the bench `model_noise`). A .noise run
+of the latch in its sampling phase gives its white noise density. An S-curve of the latch
+alone, driven by a seeded source of that density, gives the rms by which it moves the
+decisions, and the flicker noise below the bandwidth that this rms implies is added. At
+ff_hot the latch gives 568 uV at its input, 100 uV at
 the channel's, and the channel 271 uV in all. One channel's fitted sigma is within 0.2 %
 of the model's noise figure at every corner. The population's curve adds the offset
 sigma of the offset row and is 1.16 to 1.29 mV wide.
@@ -292,8 +294,8 @@ uniform over plus or minus 2 mV at every decision, which is far more often near 
 threshold than a sensor's signal is, the model gives about 4e-4 lost decisions a year at
 ss_cold (tau_m 214.6 ps), 1.5e-17 at ss_hot and fewer than 1e-46 at the other corners.
 A run of the transistor channel near its trip point at ss_cold
-(`doc/records/near_trip.csv`) takes 2.22 ns at 3.1 uV beyond the trip point and 3.48 ns
-at 0.006 uV, and the model meets each point within 2.4 %.
+(`doc/records/near_trip.csv`) takes 2.22 ns at 3.1 uV beyond the trip point and 3.44 ns
+at 0.006 uV, and the model meets each point within 3.5 %.
 
 ![metastability](metastability.png)
 
@@ -325,6 +327,6 @@ Each curve is drawn by `make plots` (`grulatch/plots.py`) from the run named at 
 | Run | What was run |
 |---|---|
 | run-12 | `make` at commit ee7a700, which runs `signoff run signoff/grulatch.toml` and then the preamp and strongarm configurations, each SIGNOFF PASS |
-| rec-12 | `make records plots` on run-12, which runs the model's noise bench at the five corners on the schematic cells, the near-trip bench at ss_cold and `grulatch.records` |
+| rec-12 | `make records plots` on run-12, which runs the model's noise bench at the five corners on the schematic cells, the near-trip bench at ss_cold and `grulatch.records`, the near-trip bench at reltol 1e-4 |
 | char-12 | `make characterise` at commit ee7a700: the pins, power-up, OUT load, hysteresis-at-the-end-codes and threshold benches at the five corners, and the steps bench at tt with IBIAS at 8, 10 and 12 uA |
 | cmp-12b | `signoff sim signoff/grulatch.toml noise --corner C --schematic` at commit ee7a700, the five corners |

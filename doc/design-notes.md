@@ -387,13 +387,27 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
     tenth of the supply, on the decision nearest the trip point, and the law turns from
     tau_far to tau_m about a fitted v_tail. The fit refuses a t0 at or below zero. At
     ss_cold t0 is 0.88 and 0.72 ns and tau_m 214.6 ps, and a near-trip run of the channel
-    confirms the tail within 2.4 %.
+    confirms the tail within 3.5 % (note 52).
 49. **The metastability record stopped at 5.55e-17.** The probability was the difference
     of two values of the normal CDF near 0.5, whose rounding floor every curve reached,
     and at ss_cold the record read 0 from 9.75 ns on. Fix: the tail is computed in
     decades from the log of the window and the log of the complementary error function.
 50. **The S-curve's noise left out the StrongARM.** Fix: the bench `model_noise` takes
-    the latch's input-referred noise from a .noise run in its sampling phase, checks it
-    against an S-curve of the latch alone with a seeded noise source, and adds it over
-    the gain to the schematic preamplifier's noise. At ff_hot the latch adds 100 uV at
+    the latch's white noise density from a .noise run in its sampling phase, the rms by
+    which that density moves its decisions from an S-curve of the latch alone with a
+    seeded source, and the flicker noise below the bandwidth that rms implies. It adds
+    the result over the gain to the schematic preamplifier's noise. At ff_hot the latch adds 100 uV at
     the input to 252 uV (rec-12 in the review record).
+51. **Three sign-off benches went over their 45 s a run.** The threshold bench takes
+    58.4 s a run at tt and 54.4 s at ss_hot, the DAC-margin bench 47.7 s and the
+    kickback bench 45.7 s at tt (cpu-12 in the review record). At commit 1aa6b6d the
+    threshold bench took 43.2 s at ss_hot, and since then only the drawn cells have
+    changed in the channel: the StrongARM lists four instances a cross-coupled device
+    and the preamplifier two load segments a side, each with its extracted parasitics.
+    No fix yet. The whole sign-off
+    stays within its 90 CPU-minutes (pending row `sign-off-run-budget`).
+52. **The near-trip bisection ran at the default reltol.** Its trials resolve far less
+    than the default's error on the preamplifier's outputs, the cause of note 39. Fix:
+    `benches/blocks/model_near_trip.sp` sets reltol to 1e-4 as the searches do. The
+    trip point stays at -3.14 uV at ss_cold and the slowest timed decision moves from
+    3.48 to 3.44 ns.
