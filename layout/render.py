@@ -19,6 +19,10 @@ LAYERS = [
     ((67, 44), "#404040", 0),
     ((68, 44), "#08306b", 0),
     ((69, 44), "#7f2704", 0),
+    ((71, 20), "#e7298a", 5),
+    ((70, 44), "#49006a", 0),
+    ((72, 20), "#a6761d", 13),
+    ((71, 44), "#3f2a00", 0),
 ]
 
 
@@ -41,7 +45,7 @@ def render(gds, png, width=700):
         props.frame_color = int(colour[1:], 16)
         props.dither_pattern = pattern
         view.insert_layer(view.end_layers(), props)
-    for layer, datatype in ((68, 5), (69, 5), (70, 5)):
+    for layer, datatype in ((68, 5), (69, 5), (70, 5), (71, 5)):
         props = lay.LayerPropertiesNode()
         props.source = f"{layer}/{datatype}@{index + 1}"
         props.frame_color = 0x000000
