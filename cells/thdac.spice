@@ -58,8 +58,10 @@ xub3 G3 TH3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd
 * with 0.25 V across at ss_hot.
 xinegn NEGB TH_NEG VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinegp NEGB TH_NEG VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmctn0 OUTN GTN0 STH0 VDD sky130_fd_pr__pfet_01v8 W=2.145 L=0.6 nf=2 ad=0.311 as=0.622 pd=2.725 ps=5.45
-xmctp0 OUTP GTP0 STH0 VDD sky130_fd_pr__pfet_01v8 W=2.145 L=0.6 nf=2 ad=0.311 as=0.622 pd=2.725 ps=5.45
+* Bit 0 is drawn as two units of half width a side, so that its OUTN and OUTP units stand
+* ABBA like the other bits'; the drains' area and count of fingers are those of one unit.
+xmctn0 OUTN GTN0 STH0 VDD sky130_fd_pr__pfet_01v8 W=1.07 L=0.6 nf=2 m=2 ad=0.155 as=0.155 pd=1.65 ps=1.65
+xmctp0 OUTP GTP0 STH0 VDD sky130_fd_pr__pfet_01v8 W=1.07 L=0.6 nf=2 m=2 ad=0.155 as=0.155 pd=1.65 ps=1.65
 xmctn1 OUTN GTN1 STH1 VDD sky130_fd_pr__pfet_01v8 W=2.145 L=0.6 nf=2 m=2 ad=0.311 as=0.622 pd=2.725 ps=5.45
 xmctp1 OUTP GTP1 STH1 VDD sky130_fd_pr__pfet_01v8 W=2.145 L=0.6 nf=2 m=2 ad=0.311 as=0.622 pd=2.725 ps=5.45
 xmctn2 OUTN GTN2 STH2 VDD sky130_fd_pr__pfet_01v8 W=2.145 L=0.6 nf=2 m=4 ad=0.311 as=0.622 pd=2.725 ps=5.45
@@ -163,27 +165,4 @@ xrtp VBPT VSS VBPC VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 p
 * cbpt and cbpc, 1.7 pF pmos capacitors
 xcbpt VDD VBPT VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcbpc VDD VBPC VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* estimated wire loads, not drawn
-* drain buses along the 16 cascode drains a side, 40 um of met2
-CWOUTP OUTP VSS 3.2f
-CWOUTN OUTN VSS 3.2f
-* unit gate lines and drain nodes, by the count of units a bit
-CWG0 G0 VSS 0.4f
-CWG1 G1 VSS 0.6f
-CWG2 G2 VSS 1.0f
-CWG3 G3 VSS 1.8f
-CWSTH0 STH0 VSS 0.5f
-CWSTH1 STH1 VSS 0.6f
-CWSTH2 STH2 VSS 1.0f
-CWSTH3 STH3 VSS 1.8f
-* sign gate lines to 15 cascodes, 40 um of met1
-CWGTN GTN VSS 3.6f
-CWGTP GTP VSS 3.6f
-CWVBP VBP VSS 3.6f
-CWVBPT VBPT VSS 1.0f
-CWSH SH VSS 1.0f
-CWGHP GHP VSS 1.0f
-CWGHN GHN VSS 1.0f
-CWQ Q VSS 1.0f
-CWQB QB VSS 1.0f
 .ends thdac
