@@ -24,6 +24,15 @@ GROUPS = {
         Group("cross_nmos", "nmos", (Half("DN", {"DP"}), Half("DP", {"DN"}))),
         Group("cross_pmos", "pmos", (Half("DN", {"DP", SUPPLY}), Half("DP", {"DN", SUPPLY}))),
     ],
+    "thdac": [
+        Group("bit3_bit2", "pmos", (Half("G3", {"STH3"}), Half("G2", {"STH2"}))),
+        Group("bit3_bit1", "pmos", (Half("G3", {"STH3"}), Half("G1", {"STH1"}))),
+        Group("bit3_bit0", "pmos", (Half("G3", {"STH3"}), Half("G0", {"STH0"}))),
+        Group("bit3_hysteresis", "pmos", (Half("G3", {"STH3"}), Half("VBP", {"SH"}))),
+    ] + [
+        Group(f"sign{bit}", "pmos", (Half(f"GTN{bit}", {"OUTN"}), Half(f"GTP{bit}", {"OUTP"})))
+        for bit in range(4)
+    ],
 }
 
 
