@@ -9,7 +9,7 @@ RUN     := build/signoff/grulatch
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all signoff results test pytest wired characterise review-misses crossings tables sizer plots records clean
+.PHONY: all signoff results test pytest wired characterise review-misses crossings tables sizer plots records clean macro
 
 all: signoff results
 
@@ -87,6 +87,19 @@ $(WIRED): cells/grulatch.spice benches/wires.inc grulatch/wired.py
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/$*.py $@
+
+# the channel's macro: the five drawn leaves placed and joined, and its abstract
+LEAVES := bias preamp thdac strongarm srlatch
+
+macro: build/gds/grulatch.gds build/lef/grulatch.lef doc/grulatch.png
+
+build/gds/grulatch.gds: layout/grulatch.py layout/sky130.py $(LEAVES:%=build/gds/%.gds)
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/grulatch.py $@ $(LEAVES:%=build/gds/%.gds)
+
+build/lef/grulatch.lef: build/gds/grulatch.gds layout/lef.py cells/grulatch.spice
+	mkdir -p build/lef
+	$(PYTHON_EXE) layout/lef.py $< cells/grulatch.spice $@
 
 # datasheet curves from the whole sign-off run and the long records
 CURVES  := delay_overdrive s_curve metastability threshold_transfer hysteresis noise_density supply_current

@@ -6,12 +6,14 @@ from sky130 import *
 
 # sizes in nm
 GAP = 1500
-CHANNEL = 3000
-MARGIN = 1500
+CHANNEL = 7500
+MARGIN = 4500
 WIRE = 300
 WIRE_SPACE = 300
 PAD = 500
 PIN = 1000
+JOG = 1200
+HOP = 2400
 STRAP = 1600
 STRAP_SPACE = 1600
 BUS = 2000
@@ -26,7 +28,7 @@ STACK = {
     MET2: (VIA2, VIA2_SIZE, 40, 85, MET3, PAD),
     MET3: (VIA3, 200, 60, 90, MET4, PAD),
 }
-SPACE = {VIA1: 170, VIA2: 200, MET2: 140, MET3: 300, MET4: WIRE_SPACE, MET5: STRAP_SPACE}
+SPACE = {VIA1: 170, VIA2: 200, VIA3: 200, MET2: 140, MET3: 300, MET4: WIRE_SPACE, MET5: STRAP_SPACE}
 LABELS = {MET1_LABEL: MET1, MET2_LABEL: MET2, MET3_LABEL: MET3}
 PORTS = ["VDD", "VSS", "INP", "INN", "CLK", "IBIAS", "TH_NEG", "TH3", "TH2", "TH1", "TH0", "HYST_EN", "OUT"]
 STATIC = ["TH_NEG", "TH3", "TH2", "TH1", "TH0", "HYST_EN"]
@@ -95,6 +97,7 @@ class Macro:
         self.cell = layout.create_cell("grulatch")
         self.leaves = {}
         self.drawn = {MET4: {}, MET5: {}}
+        self.cuts = db.Region()
 
     def place(self, name, trans):
         self.cell.insert(db.CellInstArray(self.layout.cell(name).cell_index(), trans))
@@ -134,6 +137,8 @@ class Macro:
             if not leaf.regions[upper].interacting(db.Region(square(x, y, upper_pad + 2 * SPACE[upper] - 2))).is_empty():
                 return False
             layer = upper
+        if not self.cuts.interacting(db.Region(square(x, y, 200 + 2 * SPACE[VIA3] - 2))).is_empty():
+            return False
         return self.blocked(net, MET4, WIRE_SPACE - 1).interacting(db.Region(square(x, y, pad))).is_empty()
 
     def spot(self, leaf, net, target, within=None, pad=PAD, port=None):
@@ -170,6 +175,8 @@ class Macro:
         while layer != MET4:
             via, size, low, high, upper, upper_pad = STACK[layer]
             self.rect(via, square(x, y, size))
+            if via == VIA3:
+                self.cuts.insert(square(x, y, size))
             self.rect(upper, square(x, y, pad if upper == MET4 else upper_pad), net if upper == MET4 else None)
             layer = upper
 
@@ -186,6 +193,14 @@ class Macro:
     def label(self, net, point, layer=MET4_LABEL):
         self.cell.shapes(self.layout.layer(*layer)).insert(db.Text(net, db.Trans(point.x, point.y)))
 
+    def route(self, net, legs):
+        # legs of met4 and met5 that meet at a via4
+        for layer, points in legs:
+            self.wire(net, points, layer, WIRE if layer == MET4 else STRAP)
+        for (layer, points), (_, after) in zip(legs, legs[1:]):
+            self.rect(MET4, square(points[-1].x, points[-1].y, VIA4_PAD), net)
+            self.rect(VIA4, square(points[-1].x, points[-1].y, VIA4_SIZE))
+
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -195,20 +210,64 @@ def mirrored(point, axis):
     return db.Point(point.x, 2 * axis - point.y)
 
 
-def length(points):
-    return sum(abs(b.x - a.x) + abs(b.y - a.y) for a, b in zip(points, points[1:]))
+def length(legs):
+    return sum(abs(b.x - a.x) + abs(b.y - a.y) for layer, points in legs for a, b in zip(points, points[1:]))
 
 
 def pair(macro, nets, routes):
-    # a differential pair's wires: equal length, with a pad and a via at each end
-    lengths = [length(points) for points in routes]
-    if lengths[0] != lengths[1]:
-        raise ValueError(f"{nets[0]} and {nets[1]} differ in length: {lengths}")
-    for net, points in zip(nets, routes):
-        macro.wire(net, points)
-        middle = points[len(points) // 2 - 1]
-        after = points[len(points) // 2]
-        macro.label(net, db.Point(snap((middle.x + after.x) / 2), snap((middle.y + after.y) / 2)))
+    # a differential pair's wires: the same length on each layer, the same vias
+    shapes = [{layer: length([leg for leg in legs if leg[0] == layer]) for layer, points in legs} for legs in routes]
+    shapes = [(totals, len(legs)) for totals, legs in zip(shapes, routes)]
+    if shapes[0] != shapes[1]:
+        raise ValueError(f"{nets[0]} and {nets[1]} differ: {shapes}")
+    for net, legs in zip(nets, routes):
+        macro.route(net, legs)
+        layer, points = max(legs, key=lambda leg: length([leg]))
+        a, b = max(zip(points, points[1:]), key=lambda ends: ends[0].distance(ends[1]))
+        macro.label(net, db.Point(snap((a.x + b.x) / 2), snap((a.y + b.y) / 2)))
+
+
+def finger(macro, leaf, net, outline):
+    # A met5 finger from the supply's buses to a tap on the leaf's own metal, clear of
+    # every other net's met5 along its way. It passes over no other analog leaf, whose
+    # halves it would load unequally.
+    reach = STRAP // 2 + STRAP_SPACE + STRAP // 2
+    obstacles = [(box.bbox(), reach) for other, region in macro.drawn[MET5].items() if other != net
+                 for box in region.each()]
+    obstacles += [(other.box, STRAP // 2) for other in macro.leaves.values()
+                  if other is not leaf and other.name in ("preamp", "strongarm", "srlatch")]
+    best = None
+    for side in ("bottom", "left") if net == "VSS" else ("top", "right"):
+        shadow = db.Region()
+        for box, margin in obstacles:
+            box = box.enlarged(margin, margin)
+            if side == "bottom":
+                box = db.Box(box.left, box.bottom, box.right, outline.top)
+            elif side == "top":
+                box = db.Box(box.left, outline.bottom, box.right, box.top)
+            elif side == "left":
+                box = db.Box(box.left, box.bottom, outline.right, box.top)
+            else:
+                box = db.Box(outline.left, box.bottom, box.right, box.top)
+            shadow.insert(box)
+        edge = {"bottom": leaf.box.bottom, "top": leaf.box.top, "left": leaf.box.left, "right": leaf.box.right}[side]
+        label = leaf.label(net)
+        target = db.Point(label.x, edge) if side in ("bottom", "top") else db.Point(edge, label.y)
+        try:
+            point, top = macro.spot(leaf, net, target, within=db.Region(outline) - shadow, pad=VIA4_PAD)
+        except ValueError:
+            continue
+        end = {"bottom": db.Point(point.x, outline.bottom), "top": db.Point(point.x, outline.top),
+               "left": db.Point(outline.left, point.y), "right": db.Point(outline.right, point.y)}[side]
+        if best is None or point.distance(end) < best[0].distance(best[1]):
+            best = (point, end, top)
+    if best is None:
+        raise ValueError(f"{leaf.name}: no finger reaches {net}")
+    point, end, top = best
+    macro.stack(net, top, point, pad=VIA4_PAD)
+    macro.rect(VIA4, square(point.x, point.y, VIA4_SIZE))
+    macro.wire(net, [point, end], MET5, STRAP)
+    return point
 
 
 def assemble(out, paths):
@@ -223,41 +282,29 @@ def assemble(out, paths):
     preamp_box = layout.cell("preamp").bbox()
     axis = preamp_box.center().y
     preamp = macro.place("preamp", db.Trans(0, 0))
-    arm_box = layout.cell("strongarm").bbox()
-    turn = db.Trans(db.Trans.R270, 0, 0)
-    turned = arm_box.transformed(turn)
+    turned = layout.cell("strongarm").bbox().transformed(db.Trans(db.Trans.R270, 0, 0))
     arm = macro.place("strongarm", db.Trans(db.Trans.R270, snap(preamp_box.right + GAP - turned.left),
                                             snap(axis - turned.center().y)))
 
-    # preamplifier outputs to the StrongARM's inputs, mirror images about the axis
-    ip = macro.port(arm, "OUTP", arm.label("IP"), "IP")
-    outp = macro.port(preamp, "OUTP", db.Point(preamp.label("OUTP").x, ip.y))
-    in_ = macro.port(arm, "OUTN", mirrored(ip, axis), "IN")
-    outn = macro.port(preamp, "OUTN", mirrored(outp, axis))
-    if in_ != mirrored(ip, axis) or outn != mirrored(outp, axis):
-        raise ValueError(f"StrongARM inputs {ip} {in_} or preamplifier outputs {outp} {outn} are not mirrored")
-    pair(macro, ("OUTP", "OUTN"), ([outp, ip], [outn, in_]))
-
-    # top row: the DAC above the preamplifier and the StrongARM, its OUTP and OUTN about
-    # the middle of the preamplifier's upper trunks; the bias west of it
-    dac_cell = layout.cell("thdac")
-    dac_pins = Leaf(layout, "thdac", db.Trans(0, 0))
+    # NOR latch east of the StrongARM, its S and R about the axis
     latch_cell = layout.cell("srlatch")
     latch_pins = Leaf(layout, "srlatch", db.Trans(0, 0))
     latch_y = snap(axis - (latch_pins.label("S").y + latch_pins.label("R").y) / 2)
-    row = max(preamp.box.top, arm.box.top, latch_y + latch_cell.bbox().top) + CHANNEL
-    dac_middle = (dac_pins.label("OUTP").x + dac_pins.label("OUTN").x) // 2
-    trunks = (preamp.label("OUTP").x + preamp.label("OUTN").x) // 2
-    dac = macro.place("thdac", db.Trans(snap(trunks - dac_middle), snap(row - dac_cell.bbox().bottom)))
-    bias_box = layout.cell("bias").bbox()
-    bias = macro.place("bias", db.Trans(snap(dac.box.left - GAP - bias_box.right), snap(row - bias_box.bottom)))
+    latch = macro.place("srlatch", db.Trans(snap(arm.box.right + GAP - latch_cell.bbox().left), latch_y))
 
-    # NOR latch east of the StrongARM, its S and R about the axis, its Q and QB under the
-    # DAC's where the StrongARM leaves room
-    latch_q = (latch_pins.label("Q").x + latch_pins.label("QB").x) // 2
-    latch_x = max(arm.box.right + GAP - latch_cell.bbox().left,
-                  (dac.label("Q").x + dac.label("QB").x) // 2 - latch_q)
-    latch = macro.place("srlatch", db.Trans(snap(latch_x), latch_y))
+    # top row: the DAC above the preamplifier and the StrongARM, its OUTP and OUTN about
+    # the middle of the preamplifier's upper trunks; the bias west of it, level with the
+    # DAC's bias pins
+    dac_cell = layout.cell("thdac")
+    dac_pins = Leaf(layout, "thdac", db.Trans(0, 0))
+    row = max(preamp.box.top, arm.box.top, latch.box.top) + CHANNEL
+    dac_middle = (dac_pins.label("OUTP").x + dac_pins.label("OUTN").x) / 2
+    trunks = (preamp.label("OUTP").x + preamp.label("OUTN").x) / 2
+    dac = macro.place("thdac", db.Trans(snap(trunks - dac_middle), snap(row - dac_cell.bbox().bottom)))
+    bias_cell = layout.cell("bias")
+    bias_pins = Leaf(layout, "bias", db.Trans(0, 0))
+    level = (dac.label("VBP").y + dac.label("VBPC").y) / 2 - (bias_pins.label("VBP").y + bias_pins.label("VBPC").y) / 2
+    bias = macro.place("bias", db.Trans(snap(dac.box.left - GAP - bias_cell.bbox().right), snap(level)))
 
     # macro outline
     outline = db.Box()
@@ -266,17 +313,32 @@ def assemble(out, paths):
     outline = outline.enlarged(MARGIN, MARGIN)
     outline = db.Box(snap(outline.left - GRID // 2), snap(outline.bottom - GRID // 2),
                      snap(outline.right + GRID // 2), snap(outline.top + GRID // 2))
-    track = snap(row - CHANNEL / 2)
 
-    # DAC outputs down onto the preamplifier's upper trunks
+    # preamplifier outputs to the StrongARM's inputs, mirror images about the axis
+    ip = macro.port(arm, "OUTP", arm.label("IP"), "IP")
+    outp = macro.port(preamp, "OUTP", db.Point(preamp.label("OUTP").x, ip.y))
+    in_ = macro.port(arm, "OUTN", mirrored(ip, axis), "IN")
+    outn = macro.port(preamp, "OUTN", mirrored(outp, axis))
+    if in_ != mirrored(ip, axis) or outn != mirrored(outp, axis):
+        raise ValueError(f"StrongARM inputs {ip} {in_} or preamplifier outputs {outp} {outn} are not mirrored")
+    pair(macro, ("OUTP", "OUTN"), ([(MET4, [outp, ip])], [(MET4, [outn, in_])]))
+
+    # DAC outputs down onto the preamplifier's upper trunks. The DAC has OUTN west of OUTP
+    # and the trunks the other way round: each net jogs outwards in met4 and comes back
+    # across in met5 on its own track, OUTN's crossing over OUTP's drop.
     land = min(preamp.label("OUTP").y, preamp.label("OUTN").y)
-    drop_p = macro.port(dac, "OUTP", dac.label("OUTP"))
     drop_n = macro.port(dac, "OUTN", dac.label("OUTN"))
+    drop_p = macro.port(dac, "OUTP", db.Point(2 * trunks - drop_n.x, drop_n.y))
     land_p = macro.port(preamp, "OUTP", db.Point(preamp.label("OUTP").x, land))
     land_n = macro.port(preamp, "OUTN", db.Point(preamp.label("OUTN").x, land))
+    jog, upper, lower = row - 1000, row - 2500, row - 2500 - 2 * STRAP
     pair(macro, ("OUTP", "OUTN"), (
-        [drop_p, db.Point(drop_p.x, track), db.Point(land_p.x, track), land_p],
-        [drop_n, db.Point(drop_n.x, track), db.Point(land_n.x, track), land_n]))
+        [(MET4, [drop_p, db.Point(drop_p.x, jog), db.Point(drop_p.x + JOG, jog), db.Point(drop_p.x + JOG, upper)]),
+         (MET5, [db.Point(drop_p.x + JOG, upper), db.Point(land_p.x, upper)]),
+         (MET4, [db.Point(land_p.x, upper), land_p])],
+        [(MET4, [drop_n, db.Point(drop_n.x, jog), db.Point(drop_n.x - JOG, jog), db.Point(drop_n.x - JOG, lower)]),
+         (MET5, [db.Point(drop_n.x - JOG, lower), db.Point(land_n.x, lower)]),
+         (MET4, [db.Point(land_n.x, lower), land_n])]))
 
     # StrongARM outputs to the NOR latch, mirror images about the axis
     s_arm = macro.port(arm, "S", arm.label("S"))
@@ -285,21 +347,33 @@ def assemble(out, paths):
     r_latch = macro.port(latch, "R", mirrored(s_latch, axis))
     column = snap((arm.box.right + latch.box.left) / 2)
     pair(macro, ("S", "R"), (
-        [s_arm, db.Point(column, s_arm.y), db.Point(column, s_latch.y), s_latch],
-        [r_arm, db.Point(column, r_arm.y), db.Point(column, r_latch.y), r_latch]))
+        [(MET4, [s_arm, db.Point(column, s_arm.y), db.Point(column, s_latch.y), s_latch])],
+        [(MET4, [r_arm, db.Point(column, r_arm.y), db.Point(column, r_latch.y), r_latch])]))
 
-    # decision back up to the DAC
-    q_latch = macro.port(latch, "OUT", db.Point(latch.label("Q").x, latch.box.top), "Q")
-    qb_latch = macro.port(latch, "QB", db.Point(latch.label("QB").x, latch.box.top))
+    # Decision back up to the DAC. The DAC has Q west of QB and the latch the other way
+    # round: QB hops Q's track in met5, and Q has a hop of the same length below its own.
+    # QB, the shorter way, takes up the difference in a hairpin under the DAC.
     q_dac = macro.port(dac, "OUT", dac.label("Q"), "Q")
-    qb_dac = macro.port(dac, "QB", dac.label("QB"))
+    qb_dac = macro.port(dac, "QB", db.Point(dac.label("QB").x, q_dac.y))
+    q_latch = macro.port(latch, "OUT", db.Point(latch.label("Q").x, latch.box.top), "Q")
+    qb_latch = macro.port(latch, "QB", db.Point(latch.label("QB").x, q_latch.y))
+    q_track, qb_track = row - 3400, row - 2200
+    extra = (q_latch.x - q_dac.x) - (qb_latch.x - qb_dac.x)
+    bend = row - 1000
     pair(macro, ("OUT", "QB"), (
-        [q_latch, db.Point(q_latch.x, track), db.Point(q_dac.x, track), q_dac],
-        [qb_latch, db.Point(qb_latch.x, track), db.Point(qb_dac.x, track), qb_dac]))
+        [(MET4, [q_dac, db.Point(q_dac.x, q_track), db.Point(q_latch.x, q_track), db.Point(q_latch.x, q_track - 600)]),
+         (MET5, [db.Point(q_latch.x, q_track - 600), db.Point(q_latch.x, q_track - 600 - HOP)]),
+         (MET4, [db.Point(q_latch.x, q_track - 600 - HOP), q_latch])],
+        [(MET4, [qb_dac, db.Point(qb_dac.x, bend), db.Point(qb_dac.x + extra // 2, bend),
+                 db.Point(qb_dac.x + extra // 2, bend - 600), db.Point(qb_dac.x, bend - 600),
+                 db.Point(qb_dac.x, qb_track), db.Point(qb_latch.x, qb_track), db.Point(qb_latch.x, q_track + HOP // 2)]),
+         (MET5, [db.Point(qb_latch.x, q_track + HOP // 2), db.Point(qb_latch.x, q_track - HOP // 2)]),
+         (MET4, [db.Point(qb_latch.x, q_track - HOP // 2), qb_latch])]))
 
     # bias lines
     vbn_bias = macro.port(bias, "VBN", bias.label("VBN"))
     vbn = macro.port(preamp, "VBN", preamp.label("VBN"))
+    track = row - 1000
     macro.wire("VBN", [vbn_bias, db.Point(vbn_bias.x, track), db.Point(vbn.x, track), vbn])
     macro.label("VBN", db.Point(vbn.x, track))
     columns = {"VBP": snap(bias.box.right + GAP / 3), "VBPC": snap(bias.box.right + 2 * GAP / 3)}
@@ -340,55 +414,30 @@ def assemble(out, paths):
     if spots["INN"] != mirrored(spots["INP"], axis):
         raise ValueError(f"INP {spots['INP']} and INN {spots['INN']} are not mirrored")
 
-    # supply: VSS fingers in met5 up from a bus along the south edge, VDD fingers down
-    # from one along the north edge, each tapping the leaves beneath it
-    fingers = []
-    for leaf in macro.leaves.values():
-        for net in ("VSS", "VDD"):
-            low = net == "VSS"
-            target = db.Point(leaf.label(net).x, leaf.box.bottom if low else leaf.box.top)
-            point = None
-            for finger in fingers:
-                if finger[0] == net:
-                    band = db.Region(db.Box(finger[1] - 2, outline.bottom, finger[1] + 2, outline.top))
-                    try:
-                        point, top = macro.spot(leaf, net, target, within=band, pad=VIA4_PAD)
-                        break
-                    except ValueError:
-                        pass
-            if point is None:
-                room = db.Region(outline)
-                for finger in fingers:
-                    room -= db.Region(db.Box(finger[1] - STRAP - STRAP_SPACE + 1, outline.bottom,
-                                             finger[1] + STRAP + STRAP_SPACE - 1, outline.top))
-                point, top = macro.spot(leaf, net, target, within=room, pad=VIA4_PAD)
-            macro.stack(net, top, point, pad=VIA4_PAD)
-            macro.rect(VIA4, square(point.x, point.y, VIA4_SIZE))
-            fingers.append((net, point.x, point.y))
-    reach = {}
-    for net, x, y in fingers:
-        low, high = reach.get((net, x), (y, y))
-        reach[(net, x)] = (min(low, y), max(high, y))
-    for (net, x), (low, high) in reach.items():
-        if net == "VSS":
-            box = db.Box(x - STRAP // 2, outline.bottom, x + STRAP // 2, high + STRAP // 2)
-        else:
-            box = db.Box(x - STRAP // 2, low - STRAP // 2, x + STRAP // 2, outline.top)
-        macro.rect(MET5, box, net)
+    # supply: VSS buses in met5 along the south and west edges, VDD buses along the north
+    # and east edges, and from them a finger to a tap on each leaf
     buses = {
-        "VSS": db.Box(outline.left, outline.bottom, outline.right, outline.bottom + BUS),
-        "VDD": db.Box(outline.left, outline.top - BUS, outline.right, outline.top),
+        "VSS": [db.Box(outline.left, outline.bottom, outline.right - BUS - STRAP_SPACE, outline.bottom + BUS),
+                db.Box(outline.left, outline.bottom, outline.left + BUS, outline.top - BUS - STRAP_SPACE)],
+        "VDD": [db.Box(outline.left + BUS + STRAP_SPACE, outline.top - BUS, outline.right, outline.top),
+                db.Box(outline.right - BUS, outline.bottom + BUS + STRAP_SPACE, outline.right, outline.top)],
     }
-    for net, box in buses.items():
-        macro.rect(MET5, box, net)
+    taps = []
+    for name in ("srlatch", "strongarm", "preamp", "bias", "thdac"):
+        for net in ("VSS", "VDD"):
+            taps.append(finger(macro, macro.leaves[name], net, outline))
+    for net, boxes in buses.items():
+        for box in boxes:
+            macro.rect(MET5, box, net)
 
-    # supply pins under the buses, clear of the signal pins and the taps
+    # supply pins under the south and north buses, clear of the signal pins and the taps
     cuts = db.Region()
-    for net, x, y in fingers:
-        cuts.insert(square(x, y, VIA4_SIZE))
-    for net, box in buses.items():
+    for point in taps:
+        cuts.insert(square(point.x, point.y, VIA4_SIZE))
+    for net, boxes in buses.items():
+        box = boxes[0]
         middle = box.center()
-        for step in range(outline.width() // PAD):
+        for step in range(box.width() // PAD):
             x = snap(middle.x + (step + 1) // 2 * PAD * (1 if step % 2 else -1))
             pin = db.Box(x - VIA4_PAD // 2, box.bottom, x + VIA4_PAD // 2, box.top)
             cut = square(x, middle.y, VIA4_SIZE)
@@ -403,7 +452,7 @@ def assemble(out, paths):
 
     # origin at the lower left
     macro.cell.transform(db.Trans(-outline.left, -outline.bottom))
-    layout.write(out, db.SaveLayoutOptions())
+    layout.write(out)
 
 
 if __name__ == "__main__":
