@@ -97,9 +97,9 @@ build/gds/grulatch.gds: layout/grulatch.py layout/sky130.py $(LEAVES:%=build/gds
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/grulatch.py $@ $(LEAVES:%=build/gds/%.gds)
 
-build/lef/grulatch.lef: build/gds/grulatch.gds layout/lef.py cells/grulatch.spice
+build/lef/grulatch.lef: build/gds/grulatch.gds layout/lef.py cells/grulatch.spice doc/datasheet.md
 	mkdir -p build/lef
-	$(PYTHON_EXE) layout/lef.py $< cells/grulatch.spice $@
+	$(PYTHON_EXE) layout/lef.py $< cells/grulatch.spice doc/datasheet.md $@
 
 # datasheet curves from the whole sign-off run and the long records
 CURVES  := delay_overdrive s_curve metastability threshold_transfer hysteresis noise_density supply_current

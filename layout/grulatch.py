@@ -98,6 +98,7 @@ class Macro:
         self.leaves = {}
         self.drawn = {MET4: {}, MET5: {}}
         self.cuts = db.Region()
+        self.outline = None
 
     def place(self, name, trans):
         self.cell.insert(db.CellInstArray(self.layout.cell(name).cell_index(), trans))
@@ -188,6 +189,8 @@ class Macro:
     def wire(self, net, points, layer=MET4, width=WIRE):
         for a, b in zip(points, points[1:]):
             box = db.Box(a, b).enlarged(width // 2, width // 2)
+            if self.outline is not None:
+                box &= self.outline
             self.rect(layer, box, net)
 
     def label(self, net, point, layer=MET4_LABEL):
@@ -313,6 +316,7 @@ def assemble(out, paths):
     outline = outline.enlarged(MARGIN, MARGIN)
     outline = db.Box(snap(outline.left - GRID // 2), snap(outline.bottom - GRID // 2),
                      snap(outline.right + GRID // 2), snap(outline.top + GRID // 2))
+    macro.outline = outline
 
     # preamplifier outputs to the StrongARM's inputs, mirror images about the axis
     ip = macro.port(arm, "OUTP", arm.label("IP"), "IP")
