@@ -19,10 +19,11 @@ $(VENV)/done: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-signoff: $(VENV)/done $(GDS) $(WIRED)
+signoff: $(VENV)/done $(GDS) $(WIRED) build/gds/grulatch.gds build/lef/grulatch.lef
 	signoff run $(CONFIG)
 	echo "signoff run $(CONFIG) at $$(git describe --always --dirty)" > $(RUN)/run-name.txt
 	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
+	signoff run signoff/macro.toml
 
 results: $(VENV)/done
 	$(PYTHON) -m grulatch.results README.md build/signoff/grulatch/spec/table.md build/signoff/grulatch/report.json
