@@ -232,11 +232,10 @@ def pair(macro, nets, routes):
 
 def finger(macro, leaf, net, outline):
     # A met5 finger from the supply's buses to a tap on the leaf's own metal, clear of
-    # every other net's met5 along its way. It passes over no other analog leaf, whose
+    # all other met5 along its way. It passes over no other analog leaf, whose
     # halves it would load unequally.
     reach = STRAP // 2 + STRAP_SPACE + STRAP // 2
-    obstacles = [(box.bbox(), reach) for other, region in macro.drawn[MET5].items() if other != net
-                 for box in region.each()]
+    obstacles = [(box.bbox(), reach) for region in macro.drawn[MET5].values() for box in region.each()]
     obstacles += [(other.box, STRAP // 2) for other in macro.leaves.values()
                   if other is not leaf and other.name in ("preamp", "strongarm", "srlatch")]
     best = None
@@ -296,18 +295,35 @@ def assemble(out, paths):
     latch = macro.place("srlatch", db.Trans(snap(arm.box.right + GAP - latch_cell.bbox().left), latch_y))
 
     # top row: the DAC above the preamplifier and the StrongARM, its OUTP and OUTN about
-    # the middle of the preamplifier's upper trunks; the bias west of it, level with the
-    # DAC's bias pins
+    # the middle of the preamplifier's upper trunks
     dac_cell = layout.cell("thdac")
     dac_pins = Leaf(layout, "thdac", db.Trans(0, 0))
     row = max(preamp.box.top, arm.box.top, latch.box.top) + CHANNEL
     dac_middle = (dac_pins.label("OUTP").x + dac_pins.label("OUTN").x) / 2
     trunks = (preamp.label("OUTP").x + preamp.label("OUTN").x) / 2
     dac = macro.place("thdac", db.Trans(snap(trunks - dac_middle), snap(row - dac_cell.bbox().bottom)))
+
+    # The bias west of the DAC, bottoms level, its VBP and VBPC on two columns between
+    # them. Where the two pins lie in the other order on the DAC, the net with the lower
+    # pin there crosses the other's column in met5.
+    ends = {net: macro.port(dac, net, dac.label(net)) for net in ("VBP", "VBPC")}
+    low, high = sorted(ends, key=lambda net: ends[net].y)
     bias_cell = layout.cell("bias")
     bias_pins = Leaf(layout, "bias", db.Trans(0, 0))
-    level = (dac.label("VBP").y + dac.label("VBPC").y) / 2 - (bias_pins.label("VBP").y + bias_pins.label("VBPC").y) / 2
-    bias = macro.place("bias", db.Trans(snap(dac.box.left - GAP - bias_cell.bbox().right), snap(level)))
+    crossed = bias_pins.label(low).y > bias_pins.label(high).y
+    inner = snap(min(end.x for end in ends.values()) - 1100)
+    outer = inner - 1100
+    columns = {high: inner, low: outer} if crossed else {low: inner, high: outer}
+    bias = macro.place("bias", db.Trans(snap(outer - 1000 - bias_cell.bbox().right), snap(row - bias_cell.bbox().bottom)))
+    for net, x in columns.items():
+        start = macro.port(bias, net, bias.label(net))
+        end = ends[net]
+        if crossed and net == low:
+            macro.route(net, [(MET4, [start, db.Point(x, start.y), db.Point(x, end.y)]),
+                              (MET5, [db.Point(x, end.y), end]), (MET4, [end, end])])
+        else:
+            macro.wire(net, [start, db.Point(x, start.y), db.Point(x, end.y), end])
+        macro.label(net, db.Point(x, snap((start.y + end.y) / 2)))
 
     # macro outline
     outline = db.Box()
@@ -374,18 +390,12 @@ def assemble(out, paths):
          (MET5, [db.Point(qb_latch.x, q_track + HOP // 2), db.Point(qb_latch.x, q_track - HOP // 2)]),
          (MET4, [db.Point(qb_latch.x, q_track - HOP // 2), qb_latch])]))
 
-    # bias lines
+    # bias for the preamplifier's tail
     vbn_bias = macro.port(bias, "VBN", bias.label("VBN"))
     vbn = macro.port(preamp, "VBN", preamp.label("VBN"))
     track = row - 1000
     macro.wire("VBN", [vbn_bias, db.Point(vbn_bias.x, track), db.Point(vbn.x, track), vbn])
     macro.label("VBN", db.Point(vbn.x, track))
-    columns = {"VBP": snap(bias.box.right + GAP / 3), "VBPC": snap(bias.box.right + 2 * GAP / 3)}
-    for net, x in columns.items():
-        start = macro.port(bias, net, bias.label(net))
-        end = macro.port(dac, net, dac.label(net))
-        macro.wire(net, [start, db.Point(x, start.y), db.Point(x, end.y), end])
-        macro.label(net, db.Point(x, snap((start.y + end.y) / 2)))
 
     # signal pins
     edges = [
