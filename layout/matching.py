@@ -24,6 +24,9 @@ GROUPS = {
         Group("cross_nmos", "nmos", (Half("DN", {"DP"}), Half("DP", {"DN"}))),
         Group("cross_pmos", "pmos", (Half("DN", {"DP", SUPPLY}), Half("DP", {"DN", SUPPLY}))),
     ],
+    "srlatch": [
+        Group("pulldown", "nmos", (Half("R", {"Q"}), Half("S", {"QB"}))),
+    ],
 }
 
 
