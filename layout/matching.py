@@ -33,6 +33,9 @@ GROUPS = {
         Group(f"sign{bit}", "pmos", (Half(f"GTN{bit}", {"OUTN"}), Half(f"GTP{bit}", {"OUTP"})))
         for bit in range(4)
     ],
+    "srlatch": [
+        Group("pulldown", "nmos", (Half("R", {"Q"}), Half("S", {"QB"}))),
+    ],
 }
 
 
