@@ -24,6 +24,12 @@ GROUPS = {
         Group("cross_nmos", "nmos", (Half("DN", {"DP"}), Half("DP", {"DN"}))),
         Group("cross_pmos", "pmos", (Half("DN", {"DP", SUPPLY}), Half("DP", {"DN", SUPPLY}))),
     ],
+    "bias": [
+        Group("vbn_mirror", "nmos", (Half("VBN", {"nd1"}), Half("VBN", {"nd3"}))),
+        Group("cascodes", "nmos", (Half("IBIAS", {"VBN"}), Half("IBIAS", {"VBP"}))),
+        # one half: the reference's own row, judged by its ends
+        Group("reference", "pmos", (Half("VBP", {"ps1", SUPPLY}),)),
+    ],
     "srlatch": [
         Group("pulldown", "nmos", (Half("R", {"Q"}), Half("S", {"QB"}))),
     ],
@@ -123,12 +129,15 @@ def open_ends(fingers, members):
 
 
 def measure(fingers, group):
-    first, second = halves(fingers, group)
-    if not first and not second:
+    found = halves(fingers, group)
+    if not any(found):
         raise MatchingError(f"no device of the group {group.name}")
-    for half, members in zip(group.halves, (first, second)):
+    for half, members in zip(group.halves, found):
         if not members:
             raise MatchingError(f"the {half.gate} half of the group {group.name} is empty")
+    if len(found) == 1:
+        return {f"{group.name}_open_ends": open_ends(fingers, found[0])}
+    first, second = found
     (x0, y0), (x1, y1) = centroid(first), centroid(second)
     return {
         f"{group.name}_dx_um": round(abs(x1 - x0), 4),
