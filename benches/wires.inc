@@ -1,28 +1,42 @@
-* wire loads between the blocks, from the floorplan in the design notes
-* met1 89, met2 81, met3 86 aF/um to substrate at 0.3 um width; met3 side by side 74 aF/um
+* wire loads between the blocks: the macro's extracted capacitance on each net less the
+* share that the leaves' own extractions already carry, lumped to VSS (design notes, note 53)
 
-* preamplifier outputs to the DAC and the StrongARM, 50 um of met3 side by side
-cw_outp OUTP VSS 4.3f
-cw_outn OUTN VSS 4.3f
-cw_outpn OUTP OUTN 3.7f
+* preamplifier outputs to the DAC and the StrongARM: met4 drops and met5 crossing, met4 to the StrongARM
+* OUTP 43.87 fF on the macro less 38.28 fF in the preamplifier, DAC and StrongARM, 2.52 fF of it to OUTN
+cw_outp OUTP VSS 3.07f
+* OUTN 43.95 fF on the macro less 38.02 fF in the leaves, 2.52 fF of it to OUTP
+cw_outn OUTN VSS 3.42f
+* OUTP to OUTN 8.51 fF on the macro less 5.99 fF inside the leaves
+cw_outpn OUTP OUTN 2.52f
 
-* sensor pins to the pair, 15 um of met3
-cw_inp INP VSS 1.3f
-cw_inn INN VSS 1.3f
+* sensor pins from the west edge to the input trunks, met4 past the bias
+* INP 20.98 fF on the macro less 16.71 fF in the preamplifier
+cw_inp INP VSS 4.27f
+* INN 21.17 fF on the macro less 16.78 fF in the preamplifier
+cw_inn INN VSS 4.39f
 
-* bias lines, met2
-cw_vbn VBN VSS 2.0f
-cw_vbp VBP VSS 2.8f
-cw_vbpc VBPC VSS 2.8f
-cw_ibias IBIAS VSS 0.4f
+* bias lines in met4
+* VBN 23.37 fF on the macro less 13.33 fF in the bias and 6.70 fF in the preamplifier
+cw_vbn VBN VSS 3.33f
+* VBP 91.82 fF on the macro less 39.30 fF in the bias and 45.21 fF in the DAC
+cw_vbp VBP VSS 7.31f
+* VBPC 59.83 fF on the macro less 12.99 fF in the bias and 37.74 fF in the DAC
+cw_vbpc VBPC VSS 9.10f
+* IBIAS 14.22 fF on the macro less 12.97 fF in the bias
+cw_ibias IBIAS VSS 1.25f
 
-* latch outputs, 8 um of met1
-cw_s S VSS 0.7f
-cw_r R VSS 0.7f
+* StrongARM outputs to the NOR latch
+* S 7.00 fF on the macro less 1.09 fF in the StrongARM and 4.42 fF in the NOR latch
+cw_s S VSS 1.49f
+* R 7.20 fF on the macro less 1.09 fF in the StrongARM and 4.64 fF in the NOR latch
+cw_r R VSS 1.47f
 
-* decision back to the DAC's steering, and OUT to its pin, met2
-cw_out OUT VSS 2.8f
-cw_qb QB VSS 2.4f
+* decision back to the DAC's steering, and OUT to its pin
+* OUT 45.56 fF on the macro less 34.80 fF in the DAC and 3.89 fF in the NOR latch
+cw_out OUT VSS 6.87f
+* QB 38.09 fF on the macro less 28.52 fF in the DAC and 4.00 fF in the NOR latch
+cw_qb QB VSS 5.58f
 
-* clock pin to the StrongARM, 10 um of met3
-cw_clk CLK VSS 0.9f
+* clock pin from the south edge to the StrongARM
+* CLK 12.44 fF on the macro less 10.60 fF in the StrongARM
+cw_clk CLK VSS 1.84f

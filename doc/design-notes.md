@@ -411,3 +411,50 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
     `benches/blocks/model_near_trip.sp` sets reltol to 1e-4 as the searches do. The
     trip point stays at -3.14 uV at ss_cold and the slowest timed decision moves from
     3.48 to 3.44 ns.
+
+## Macro assembled
+
+53. **The wire loads between the blocks were estimates.** Note 37 estimated them from a
+    floorplan with the DAC at 60 by 30 um and the bias at 35 by 25 um. The drawn DAC is
+    65.9 by 145.2 um and the bias 41.5 by 35.3 um, and the macro of
+    `layout/grulatch.py` places the bias west of the DAC, so the sensor pins come 49 um
+    from the west edge and the bias lines run on columns between the bias and the DAC.
+    Fix: each estimate in `benches/wires.inc` is now the macro's extracted capacitance on
+    that net less the share that the leaves' own extractions already carry
+    (`signoff extract signoff/macro.toml grulatch`, and `signoff extract` of each leaf's
+    configuration, commit 51ecbda). Figures in fF.
+
+    | Net | Old estimate | Macro extracted | Leaves' share | New estimate |
+    |---|---|---|---|---|
+    | OUTP | 4.3 | 43.87 | 38.28 | 3.07 |
+    | OUTN | 4.3 | 43.95 | 38.02 | 3.42 |
+    | OUTP to OUTN | 3.7 | 8.51 | 5.99 | 2.52 |
+    | INP | 1.3 | 20.98 | 16.71 | 4.27 |
+    | INN | 1.3 | 21.17 | 16.78 | 4.39 |
+    | VBN | 2.0 | 23.37 | 20.04 | 3.33 |
+    | VBP | 2.8 | 91.82 | 84.51 | 7.31 |
+    | VBPC | 2.8 | 59.83 | 50.73 | 9.10 |
+    | IBIAS | 0.4 | 14.22 | 12.97 | 1.25 |
+    | S | 0.7 | 7.00 | 5.51 | 1.49 |
+    | R | 0.7 | 7.20 | 5.73 | 1.47 |
+    | OUT | 2.8 | 45.56 | 38.69 | 6.87 |
+    | QB | 2.4 | 38.09 | 32.51 | 5.58 |
+    | CLK | 0.9 | 12.44 | 10.60 | 1.84 |
+
+    The OUTP and OUTN figures count each net's capacitance to the other as well; the new
+    estimates to VSS leave it out, since `cw_outpn` carries it. OUTN's wiring is 0.35 fF
+    heavier than OUTP's, 2.82 against 2.46 fF of it to VSS. The DAC has OUTN west of OUTP
+    and the preamplifier's upper trunks the other way round, so the two drops land over
+    different parts of the preamplifier's upper half. The DAC's own outputs differ by
+    0.27 fF the other way, and the macro's totals by 0.08 fF.
+54. **Overload recovery failed at ss_hot on the extracted macro.** The recovery row of
+    `signoff/macro.toml` read 1.26 mV the right way at ss_hot against at least 5 mV
+    (9.35 at tt, 8.17 at ss_cold, 13.18 at ff_cold, 8.82 at ff_hot; commit 51ecbda). Cause:
+    the drawn DAC's own wiring on each output, 24.2 fF on OUTP and 24.0 fF on OUTN, of
+    which 10.2 and 11.0 fF to VDD and 2.78 fF between the outputs, where its schematic
+    carried 3.2 fF a side. With the DAC's capacitance to VDD, to HYST_EN and to its inner
+    nets on OUTP and OUTN taken out of the macro's netlist (19.1 and 18.5 fF) and 3.2 fF
+    a side put back, the same bench reads 5.63 mV at ss_hot (a netlist edited by hand,
+    not a sign-off). The macro's own wiring, 5.6 fF a side with its coupling, is less
+    than the 8.0 fF that note 37 assumed. No fix yet: the DAC's output wiring is its
+    layout's to shorten (pending row `macro:spec:recovery_margin`).
