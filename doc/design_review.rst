@@ -81,6 +81,10 @@ Runs
    * - cmp-12b
      - ``signoff sim signoff/grulatch.toml BENCH --corner C --schematic`` at commit
        ee7a700, beside the same bench in run-12.
+   * - mac-13
+     - ``signoff run signoff/macro.toml`` at commit 6bde185, the five drawn cells placed
+       and joined in the macro of ``layout/grulatch.py``, its recovery row on the whole
+       extracted macro at the five corners. SIGNOFF OPEN.
 
 Cases
 -----
@@ -363,8 +367,13 @@ Cases
        and the bias cells, and on every net between the blocks in
        ``benches/wires.inc``, which ``make wired`` adds to ``cells/grulatch.spice`` in a
        generated top that only the benches include.
-     - Every channel row (run-12); ``tests/test_wired.py``.
-     - Met. Every figure from cmp-12 on includes them.
+       Since the macro is drawn, each load between the blocks is the macro's extracted
+       wiring less the leaves' own share (note 53).
+     - Every channel row (run-12); ``tests/test_wired.py``; the macro's and the leaves'
+       extractions (mac-13).
+     - Met. Every figure from cmp-12 on includes them. Against the macro the old
+       estimates were high on OUTP and OUTN (8.0 against 5.6 fF a side with their
+       coupling) and low on the sensor pins, the bias lines, OUT and QB (note 53).
    * - B6. Overload recovery at ss_hot hung on the latch's evaluation time once the
        wires were loaded.
      - major
@@ -379,9 +388,12 @@ Cases
        the LSB and the compliance with it.
      - Rows ``recovery_margin``, ``recovery_decisions``, ``threshold_transfer_fast`` and
        ``dac_headroom`` (run-12); before and after in the table below (cmp-12).
-     - Met. 6.72 mV at ss_hot and 10.4 to 14.4 mV elsewhere (run-12), from 0.94 mV at
-       ss_hot before the repair (cmp-12). The noise bound on the schematic rose to
-       251.8 uV at ff_hot, above its 250 uV design target and under the 300 uV row.
+     - Met on the channel: 6.72 mV at ss_hot and 10.4 to 14.4 mV elsewhere (run-12),
+       from 0.94 mV at ss_hot before the repair (cmp-12). The noise bound on the
+       schematic rose to 251.8 uV at ff_hot, above its 250 uV design target and under the
+       300 uV row. Open on the whole extracted macro: 1.26 mV at ss_hot (mac-13), through
+       the drawn DAC's 24 fF of wiring on each output (note 54, pending
+       ``macro:spec:recovery_margin``).
    * - B7. The model's delay row could not fail on a wrong law, since its 1 mV point lay
        inside the fit.
      - major
