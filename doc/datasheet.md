@@ -133,13 +133,39 @@ sensor sees it as common mode, and the differential kick stays under 0.15 mV.
 |---|---|---|
 | preamp | 1011.9 | drawn, `layout/preamp.py` |
 | strongarm | 311.4 | drawn, `layout/strongarm.py` |
-| bias, thdac, srlatch | not drawn | schematics |
+| bias | 1504.6 | drawn, `layout/bias.py` |
+| thdac | 9563.7 | drawn, `layout/thdac.py` |
+| srlatch | 66.4 | drawn, `layout/srlatch.py` |
+| grulatch | 24505 | the macro, `layout/grulatch.py` (mac-13) |
 
 In both drawn cells the matched groups share one centroid in x and y and every row ends
 in a dummy: the input pair, the neutralisers and the loads of the preamplifier, and the
 input pair and both cross-coupled pairs of the StrongARM (run-12).
 
 ![preamp layout](preamp.png) ![strongarm layout](strongarm.png)
+
+### Macro
+
+The macro `grulatch` is 126.585 by 193.585 um, with its origin at its lower left. Its
+abstract is `build/lef/grulatch.lef` (`make macro`), CLASS BLOCK, with every pin on met4
+at the edge and li1 to met3 obstructed over the whole cell.
+
+| Edge | Pins |
+|---|---|
+| west | INP at y = 33.405 um, INN at y = 7.445 um, IBIAS |
+| south | CLK, VSS |
+| north | VDD, HYST_EN, TH0, TH1, TH2, TH3, TH_NEG |
+| east | OUT |
+
+The preamplifier sits at the lower left with its axis at y = 20.425 um, and INP and INN
+lie mirrored about it. The StrongARM lies east of it, turned a quarter, on the same
+axis, and the NOR latch east of the StrongARM. The DAC stands above the preamplifier and
+the StrongARM, and the bias west of the DAC. The supplies run in met5: a VSS bus along
+the south and west edges, a VDD bus along the north and east edges, and from them one
+finger to a tap on each block. The signal pins are 0.3 um wide and the supply pins
+1.18 um, each 1 um deep.
+
+![macro layout](grulatch.png)
 
 ## Operation
 
