@@ -46,9 +46,9 @@ P_FEEDBACK_PAD_X = P_FEEDBACK_X + 40
 TAP_IN = 2100
 TAP_OUT = TAP_IN + TAP_WIDTH
 TRUNK_X = 2600
-TRUNK = 400
-DROP = 400
-HALF_WIDTH = TRUNK_X + TRUNK // 2
+TRUNK = 340
+DROP = 340
+HALF_WIDTH = TRUNK_X + 200
 
 # rows and wiring levels, bottom to top
 R_LINE_Y = 900
@@ -227,7 +227,7 @@ def draw(path):
     # lower-row finger and the pmos and at the left to its upper-row finger; S the mirror
     # image. The lines differ only in height.
     for name, y, side in (("R", R_LINE_Y, 1), ("S", S_LINE_Y, -1)):
-        c.rect(MET2, -HALF_WIDTH, y - 150, HALF_WIDTH, y + 150)
+        c.rect(MET2, -HALF_WIDTH, y - 150, LONG_DROP_X + 200, y + 150)
         via2(c, -HALF_WIDTH + 270, y, mirror=False)
         c.rect(MET3, -HALF_WIDTH, y - 270, -HALF_WIDTH + 535, y + 270)
         c.label(MET3_LABEL, -HALF_WIDTH + 270, y, name)
