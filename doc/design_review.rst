@@ -243,11 +243,16 @@ Cases
    * - D10. The core was not drawn.
      - major
      - ``layout/preamp.py`` and ``layout/strongarm.py`` draw the preamplifier and the
-       StrongARM. Each channel row simulates their extracted netlists.
-     - ``signoff run signoff/preamp.toml`` and ``signoff/strongarm.toml``: DRC in
-       KLayout and Magic, LVS, extraction and one row each (run-7).
-     - Met. Both SIGNOFF PASS. Preamplifier 1011.9 um2, StrongARM 311.4 um2 (run-12),
-       from 1201.5 and 383.6 um2 before B2 and B3 (run-7).
+       StrongARM, ``layout/bias.py`` and ``layout/srlatch.py`` the bias and the NOR
+       latch. Each channel row simulates their extracted netlists.
+     - ``signoff run signoff/preamp.toml``, ``signoff/strongarm.toml``,
+       ``signoff/bias.toml`` and ``signoff/srlatch.toml``: DRC in KLayout and Magic, LVS,
+       extraction, the cell's own rows and its matching rows (run-7, block).
+     - Met for four cells, each SIGNOFF PASS. Preamplifier 1011.9 um2, StrongARM
+       311.4 um2 (run-12), from 1201.5 and 383.6 um2 before B2 and B3 (run-7); bias
+       1504.6 um2 and NOR latch 66.4 um2 (block). The DAC is not drawn yet. The bias's
+       MN1 and MN3 stay one finger pitch apart (note 53), and the drawn NOR latch adds
+       0.1 ns to the channel's delay at ss_hot (note 56).
    * - D11. The drawn StrongARM was slow and offset by its routing.
      - major
      - Minimum-length cross-coupled pairs and a compact floorplan (note 25), the latch

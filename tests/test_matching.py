@@ -98,6 +98,14 @@ def test_a_pmos_dummy_sits_on_the_supply():
     assert matching.measure(row, group)["cross_pmos_open_ends"] == 1
 
 
+def test_a_one_half_group_gives_its_row_ends_only():
+    group = next(g for g in matching.GROUPS["bias"] if g.name == "reference")
+    fingers = [finger("VBP", ("VDD", "ps1"), x, 0.0, kind="pmos") for x in range(1, 4)]
+    ends = [finger("VDD", ("VDD", "VDD"), x, 0.0, kind="pmos") for x in (0, 4)]
+    assert matching.measure(fingers + ends, group) == {"reference_open_ends": 0}
+    assert matching.measure(fingers + ends[:1], group) == {"reference_open_ends": 1}
+
+
 def test_rows_split_by_height_and_kind():
     fingers = [finger("A", (), 0, 0.0), finger("A", (), 1, 0.5), finger("A", (), 2, 10.0),
                finger("A", (), 3, 0.0, kind="pmos")]

@@ -93,7 +93,23 @@ matched group's centroids and row ends from the drawn cell:
 | strongarm | | centroid distance, input pair, cross-coupled NMOS and PMOS, x and y | 0 um | at most 0.005 um |
 | strongarm | | row ends without a dummy, each group | 0 | 0 |
 
-![preamp](doc/preamp.png) ![strongarm](doc/strongarm.png)
+The bias and the NOR latch are drawn by `layout/bias.py` and `layout/srlatch.py` and
+checked by `signoff run signoff/bias.toml` and `signoff/srlatch.toml`, both SIGNOFF PASS
+on their own, not yet in a whole run of the channel:
+
+| Cell | Area | Own row | Worst | Limit |
+|---|---|---|---|---|
+| bias | 1504.6 um2 | preamplifier tail's copy against six times IBIAS | 3.77 % (ss_hot) | within 6 % |
+| bias | | DAC unit against IBIAS / 21 | 4.68 % (ff_cold) | within 6 % |
+| bias | | start-up from zero supply, 1 us ramp, every bias node within 1 % | 1.00 us | at most 1.5 us |
+| bias | | centroid distance, cascodes MN2 and MN4, x and y; MN1 and MN3, y | 0 um | at most 0.005 um |
+| bias | | centroid distance, MN1 and MN3, x (stretch, single W=2 fingers) | 1.29 um | at most 0.005 um |
+| bias | | row ends without a dummy, each group | 0 | 0 |
+| srlatch | 66.4 um2 | S to Q and R to QB | 0.325 ns (ss_cold) | at most 0.35 ns |
+| srlatch | | centroid distance, input pull-downs, x and y | 0 um | at most 0.005 um |
+| srlatch | | row ends without a dummy | 0 | 0 |
+
+![preamp](doc/preamp.png) ![strongarm](doc/strongarm.png) ![bias](doc/bias.png) ![srlatch](doc/srlatch.png)
 
 ## Blocks
 
@@ -109,9 +125,10 @@ conditions, the characteristics over the five corners and what an integrator nee
 | srlatch | `cells/srlatch.spice` | NOR set-reset latch holding the decision for the cycle |
 | grulatch | `cells/grulatch.spice` | the channel, the five blocks connected |
 
-The preamplifier and the StrongARM are drawn by `layout/preamp.py` and
-`layout/strongarm.py` and simulated extracted in every channel row. The bias, the DAC and
-the NOR latch are simulated as schematics with estimated wire loads inside each cell. The
+The preamplifier, the StrongARM, the bias and the NOR latch are drawn by
+`layout/preamp.py`, `layout/strongarm.py`, `layout/bias.py` and `layout/srlatch.py` and
+simulated extracted in every channel row. The DAC is simulated as a schematic with
+estimated wire loads inside the cell. The
 wires between the blocks carry the channel floorplan's estimates, listed in
 `benches/wires.inc`: `make wired` adds them to `cells/grulatch.spice` in
 `build/wired/grulatch_wired.spice`, which every channel bench simulates, and
@@ -134,8 +151,8 @@ Both make a virtual environment under `build/venv` from `requirements.txt` on fi
 
 `signoff run` judges each configuration under `signoff/`: `grulatch.toml` holds every row
 of the specification on the channel, with the locked limits `grulatch.limits.toml`, and
-`preamp.toml` and `strongarm.toml` check the drawn cells (DRC, LVS, extraction, one
-electrical row each and the matching rows). The last line of a run is its verdict. Only **SIGNOFF PASS** is signed off.
+`preamp.toml`, `strongarm.toml`, `bias.toml` and `srlatch.toml` check the drawn cells
+(DRC, LVS, extraction, the electrical rows of each cell alone and the matching rows). The last line of a run is its verdict. Only **SIGNOFF PASS** is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also
 holds every part of the specification not built yet.
 

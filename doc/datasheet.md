@@ -133,11 +133,16 @@ sensor sees it as common mode, and the differential kick stays under 0.15 mV.
 |---|---|---|
 | preamp | 1011.9 | drawn, `layout/preamp.py` |
 | strongarm | 311.4 | drawn, `layout/strongarm.py` |
-| bias, thdac, srlatch | not drawn | schematics |
+| bias | 1504.6 | drawn, `layout/bias.py` |
+| srlatch | 66.4 | drawn, `layout/srlatch.py` |
+| thdac | not drawn | schematic |
 
-In both drawn cells the matched groups share one centroid in x and y and every row ends
-in a dummy: the input pair, the neutralisers and the loads of the preamplifier, and the
-input pair and both cross-coupled pairs of the StrongARM (run-12).
+In the preamplifier and the StrongARM the matched groups share one centroid in x and y
+and every row ends in a dummy: the input pair, the neutralisers and the loads of the
+preamplifier, and the input pair and both cross-coupled pairs of the StrongARM (run-12).
+In the bias the cascodes MN2 and MN4 share one centroid, and MN1 and MN3, single fingers
+of the preamplifier tail's W=2, stand one finger pitch (1.29 um) apart. The NOR latch's
+input pull-downs share one centroid. Every row of these groups ends in a dummy.
 
 ![preamp layout](preamp.png) ![strongarm layout](strongarm.png)
 
@@ -314,7 +319,7 @@ Each curve is drawn by `make plots` (`grulatch/plots.py`) from the run named at 
   noise analysis and its devices are silent in a transient. The StrongARM's noise enters
   only the model's S-curve.
 - The offset is untrimmed. The channel has no trim.
-- The bias, the DAC and the NOR latch are not drawn, and their wiring is estimated.
+- The DAC is not drawn, and its wiring is estimated.
 - Supply rejection, clock frequencies other than 50 MHz, other duty cycles, input common
   modes beyond 0.95 to 1.15 V and ageing are not simulated.
 - The metastable tail is timed down to 0.006 uV beyond the trip point at ss_cold and

@@ -411,3 +411,32 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
     `benches/blocks/model_near_trip.sp` sets reltol to 1e-4 as the searches do. The
     trip point stays at -3.14 uV at ss_cold and the slowest timed decision moves from
     3.48 to 3.44 ns.
+
+## Drawn bias and NOR latch
+
+53. **Common-centroid fingers of MN1 and MN3 moved the preamplifier's tail by 10 to
+    28 %.** Drawn as two W=1 fingers each, A B B A about MN5, the extracted bias gave the
+    tail's copy of VBN 12.5 % over six times IBIAS at tt and 27.7 % at ss_cold
+    (`benches/blocks/bias_outputs.sp` through `signoff/bias.toml`), against 2.2 and 3.1 %
+    on the schematic. Cause: the kit bins nfet_01v8 by finger width, and the tail copies
+    the unit in W=2 fingers (note 1). Fix: MN1 and MN3 stay single W=2 fingers that share
+    their source, and the copy is back to -0.5 to 3.8 % at the five corners. Their
+    centroids stand one finger pitch (1.29 um) apart, which the stretch row
+    `vbn_mirror_dx` prints. The cascodes MN2 and MN4 are in common centroid.
+54. **A ps1 riser of the bias floated one finger of MP1.** LVS found a fourth pfet_01v8
+    with one side on no net. Cause: the layout script placed one via where two risers of
+    a net stood within 0.5 um of each other, and two risers 0.35 um apart did not touch.
+    Fix: a riser beside a neighbour's via joins it in met1 at the bus.
+55. **The bias start-up measure found no crossing on VBN.** The bench timed the last
+    crossing of each node's 1 % band, but IBIAS and VBN hang on the bench current, start
+    inside their bands and never cross them. Fix: the bench takes the last sample at which
+    any bias node stands outside its band.
+56. **The drawn NOR latch is slower than its schematic.** S to Q into the DAC's selects
+    and OUT's inverter takes 0.284 ns at ss_hot extracted against 0.192 ns on the
+    schematic without wire loads (`benches/blocks/srlatch_delay.sp`), and the channel's
+    delay at ss_hot rose from 1.40 to 1.51 ns. Cause: each input reaches fingers on both
+    sides of the axis and the PMOS, and each output crosses the axis and runs to the
+    edges, so extracted Q carries 3.8 fF of wiring, QB 4.0 fF, S 4.2 fF and R 4.4 fF,
+    against the 2 fF a node that the schematic estimated on Q and QB and none on S and R.
+    Fix: trunks narrowed to 0.34 um, worth 4 ps in the channel. The latch's row holds at
+    0.325 ns at ss_cold against 0.35 ns, and the channel's at 1.51 ns against 5 ns.
