@@ -1,5 +1,5 @@
 * wire loads between the blocks: the macro's extracted capacitance on each net less the
-* share that the leaves' own extractions already carry, lumped to VSS (design notes, note 53)
+* share that the leaves' own extractions already carry, lumped to VSS (design notes, note 57)
 
 * preamplifier outputs to the DAC and the StrongARM: met4 drops and met5 crossing, met4 to the StrongARM
 * OUTP 43.87 fF on the macro less 38.28 fF in the preamplifier, DAC and StrongARM, 2.52 fF of it to OUTN

@@ -247,11 +247,16 @@ Cases
    * - D10. The core was not drawn.
      - major
      - ``layout/preamp.py`` and ``layout/strongarm.py`` draw the preamplifier and the
-       StrongARM. Each channel row simulates their extracted netlists.
-     - ``signoff run signoff/preamp.toml`` and ``signoff/strongarm.toml``: DRC in
-       KLayout and Magic, LVS, extraction and one row each (run-7).
-     - Met. Both SIGNOFF PASS. Preamplifier 1011.9 um2, StrongARM 311.4 um2 (run-12),
-       from 1201.5 and 383.6 um2 before B2 and B3 (run-7).
+       StrongARM, ``layout/bias.py`` and ``layout/srlatch.py`` the bias and the NOR
+       latch. Each channel row simulates their extracted netlists.
+     - ``signoff run signoff/preamp.toml``, ``signoff/strongarm.toml``,
+       ``signoff/bias.toml`` and ``signoff/srlatch.toml``: DRC in KLayout and Magic, LVS,
+       extraction, the cell's own rows and its matching rows (run-7, block).
+     - Met for four cells, each SIGNOFF PASS. Preamplifier 1011.9 um2, StrongARM
+       311.4 um2 (run-12), from 1201.5 and 383.6 um2 before B2 and B3 (run-7); bias
+       1504.6 um2 and NOR latch 66.4 um2 (block). The DAC is drawn (9563.7 um2); its own run is not recorded here. The bias's
+       MN1 and MN3 stay one finger pitch apart (note 53), and the drawn NOR latch adds
+       0.1 ns to the channel's delay at ss_hot (note 56).
    * - D11. The drawn StrongARM was slow and offset by its routing.
      - major
      - Minimum-length cross-coupled pairs and a compact floorplan (note 25), the latch
@@ -368,12 +373,12 @@ Cases
        ``benches/wires.inc``, which ``make wired`` adds to ``cells/grulatch.spice`` in a
        generated top that only the benches include.
        Since the macro is drawn, each load between the blocks is the macro's extracted
-       wiring less the leaves' own share (note 53).
+       wiring less the leaves' own share (note 57).
      - Every channel row (run-12); ``tests/test_wired.py``; the macro's and the leaves'
        extractions (mac-13).
      - Met. Every figure from cmp-12 on includes them. Against the macro the old
        estimates were high on OUTP and OUTN (8.0 against 5.6 fF a side with their
-       coupling) and low on the sensor pins, the bias lines, OUT and QB (note 53).
+       coupling) and low on the sensor pins, the bias lines, OUT and QB (note 57).
    * - B6. Overload recovery at ss_hot hung on the latch's evaluation time once the
        wires were loaded.
      - major
@@ -392,7 +397,7 @@ Cases
        from 0.94 mV at ss_hot before the repair (cmp-12). The noise bound on the
        schematic rose to 251.8 uV at ff_hot, above its 250 uV design target and under the
        300 uV row. Open on the whole extracted macro: 1.26 mV at ss_hot (mac-13), through
-       the drawn DAC's 24 fF of wiring on each output (note 54, pending
+       the drawn DAC's 24 fF of wiring on each output (note 58, pending
        ``macro:spec:recovery_margin``).
    * - B7. The model's delay row could not fail on a wrong law, since its 1 mV point lay
        inside the fit.

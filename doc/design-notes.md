@@ -412,9 +412,38 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
     trip point stays at -3.14 uV at ss_cold and the slowest timed decision moves from
     3.48 to 3.44 ns.
 
+## Drawn bias and NOR latch
+
+53. **Common-centroid fingers of MN1 and MN3 moved the preamplifier's tail by 10 to
+    28 %.** Drawn as two W=1 fingers each, A B B A about MN5, the extracted bias gave the
+    tail's copy of VBN 12.5 % over six times IBIAS at tt and 27.7 % at ss_cold
+    (`benches/blocks/bias_outputs.sp` through `signoff/bias.toml`), against 2.2 and 3.1 %
+    on the schematic. Cause: the kit bins nfet_01v8 by finger width, and the tail copies
+    the unit in W=2 fingers (note 1). Fix: MN1 and MN3 stay single W=2 fingers that share
+    their source, and the copy is back to -0.5 to 3.8 % at the five corners. Their
+    centroids stand one finger pitch (1.29 um) apart, which the stretch row
+    `vbn_mirror_dx` prints. The cascodes MN2 and MN4 are in common centroid.
+54. **A ps1 riser of the bias floated one finger of MP1.** LVS found a fourth pfet_01v8
+    with one side on no net. Cause: the layout script placed one via where two risers of
+    a net stood within 0.5 um of each other, and two risers 0.35 um apart did not touch.
+    Fix: a riser beside a neighbour's via joins it in met1 at the bus.
+55. **The bias start-up measure found no crossing on VBN.** The bench timed the last
+    crossing of each node's 1 % band, but IBIAS and VBN hang on the bench current, start
+    inside their bands and never cross them. Fix: the bench takes the last sample at which
+    any bias node stands outside its band.
+56. **The drawn NOR latch is slower than its schematic.** S to Q into the DAC's selects
+    and OUT's inverter takes 0.284 ns at ss_hot extracted against 0.192 ns on the
+    schematic without wire loads (`benches/blocks/srlatch_delay.sp`), and the channel's
+    delay at ss_hot rose from 1.40 to 1.51 ns. Cause: each input reaches fingers on both
+    sides of the axis and the PMOS, and each output crosses the axis and runs to the
+    edges, so extracted Q carries 3.8 fF of wiring, QB 4.0 fF, S 4.2 fF and R 4.4 fF,
+    against the 2 fF a node that the schematic estimated on Q and QB and none on S and R.
+    Fix: trunks narrowed to 0.34 um, worth 4 ps in the channel. The latch's row holds at
+    0.325 ns at ss_cold against 0.35 ns, and the channel's at 1.51 ns against 5 ns.
+
 ## Macro assembled
 
-53. **The wire loads between the blocks were estimates.** Note 37 estimated them from a
+57. **The wire loads between the blocks were estimates.** Note 37 estimated them from a
     floorplan with the DAC at 60 by 30 um and the bias at 35 by 25 um. The drawn DAC is
     65.9 by 145.2 um and the bias 41.5 by 35.3 um, and the macro of
     `layout/grulatch.py` places the bias west of the DAC, so the sensor pins come 49 um
@@ -447,7 +476,7 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
     and the preamplifier's upper trunks the other way round, so the two drops land over
     different parts of the preamplifier's upper half. The DAC's own outputs differ by
     0.27 fF the other way, and the macro's totals by 0.08 fF.
-54. **Overload recovery failed at ss_hot on the extracted macro.** The recovery row of
+58. **Overload recovery failed at ss_hot on the extracted macro.** The recovery row of
     `signoff/macro.toml` read 1.26 mV the right way at ss_hot against at least 5 mV
     (9.35 at tt, 8.17 at ss_cold, 13.18 at ff_cold, 8.82 at ff_hot; commit 51ecbda). Cause:
     the drawn DAC's own wiring on each output, 24.2 fF on OUTP and 24.0 fF on OUTN, of
