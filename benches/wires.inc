@@ -16,25 +16,25 @@ cw_inp INP VSS 4.27f
 cw_inn INN VSS 4.39f
 
 * bias lines in met4
-* VBN 23.37 fF on the macro less 13.33 fF in the bias and 6.70 fF in the preamplifier
+* VBN 23.37 fF on the macro less 20.04 fF in the bias and the preamplifier
 cw_vbn VBN VSS 3.33f
-* VBP 91.82 fF on the macro less 39.30 fF in the bias and 45.21 fF in the DAC
+* VBP 91.82 fF on the macro less 84.51 fF in the bias and the DAC
 cw_vbp VBP VSS 7.31f
-* VBPC 59.83 fF on the macro less 12.99 fF in the bias and 37.74 fF in the DAC
+* VBPC 59.83 fF on the macro less 50.73 fF in the bias and the DAC
 cw_vbpc VBPC VSS 9.10f
 * IBIAS 14.22 fF on the macro less 12.97 fF in the bias
 cw_ibias IBIAS VSS 1.25f
 
 * StrongARM outputs to the NOR latch
-* S 7.00 fF on the macro less 1.09 fF in the StrongARM and 4.42 fF in the NOR latch
+* S 6.75 fF on the macro less 5.26 fF in the StrongARM and the NOR latch
 cw_s S VSS 1.49f
-* R 7.20 fF on the macro less 1.09 fF in the StrongARM and 4.64 fF in the NOR latch
+* R 6.95 fF on the macro less 5.48 fF in the StrongARM and the NOR latch
 cw_r R VSS 1.47f
 
 * decision back to the DAC's steering, and OUT to its pin
-* OUT 45.56 fF on the macro less 34.80 fF in the DAC and 3.89 fF in the NOR latch
+* OUT 45.52 fF on the macro less 38.65 fF in the DAC and the NOR latch
 cw_out OUT VSS 6.87f
-* QB 38.09 fF on the macro less 28.52 fF in the DAC and 4.00 fF in the NOR latch
+* QB 38.06 fF on the macro less 32.48 fF in the DAC and the NOR latch
 cw_qb QB VSS 5.58f
 
 * clock pin from the south edge to the StrongARM

@@ -82,7 +82,7 @@ Runs
      - ``signoff sim signoff/grulatch.toml BENCH --corner C --schematic`` at commit
        ee7a700, beside the same bench in run-12.
    * - mac-13
-     - ``signoff run signoff/macro.toml`` at commit 6bde185, the five drawn cells placed
+     - ``signoff run signoff/macro.toml`` at commit 047e485, the five drawn cells placed
        and joined in the macro of ``layout/grulatch.py``, its recovery row on the whole
        extracted macro at the five corners. SIGNOFF OPEN.
 
@@ -254,9 +254,10 @@ Cases
        extraction, the cell's own rows and its matching rows (run-7, block).
      - Met for four cells, each SIGNOFF PASS. Preamplifier 1011.9 um2, StrongARM
        311.4 um2 (run-12), from 1201.5 and 383.6 um2 before B2 and B3 (run-7); bias
-       1504.6 um2 and NOR latch 66.4 um2 (block). The DAC is drawn (9563.7 um2); its own run is not recorded here. The bias's
-       MN1 and MN3 stay one finger pitch apart (note 53), and the drawn NOR latch adds
-       0.1 ns to the channel's delay at ss_hot (note 56).
+       1504.6 um2 and NOR latch 66.4 um2 (block). The DAC is drawn (9563.7 um2); its
+       own run is not recorded here. The bias's MN1 and MN3 stay one finger pitch apart
+       (note 53), and the drawn NOR latch adds 0.1 ns to the channel's delay at ss_hot
+       (note 56).
    * - D11. The drawn StrongARM was slow and offset by its routing.
      - major
      - Minimum-length cross-coupled pairs and a compact floorplan (note 25), the latch
