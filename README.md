@@ -111,6 +111,15 @@ on their own, not yet in a whole run of the channel:
 
 ![preamp](doc/preamp.png) ![strongarm](doc/strongarm.png) ![bias](doc/bias.png) ![srlatch](doc/srlatch.png)
 
+The five drawn cells are placed and joined in the macro `grulatch` by
+`layout/grulatch.py`, 126.585 by 193.585 um, with its abstract `build/lef/grulatch.lef`
+(`make macro`). `signoff run signoff/macro.toml` checks it whole: DRC, LVS against
+`cells/grulatch.spice` and its five blocks, extraction, the LEF and the overload recovery
+row on the extracted macro, which it misses at ss_hot (1.26 mV against 5 mV, pending
+`macro:spec:recovery_margin`, design notes, note 58). Verdict SIGNOFF OPEN.
+
+![macro](doc/grulatch.png)
+
 ## Blocks
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the operating
@@ -127,10 +136,10 @@ conditions, the characteristics over the five corners and what an integrator nee
 
 The preamplifier, the StrongARM, the bias and the NOR latch are drawn by
 `layout/preamp.py`, `layout/strongarm.py`, `layout/bias.py` and `layout/srlatch.py` and
-simulated extracted in every channel row. The DAC is simulated as a schematic with
-estimated wire loads inside the cell. The
-wires between the blocks carry the channel floorplan's estimates, listed in
-`benches/wires.inc`: `make wired` adds them to `cells/grulatch.spice` in
+simulated extracted in every channel row. The DAC is drawn by `layout/thdac.py` and
+checked in the macro, and the channel rows still simulate its schematic, which carries no
+wire loads since the DAC was drawn. The wires between the blocks carry the macro's
+extracted wiring less the cells' own, listed in `benches/wires.inc`: `make wired` adds them to `cells/grulatch.spice` in
 `build/wired/grulatch_wired.spice`, which every channel bench simulates, and
 `cells/grulatch.spice` stays the bare netlist. Every channel bench takes CLK from a
 sky130_fd_sc_hd__clkbuf_2 on its own supply and times each delay from CLK at the
@@ -152,7 +161,8 @@ Both make a virtual environment under `build/venv` from `requirements.txt` on fi
 `signoff run` judges each configuration under `signoff/`: `grulatch.toml` holds every row
 of the specification on the channel, with the locked limits `grulatch.limits.toml`, and
 `preamp.toml`, `strongarm.toml`, `bias.toml` and `srlatch.toml` check the drawn cells
-(DRC, LVS, extraction, the electrical rows of each cell alone and the matching rows). The last line of a run is its verdict. Only **SIGNOFF PASS** is signed off.
+(DRC, LVS, extraction, the electrical rows of each cell alone and the matching rows), and
+`macro.toml` the assembled macro. The last line of a run is its verdict. Only **SIGNOFF PASS** is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also
 holds every part of the specification not built yet.
 
