@@ -339,7 +339,8 @@ def draw(path):
     via2(c, VBN_X, bar_middle)
     via2(c, VBN_X, GAP2_BUSES["VBN"])
     c.rect(MET3, VBN_X - TRUNK // 2, 0, VBN_X + TRUNK // 2, GAP2_BUSES["VBN"] + 200)
-    c.label(MET3_LABEL, VBN_X, 300, "VBN")
+    c.rect(MET3, VBN_X - 250, 0, VBN_X + 250, 500)
+    c.label(MET3_LABEL, VBN_X, 250, "VBN")
 
     # ibias: the resistor's left head and the cascodes' bar, on a trunk at the left edge
     ibias_contact = next(x for x, net, _, _ in cascode if net == "nd1")

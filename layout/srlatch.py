@@ -255,9 +255,13 @@ def draw(path):
         c.pair(MET2, x, y - 150, TRUNK_X, y + 150)
         via2(c, TRUNK_X, y)
     c.pair(MET3, TRUNK_X - TRUNK // 2, STUB_Y - 200, TRUNK_X + TRUNK // 2, TOP)
-    c.label(MET3_LABEL, TRUNK_X, TOP - 300, "Q")
-    c.label(MET3_LABEL, -TRUNK_X, TOP - 300, "QB")
-    c.label(MET3_LABEL, TRUNK_X, (STUB_Y + TOP) // 2, "Q")
+    # pads for the labels: at the top edge for both, at the right edge for Q
+    middle = (STUB_Y + TOP) // 10 * 5
+    c.pair(MET3, TRUNK_X - 300, TOP - 500, HALF_WIDTH, TOP)
+    c.rect(MET3, TRUNK_X - 300, middle - 250, HALF_WIDTH, middle + 250)
+    c.label(MET3_LABEL, TRUNK_X - 50, TOP - 250, "Q")
+    c.label(MET3_LABEL, -TRUNK_X + 50, TOP - 250, "QB")
+    c.label(MET3_LABEL, TRUNK_X - 50, middle, "Q")
 
     # substrate taps: a bar below and a column a side
     tap_bar(c, -HALF_WIDTH, 0, HALF_WIDTH, TAP_WIDTH, PSDM, mirror=False)
