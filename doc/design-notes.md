@@ -432,11 +432,13 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
     inside their bands and never cross them. Fix: the bench takes the last sample at which
     any bias node stands outside its band.
 56. **The drawn NOR latch is slower than its schematic.** S to Q into the DAC's selects
-    and OUT's inverter takes 0.284 ns at ss_hot extracted against 0.192 ns on the
+    and OUT's inverter takes 0.285 ns at ss_hot extracted against 0.192 ns on the
     schematic without wire loads (`benches/blocks/srlatch_delay.sp`), and the channel's
     delay at ss_hot rose from 1.40 to 1.51 ns. Cause: each input reaches fingers on both
     sides of the axis and the PMOS, and each output crosses the axis and runs to the
-    edges, so extracted Q carries 3.8 fF of wiring, QB 4.0 fF, S 4.2 fF and R 4.4 fF,
+    edges, so extracted Q carries 3.9 fF of wiring, QB 4.0 fF, S 4.2 fF and R 4.4 fF,
     against the 2 fF a node that the schematic estimated on Q and QB and none on S and R.
-    Fix: trunks narrowed to 0.34 um, worth 4 ps in the channel. The latch's row holds at
-    0.325 ns at ss_cold against 0.35 ns, and the channel's at 1.51 ns against 5 ns.
+    1.6 fF of it lies between S and R, whose met3 drops face each other 0.38 um apart.
+    Fix: trunks narrowed to 0.34 um, worth 4 ps in the channel; drops 0.25 um further
+    apart gained 0.6 ps more and were not kept. The latch's row holds at 0.325 ns at
+    ss_cold against 0.35 ns, and the channel's at 1.51 ns against 5 ns.
