@@ -32,10 +32,10 @@ cw_s S VSS 1.49f
 cw_r R VSS 1.47f
 
 * decision back to the DAC's steering, and OUT to its pin
-* OUT 45.52 fF on the macro less 38.65 fF in the DAC and the NOR latch
+* OUT 45.53 fF on the macro less 38.67 fF in the DAC and the NOR latch
 cw_out OUT VSS 6.87f
-* QB 38.06 fF on the macro less 32.48 fF in the DAC and the NOR latch
-cw_qb QB VSS 5.58f
+* QB 38.08 fF on the macro less 32.49 fF in the DAC and the NOR latch
+cw_qb QB VSS 5.59f
 
 * clock pin from the south edge to the StrongARM
 * CLK 12.44 fF on the macro less 10.60 fF in the StrongARM

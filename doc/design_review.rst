@@ -82,7 +82,7 @@ Runs
      - ``signoff sim signoff/grulatch.toml BENCH --corner C --schematic`` at commit
        ee7a700, beside the same bench in run-12.
    * - mac-13
-     - ``signoff run signoff/macro.toml`` at commit 047e485, the five drawn cells placed
+     - ``signoff run signoff/macro.toml`` at commit e373954, the five drawn cells placed
        and joined in the macro of ``layout/grulatch.py``, its recovery row on the whole
        extracted macro at the five corners. SIGNOFF OPEN.
 

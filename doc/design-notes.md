@@ -453,7 +453,7 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
     Fix: each estimate in `benches/wires.inc` is now the macro's extracted capacitance on
     that net less the share that the leaves' own extractions already carry
     (`signoff extract signoff/macro.toml grulatch`, and `signoff extract` of each leaf's
-    configuration, commit 047e485). Figures in fF.
+    configuration, commit e373954). Figures in fF.
 
     | Net | Old estimate | Macro extracted | Leaves' share | New estimate |
     |---|---|---|---|---|
@@ -468,8 +468,8 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
     | IBIAS | 0.4 | 14.22 | 12.97 | 1.25 |
     | S | 0.7 | 6.75 | 5.26 | 1.49 |
     | R | 0.7 | 6.95 | 5.48 | 1.47 |
-    | OUT | 2.8 | 45.52 | 38.65 | 6.87 |
-    | QB | 2.4 | 38.06 | 32.48 | 5.58 |
+    | OUT | 2.8 | 45.53 | 38.67 | 6.87 |
+    | QB | 2.4 | 38.08 | 32.49 | 5.59 |
     | CLK | 0.9 | 12.44 | 10.60 | 1.84 |
 
     The OUTP and OUTN figures count each net's capacitance to the other as well; the new
@@ -480,7 +480,7 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
     0.27 fF the other way, and the macro's totals by 0.08 fF.
 58. **Overload recovery failed at ss_hot on the extracted macro.** The recovery row of
     `signoff/macro.toml` read 1.26 mV the right way at ss_hot against at least 5 mV
-    (9.35 at tt, 8.17 at ss_cold, 13.18 at ff_cold, 8.82 at ff_hot; commit 047e485).
+    (9.35 at tt, 8.17 at ss_cold, 13.18 at ff_cold, 8.82 at ff_hot; commit e373954).
     Cause: the drawn DAC's own wiring on each output, 24.2 fF on OUTP and 24.0 fF on
     OUTN, of which 10.2 and 11.0 fF to VDD and 2.78 fF between the outputs, where its
     schematic carried 3.2 fF a side. With the DAC's capacitance to VDD, to HYST_EN and to
