@@ -342,22 +342,26 @@ def assemble(out, paths):
         raise ValueError(f"StrongARM inputs {ip} {in_} or preamplifier outputs {outp} {outn} are not mirrored")
     pair(macro, ("OUTP", "OUTN"), ([(MET4, [outp, ip])], [(MET4, [outn, in_])]))
 
-    # DAC outputs down onto the preamplifier's upper trunks. The DAC has OUTN west of OUTP
-    # and the trunks the other way round: each net jogs outwards in met4 and comes back
-    # across in met5 on its own track, OUTN's crossing over OUTP's drop.
+    # DAC outputs down onto the preamplifier's upper trunks, mirror images about the
+    # middle of the trunks. Where the DAC has them the other way round from the trunks,
+    # each net jogs outwards in met4 and comes back across in met5 on its own track, one
+    # crossing over the other's drop.
     land = min(preamp.label("OUTP").y, preamp.label("OUTN").y)
     drop_n = macro.port(dac, "OUTN", dac.label("OUTN"))
     drop_p = macro.port(dac, "OUTP", db.Point(2 * trunks - drop_n.x, drop_n.y))
     land_p = macro.port(preamp, "OUTP", db.Point(preamp.label("OUTP").x, land))
     land_n = macro.port(preamp, "OUTN", db.Point(preamp.label("OUTN").x, land))
     jog, upper, lower = row - 1000, row - 2500, row - 2500 - 2 * STRAP
-    pair(macro, ("OUTP", "OUTN"), (
-        [(MET4, [drop_p, db.Point(drop_p.x, jog), db.Point(drop_p.x + JOG, jog), db.Point(drop_p.x + JOG, upper)]),
-         (MET5, [db.Point(drop_p.x + JOG, upper), db.Point(land_p.x, upper)]),
-         (MET4, [db.Point(land_p.x, upper), land_p])],
-        [(MET4, [drop_n, db.Point(drop_n.x, jog), db.Point(drop_n.x - JOG, jog), db.Point(drop_n.x - JOG, lower)]),
-         (MET5, [db.Point(drop_n.x - JOG, lower), db.Point(land_n.x, lower)]),
-         (MET4, [db.Point(land_n.x, lower), land_n])]))
+    if (drop_p.x < drop_n.x) == (land_p.x < land_n.x):
+        routes = [[(MET4, [drop, db.Point(drop.x, jog), db.Point(end.x, jog), end])]
+                  for drop, end in ((drop_p, land_p), (drop_n, land_n))]
+    else:
+        outward = JOG if drop_p.x > drop_n.x else -JOG
+        routes = [[(MET4, [drop, db.Point(drop.x, jog), db.Point(drop.x + side, jog), db.Point(drop.x + side, level)]),
+                   (MET5, [db.Point(drop.x + side, level), db.Point(end.x, level)]),
+                   (MET4, [db.Point(end.x, level), end])]
+                  for drop, end, side, level in ((drop_p, land_p, outward, upper), (drop_n, land_n, -outward, lower))]
+    pair(macro, ("OUTP", "OUTN"), routes)
 
     # StrongARM outputs to the NOR latch, mirror images about the axis
     s_arm = macro.port(arm, "S", arm.label("S"))
@@ -369,25 +373,39 @@ def assemble(out, paths):
         [(MET4, [s_arm, db.Point(column, s_arm.y), db.Point(column, s_latch.y), s_latch])],
         [(MET4, [r_arm, db.Point(column, r_arm.y), db.Point(column, r_latch.y), r_latch])]))
 
-    # Decision back up to the DAC. The DAC has Q west of QB and the latch the other way
-    # round: QB hops Q's track in met5, and Q has a hop of the same length below its own.
-    # QB, the shorter way, takes up the difference in a hairpin under the DAC.
-    q_dac = macro.port(dac, "OUT", dac.label("Q"), "Q")
-    qb_dac = macro.port(dac, "QB", db.Point(dac.label("QB").x, q_dac.y))
-    q_latch = macro.port(latch, "OUT", db.Point(latch.label("Q").x, latch.box.top), "Q")
-    qb_latch = macro.port(latch, "QB", db.Point(latch.label("QB").x, q_latch.y))
-    q_track, qb_track = row - 3400, row - 2200
-    extra = (q_latch.x - q_dac.x) - (qb_latch.x - qb_dac.x)
+    # Decision back up to the DAC, on two tracks under it: the net whose pin lies west on
+    # the DAC on the lower one. Where the latch has the two the other way round, the other
+    # net hops that track in met5 and the first has a hop of the same length below its
+    # own. The shorter takes up the difference in a hairpin under the DAC.
+    ends = {"OUT": (macro.port(dac, "OUT", dac.label("Q"), "Q"),
+                    macro.port(latch, "OUT", db.Point(latch.label("Q").x, latch.box.top), "Q"))}
+    ends["QB"] = (macro.port(dac, "QB", db.Point(dac.label("QB").x, ends["OUT"][0].y)),
+                  macro.port(latch, "QB", db.Point(latch.label("QB").x, ends["OUT"][1].y)))
+    west, east = sorted(ends, key=lambda net: ends[net][0].x)
+    crossed = ends[west][1].x > ends[east][1].x
+    span = {net: abs(ends[net][1].x - ends[net][0].x) for net in ends}
+    short = min(ends, key=lambda net: span[net])
+    extra = abs(span["OUT"] - span["QB"])
     bend = row - 1000
-    pair(macro, ("OUT", "QB"), (
-        [(MET4, [q_dac, db.Point(q_dac.x, q_track), db.Point(q_latch.x, q_track), db.Point(q_latch.x, q_track - 600)]),
-         (MET5, [db.Point(q_latch.x, q_track - 600), db.Point(q_latch.x, q_track - 600 - HOP)]),
-         (MET4, [db.Point(q_latch.x, q_track - 600 - HOP), q_latch])],
-        [(MET4, [qb_dac, db.Point(qb_dac.x, bend), db.Point(qb_dac.x + extra // 2, bend),
-                 db.Point(qb_dac.x + extra // 2, bend - 600), db.Point(qb_dac.x, bend - 600),
-                 db.Point(qb_dac.x, qb_track), db.Point(qb_latch.x, qb_track), db.Point(qb_latch.x, q_track + HOP // 2)]),
-         (MET5, [db.Point(qb_latch.x, q_track + HOP // 2), db.Point(qb_latch.x, q_track - HOP // 2)]),
-         (MET4, [db.Point(qb_latch.x, q_track - HOP // 2), qb_latch])]))
+    tracks = {west: row - 3400, east: row - 2200}
+    routes = []
+    for net in (west, east):
+        top, bottom = ends[net]
+        track = tracks[net]
+        points = [top]
+        if net == short and extra:
+            side = 1 if top.x > ends[east if net == west else west][0].x else -1
+            points += [db.Point(top.x, bend), db.Point(top.x + side * extra // 2, bend),
+                       db.Point(top.x + side * extra // 2, bend - 600), db.Point(top.x, bend - 600)]
+        points += [db.Point(top.x, track), db.Point(bottom.x, track)]
+        if not crossed:
+            routes.append([(MET4, points + [bottom])])
+            continue
+        hop = (tracks[west] - 600, tracks[west] - 600 - HOP) if net == west else (tracks[west] + HOP // 2, tracks[west] - HOP // 2)
+        routes.append([(MET4, points + [db.Point(bottom.x, hop[0])]),
+                       (MET5, [db.Point(bottom.x, hop[0]), db.Point(bottom.x, hop[1])]),
+                       (MET4, [db.Point(bottom.x, hop[1]), bottom])])
+    pair(macro, (west, east), routes)
 
     # bias for the preamplifier's tail
     vbn_bias = macro.port(bias, "VBN", bias.label("VBN"))
