@@ -3,30 +3,20 @@ Grulatch bias under toggling: VBPC and VBPT with OUT toggling every cycle
 .param thneg=0 th3=1 th2=1 th1=1 th0=1 hyst=1 toggle=0
 vvd VD 0 pulse(28m {28m - toggle*26m} 200n 100p 100p 19.9n 40n)
 .include $ROOT/benches/common.inc
+.include $ROOT/benches/dac_replicas.inc
 .save v(clk) v(out) v(xdut.vbpc) v(xdut.xdac.vbpt)
 .control
 * held: the input stays 13 mV above the full-scale threshold
 tran 100p 200n
 meas tran vbpc_held avg v(xdut.vbpc) from=100n to=200n
 meas tran vbpt_held avg v(xdut.xdac.vbpt) from=100n to=200n
-let mu = vector(15)
-let mu[0] = abs(@m.xdut.xdac.xmu0_0.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu0_0.msky130_fd_pr__pfet_01v8[vdsat]
-let mu[1] = abs(@m.xdut.xdac.xmu1_0.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu1_0.msky130_fd_pr__pfet_01v8[vdsat]
-let mu[2] = abs(@m.xdut.xdac.xmu1_1.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu1_1.msky130_fd_pr__pfet_01v8[vdsat]
-let mu[3] = abs(@m.xdut.xdac.xmu2_0.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu2_0.msky130_fd_pr__pfet_01v8[vdsat]
-let mu[4] = abs(@m.xdut.xdac.xmu2_1.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu2_1.msky130_fd_pr__pfet_01v8[vdsat]
-let mu[5] = abs(@m.xdut.xdac.xmu2_2.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu2_2.msky130_fd_pr__pfet_01v8[vdsat]
-let mu[6] = abs(@m.xdut.xdac.xmu2_3.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu2_3.msky130_fd_pr__pfet_01v8[vdsat]
-let mu[7] = abs(@m.xdut.xdac.xmu3_0.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu3_0.msky130_fd_pr__pfet_01v8[vdsat]
-let mu[8] = abs(@m.xdut.xdac.xmu3_1.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu3_1.msky130_fd_pr__pfet_01v8[vdsat]
-let mu[9] = abs(@m.xdut.xdac.xmu3_2.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu3_2.msky130_fd_pr__pfet_01v8[vdsat]
-let mu[10] = abs(@m.xdut.xdac.xmu3_3.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu3_3.msky130_fd_pr__pfet_01v8[vdsat]
-let mu[11] = abs(@m.xdut.xdac.xmu3_4.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu3_4.msky130_fd_pr__pfet_01v8[vdsat]
-let mu[12] = abs(@m.xdut.xdac.xmu3_5.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu3_5.msky130_fd_pr__pfet_01v8[vdsat]
-let mu[13] = abs(@m.xdut.xdac.xmu3_6.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu3_6.msky130_fd_pr__pfet_01v8[vdsat]
-let mu[14] = abs(@m.xdut.xdac.xmu3_7.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu3_7.msky130_fd_pr__pfet_01v8[vdsat]
+let mu = vector(4)
+let mu[0] = abs(@m.xru0.msky130_fd_pr__pfet_01v8[vds]) - @m.xru0.msky130_fd_pr__pfet_01v8[vdsat]
+let mu[1] = abs(@m.xru1.msky130_fd_pr__pfet_01v8[vds]) - @m.xru1.msky130_fd_pr__pfet_01v8[vdsat]
+let mu[2] = abs(@m.xru2.msky130_fd_pr__pfet_01v8[vds]) - @m.xru2.msky130_fd_pr__pfet_01v8[vdsat]
+let mu[3] = abs(@m.xru3.msky130_fd_pr__pfet_01v8[vds]) - @m.xru3.msky130_fd_pr__pfet_01v8[vdsat]
 let unit_held = 1000 * vecmin(mu)
-let casc_held = 1000 * (abs(@m.xdut.xdac.xmctn.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmctn.msky130_fd_pr__pfet_01v8[vdsat])
+let casc_held = 1000 * (abs(@m.xrcn.msky130_fd_pr__pfet_01v8[vds]) - @m.xrcn.msky130_fd_pr__pfet_01v8[vdsat])
 set vbpc_held = "$&vbpc_held"
 set vbpt_held = "$&vbpt_held"
 set unit_held = "$&unit_held"
@@ -40,24 +30,13 @@ reset
 tran 100p 3u
 meas tran vbpc_toggle avg v(xdut.vbpc) from=2.8u to=3u
 meas tran vbpt_toggle avg v(xdut.xdac.vbpt) from=2.8u to=3u
-let mu = vector(15)
-let mu[0] = abs(@m.xdut.xdac.xmu0_0.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu0_0.msky130_fd_pr__pfet_01v8[vdsat]
-let mu[1] = abs(@m.xdut.xdac.xmu1_0.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu1_0.msky130_fd_pr__pfet_01v8[vdsat]
-let mu[2] = abs(@m.xdut.xdac.xmu1_1.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu1_1.msky130_fd_pr__pfet_01v8[vdsat]
-let mu[3] = abs(@m.xdut.xdac.xmu2_0.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu2_0.msky130_fd_pr__pfet_01v8[vdsat]
-let mu[4] = abs(@m.xdut.xdac.xmu2_1.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu2_1.msky130_fd_pr__pfet_01v8[vdsat]
-let mu[5] = abs(@m.xdut.xdac.xmu2_2.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu2_2.msky130_fd_pr__pfet_01v8[vdsat]
-let mu[6] = abs(@m.xdut.xdac.xmu2_3.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu2_3.msky130_fd_pr__pfet_01v8[vdsat]
-let mu[7] = abs(@m.xdut.xdac.xmu3_0.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu3_0.msky130_fd_pr__pfet_01v8[vdsat]
-let mu[8] = abs(@m.xdut.xdac.xmu3_1.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu3_1.msky130_fd_pr__pfet_01v8[vdsat]
-let mu[9] = abs(@m.xdut.xdac.xmu3_2.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu3_2.msky130_fd_pr__pfet_01v8[vdsat]
-let mu[10] = abs(@m.xdut.xdac.xmu3_3.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu3_3.msky130_fd_pr__pfet_01v8[vdsat]
-let mu[11] = abs(@m.xdut.xdac.xmu3_4.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu3_4.msky130_fd_pr__pfet_01v8[vdsat]
-let mu[12] = abs(@m.xdut.xdac.xmu3_5.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu3_5.msky130_fd_pr__pfet_01v8[vdsat]
-let mu[13] = abs(@m.xdut.xdac.xmu3_6.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu3_6.msky130_fd_pr__pfet_01v8[vdsat]
-let mu[14] = abs(@m.xdut.xdac.xmu3_7.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu3_7.msky130_fd_pr__pfet_01v8[vdsat]
+let mu = vector(4)
+let mu[0] = abs(@m.xru0.msky130_fd_pr__pfet_01v8[vds]) - @m.xru0.msky130_fd_pr__pfet_01v8[vdsat]
+let mu[1] = abs(@m.xru1.msky130_fd_pr__pfet_01v8[vds]) - @m.xru1.msky130_fd_pr__pfet_01v8[vdsat]
+let mu[2] = abs(@m.xru2.msky130_fd_pr__pfet_01v8[vds]) - @m.xru2.msky130_fd_pr__pfet_01v8[vdsat]
+let mu[3] = abs(@m.xru3.msky130_fd_pr__pfet_01v8[vds]) - @m.xru3.msky130_fd_pr__pfet_01v8[vdsat]
 let unit_toggle = 1000 * vecmin(mu)
-let casc_toggle = 1000 * (abs(@m.xdut.xdac.xmctn.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmctn.msky130_fd_pr__pfet_01v8[vdsat])
+let casc_toggle = 1000 * (abs(@m.xrcn.msky130_fd_pr__pfet_01v8[vds]) - @m.xrcn.msky130_fd_pr__pfet_01v8[vdsat])
 let vbpc_rise_mv = 1000 * (vbpc_toggle - $vbpc_held)
 let vbpt_rise_mv = 1000 * (vbpt_toggle - $vbpt_held)
 echo "vbpc_held_v = $vbpc_held"

@@ -5,6 +5,7 @@ Grulatch DAC margins: vds - vdsat of the DAC devices at the trip points, hystere
 .csparam vddc={vdd}
 vvd VD 0 pwl(0 {vpre_mv*1m} 20n {vpre_mv*1m} 20.1n {vtrial_mv*1m})
 .include $ROOT/benches/common.inc
+.include $ROOT/benches/dac_replicas.inc
 .save v(out) v(xdut.outp) v(xdut.outn)
 .control
 * positive codes from OUT = 0 and negative from OUT = 1, so that the hysteresis current
@@ -46,45 +47,23 @@ while s < 5
   alterparam vtrial_mv = $&vt
   reset
   tran 200p 68n
-  let mu = vector(15)
-  let mu[0] = abs(@m.xdut.xdac.xmu0_0.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu0_0.msky130_fd_pr__pfet_01v8[vdsat]
-  let mu[1] = abs(@m.xdut.xdac.xmu1_0.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu1_0.msky130_fd_pr__pfet_01v8[vdsat]
-  let mu[2] = abs(@m.xdut.xdac.xmu1_1.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu1_1.msky130_fd_pr__pfet_01v8[vdsat]
-  let mu[3] = abs(@m.xdut.xdac.xmu2_0.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu2_0.msky130_fd_pr__pfet_01v8[vdsat]
-  let mu[4] = abs(@m.xdut.xdac.xmu2_1.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu2_1.msky130_fd_pr__pfet_01v8[vdsat]
-  let mu[5] = abs(@m.xdut.xdac.xmu2_2.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu2_2.msky130_fd_pr__pfet_01v8[vdsat]
-  let mu[6] = abs(@m.xdut.xdac.xmu2_3.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu2_3.msky130_fd_pr__pfet_01v8[vdsat]
-  let mu[7] = abs(@m.xdut.xdac.xmu3_0.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu3_0.msky130_fd_pr__pfet_01v8[vdsat]
-  let mu[8] = abs(@m.xdut.xdac.xmu3_1.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu3_1.msky130_fd_pr__pfet_01v8[vdsat]
-  let mu[9] = abs(@m.xdut.xdac.xmu3_2.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu3_2.msky130_fd_pr__pfet_01v8[vdsat]
-  let mu[10] = abs(@m.xdut.xdac.xmu3_3.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu3_3.msky130_fd_pr__pfet_01v8[vdsat]
-  let mu[11] = abs(@m.xdut.xdac.xmu3_4.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu3_4.msky130_fd_pr__pfet_01v8[vdsat]
-  let mu[12] = abs(@m.xdut.xdac.xmu3_5.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu3_5.msky130_fd_pr__pfet_01v8[vdsat]
-  let mu[13] = abs(@m.xdut.xdac.xmu3_6.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu3_6.msky130_fd_pr__pfet_01v8[vdsat]
-  let mu[14] = abs(@m.xdut.xdac.xmu3_7.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmu3_7.msky130_fd_pr__pfet_01v8[vdsat]
+  let mu = vector(4)
+  let mu[0] = abs(@m.xru0.msky130_fd_pr__pfet_01v8[vds]) - @m.xru0.msky130_fd_pr__pfet_01v8[vdsat]
+  let mu[1] = abs(@m.xru1.msky130_fd_pr__pfet_01v8[vds]) - @m.xru1.msky130_fd_pr__pfet_01v8[vdsat]
+  let mu[2] = abs(@m.xru2.msky130_fd_pr__pfet_01v8[vds]) - @m.xru2.msky130_fd_pr__pfet_01v8[vdsat]
+  let mu[3] = abs(@m.xru3.msky130_fd_pr__pfet_01v8[vds]) - @m.xru3.msky130_fd_pr__pfet_01v8[vdsat]
   * units of the set bits only: an idle bit stands on a floating node
-  let on = vector(15) * 0
+  let on = vector(4) * 0
   let on[0] = b0
   let on[1] = b1
-  let on[2] = b1
-  let on[3] = b2
-  let on[4] = b2
-  let on[5] = b2
-  let on[6] = b2
-  let on[7] = b3
-  let on[8] = b3
-  let on[9] = b3
-  let on[10] = b3
-  let on[11] = b3
-  let on[12] = b3
-  let on[13] = b3
-  let on[14] = b3
+  let on[2] = b2
+  let on[3] = b3
   let unit_mv = 1000 * vecmin(mu * on + 10 * (1 - on))
-  let hsrc_mv = 1000 * (abs(@m.xdut.xdac.xmh.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmh.msky130_fd_pr__pfet_01v8[vdsat])
-  let cascn = abs(@m.xdut.xdac.xmctn.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmctn.msky130_fd_pr__pfet_01v8[vdsat]
-  let cascp = abs(@m.xdut.xdac.xmctp.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmctp.msky130_fd_pr__pfet_01v8[vdsat]
-  let steern = abs(@m.xdut.xdac.xmhn.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmhn.msky130_fd_pr__pfet_01v8[vdsat]
-  let steerp = abs(@m.xdut.xdac.xmhp.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.xdac.xmhp.msky130_fd_pr__pfet_01v8[vdsat]
+  let hsrc_mv = 1000 * (abs(@m.xrh.msky130_fd_pr__pfet_01v8[vds]) - @m.xrh.msky130_fd_pr__pfet_01v8[vdsat])
+  let cascn = abs(@m.xrcn.msky130_fd_pr__pfet_01v8[vds]) - @m.xrcn.msky130_fd_pr__pfet_01v8[vdsat]
+  let cascp = abs(@m.xrcp.msky130_fd_pr__pfet_01v8[vds]) - @m.xrcp.msky130_fd_pr__pfet_01v8[vdsat]
+  let steern = abs(@m.xrsn.msky130_fd_pr__pfet_01v8[vds]) - @m.xrsn.msky130_fd_pr__pfet_01v8[vdsat]
+  let steerp = abs(@m.xrsp.msky130_fd_pr__pfet_01v8[vds]) - @m.xrsp.msky130_fd_pr__pfet_01v8[vdsat]
   let casc_mv = 1000 * cascn
   let steer_mv = 1000 * steern
   if neg

@@ -51,24 +51,27 @@ xub3 G3 TH3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd
 * node shared by all 15 units sat low at low codes; the latch's reset kick lifted the
 * loads above it and charged it backwards, and one unit drained it too slowly for the
 * next decision.
-* W=2.145 a unit in two fingers about one drain: the 32 drains and their overlap set the
+* W=2.145 a unit in two fingers about one drain: the drains and their overlap set the
 * preamplifier's output time constant. The bias replica MP2 is halved with them, so the
 * units' vds stays that of the reference.
 * L=0.6 lifts the nodes 23 mV over L=0.5, which left the cascodes 16 mV of vds - vdsat
 * with 0.25 V across at ss_hot.
 xinegn NEGB TH_NEG VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinegp NEGB TH_NEG VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* Bit 0 is drawn as two units of half width a side, so that its OUTN and OUTP units stand
-* ABBA like the other bits'; the drains' area and count of fingers are those of one unit.
-xmctn0 OUTN GTN0 STH0 VDD sky130_fd_pr__pfet_01v8 W=1.07 L=0.6 nf=2 m=2 ad=0.155 as=0.155 pd=1.65 ps=1.65
-xmctp0 OUTP GTP0 STH0 VDD sky130_fd_pr__pfet_01v8 W=1.07 L=0.6 nf=2 m=2 ad=0.155 as=0.155 pd=1.65 ps=1.65
-xmctn1 OUTN GTN1 STH1 VDD sky130_fd_pr__pfet_01v8 W=2.145 L=0.6 nf=2 m=2 ad=0.311 as=0.622 pd=2.725 ps=5.45
-xmctp1 OUTP GTP1 STH1 VDD sky130_fd_pr__pfet_01v8 W=2.145 L=0.6 nf=2 m=2 ad=0.311 as=0.622 pd=2.725 ps=5.45
-xmctn2 OUTN GTN2 STH2 VDD sky130_fd_pr__pfet_01v8 W=2.145 L=0.6 nf=2 m=4 ad=0.311 as=0.622 pd=2.725 ps=5.45
-xmctp2 OUTP GTP2 STH2 VDD sky130_fd_pr__pfet_01v8 W=2.145 L=0.6 nf=2 m=4 ad=0.311 as=0.622 pd=2.725 ps=5.45
-* bit 3 keeps the names that the margin benches read
-xmctn OUTN GTN3 STH3 VDD sky130_fd_pr__pfet_01v8 W=2.145 L=0.6 nf=2 m=8 ad=0.311 as=0.622 pd=2.725 ps=5.45
-xmctp OUTP GTP3 STH3 VDD sky130_fd_pr__pfet_01v8 W=2.145 L=0.6 nf=2 m=8 ad=0.311 as=0.622 pd=2.725 ps=5.45
+* Bit 0's unit is drawn as two single fingers a side, ABBA over two diffusions, each
+* finger with its own drain at a diffusion's end: OUTN and OUTP then see the same drains.
+* The finger width stays 1.0725: at 0.535 the cascode falls in another model bin, which
+* moved bit 0's current by 1 %.
+xmctn0 OUTN GTN0 STH0 VDD sky130_fd_pr__pfet_01v8 W=1.0725 L=0.6 m=2 ad=0.311 as=0.156 pd=2.725 ps=1.36
+xmctp0 OUTP GTP0 STH0 VDD sky130_fd_pr__pfet_01v8 W=1.0725 L=0.6 m=2 ad=0.311 as=0.156 pd=2.725 ps=1.36
+xmctn1 OUTN GTN1 STH1 VDD sky130_fd_pr__pfet_01v8 W=2.145 L=0.6 nf=2 m=2 ad=0.311 as=0.389 pd=2.725 ps=3.41
+xmctp1 OUTP GTP1 STH1 VDD sky130_fd_pr__pfet_01v8 W=2.145 L=0.6 nf=2 m=2 ad=0.311 as=0.389 pd=2.725 ps=3.41
+xmctn2 OUTN GTN2 STH2 VDD sky130_fd_pr__pfet_01v8 W=2.145 L=0.6 nf=2 m=4 ad=0.311 as=0.389 pd=2.725 ps=3.41
+xmctp2 OUTP GTP2 STH2 VDD sky130_fd_pr__pfet_01v8 W=2.145 L=0.6 nf=2 m=4 ad=0.311 as=0.389 pd=2.725 ps=3.41
+* bit 3 keeps the names that the block benches read on the schematic
+* sources shared with the next unit along each bit's diffusion: 1.25 strips a unit
+xmctn OUTN GTN3 STH3 VDD sky130_fd_pr__pfet_01v8 W=2.145 L=0.6 nf=2 m=8 ad=0.311 as=0.389 pd=2.725 ps=3.41
+xmctp OUTP GTP3 STH3 VDD sky130_fd_pr__pfet_01v8 W=2.145 L=0.6 nf=2 m=8 ad=0.311 as=0.389 pd=2.725 ps=3.41
 
 * sign gates: VBPT on the selected side, else VDD
 xttnn GTN NEGB VBPT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -8,7 +8,6 @@ from sky130 import *
 UNIT = (8000, 1000)
 HYSTERESIS = (8250, 1000)
 CASCODE = (1075, 600)
-CASCODE_BIT0 = (535, 600)
 STEER = (4000, 500)
 DUMP = (1000, 500)
 SWITCH = (420, 150)
@@ -34,6 +33,7 @@ RES_PITCH = 1000
 RES_STAGGER = 2800
 TAP_STRIP = 410
 UPPER_TAP = 1050
+END = 500
 
 # the rows start right of the two trunks of the left edge's ports
 X_ROWS = 2000
@@ -69,8 +69,8 @@ def folded(drain, gate, source, size):
     return Island([source, drain, source], [gate, gate], size)
 
 
-def dummy(size):
-    return Island([VDD, VDD], [VDD], size)
+def dummy(size, rising=()):
+    return Island([VDD, VDD], [VDD], size, rising)
 
 
 def cascodes(bit, pattern, size):
@@ -84,6 +84,13 @@ def cascodes(bit, pattern, size):
         strips += [drain, source]
         gates += [gate, gate]
     return Island(strips, gates, size, rising=[source])
+
+
+def cascodes_bit0(size):
+    # Bit 0 has one unit a side: its four fingers stand ABBA over two diffusions, each
+    # with an OUTN and an OUTP drain at its ends about the shared source.
+    return [Island(["OUTN", "STH0", "OUTP"], ["GTN0", "GTP0"], size, rising=["STH0"]),
+            Island(["OUTP", "STH0", "OUTN"], ["GTP0", "GTN0"], size, rising=["STH0"])]
 
 
 def unit_row():
@@ -136,6 +143,7 @@ def logic_p_steering():
         device("ansel", "nnsel", VDD, INVERTER_P),
         device("xun", "ansel", VDD, (1000, 150)),
         device("xdn", "nnsel", "VBPC", (2000, 150)),
+        device(VSS, "HYST_EN", "SH", DUMP),
         device("VBPT", VSS, "VBPC", PASS),
     ]
 
@@ -173,15 +181,24 @@ def logic_n_steering():
 class Row:
     # order: nets whose tracks come first in the channel below, nearest the row;
     # centred: islands on the row's axis, else on its bottom edge
-    def __init__(self, kind, islands, order=(), centred=True):
+    # tap_above: the row's tap above its gates, none below, so that the drains reach
+    # their channel directly
+    # flipped: drawn upside down, gates below and strips above, its upper channel shared
+    # with the next row's lower one
+    def __init__(self, kind, islands, order=(), centred=True, tap_above=False, flipped=False):
         self.kind = kind
         self.islands = islands
         self.order = list(order)
         self.centred = centred
+        self.tap_above = tap_above
+        self.flipped = flipped
         self.height = max(island.width for island in islands)
-        x = X_ROWS + 1000
+        self.shift(0)
+
+    def shift(self, dx):
+        x = X_ROWS + 1000 + dx
         self.places = []
-        for island in islands:
+        for island in self.islands:
             self.places.append(x)
             x += island.span() + GAP
         self.right = x - GAP
@@ -191,7 +208,11 @@ class Row:
 
     def crown(self):
         # from the top of the diffusions to the channel above
-        return UPPER_TAP + TAP_STRIP + 600 if self.tall() else NEAR + 600
+        return UPPER_TAP + TAP_STRIP + 600 if self.tall() or self.tap_above else NEAR + 600
+
+    def foot(self):
+        # from the channel below to the bottom of the diffusions
+        return 400 if self.tap_above else 400 + TAP_STRIP + GAP
 
     def strips(self):
         # (net, x) of every source and drain strip, and of every gate
@@ -237,7 +258,9 @@ class Channel:
         self.stubs.append([net, x, y])
 
     def nets(self):
-        seen = [net for net in self.order if any(stub[0] == net for stub in self.stubs)]
+        # tracks from the row outwards; None in the order leaves a track empty
+        present = {stub[0] for stub in self.stubs}
+        seen = [net for net in self.order if net is None or net in present]
         for net, _, _ in self.stubs:
             if net not in seen:
                 seen.append(net)
@@ -245,21 +268,32 @@ class Channel:
 
     def place(self, bottom):
         self.bottom = bottom
-        for k, net in enumerate(self.nets()):
-            self.tracks[net] = bottom + 400 + k * TRACK_PITCH
-        self.top = bottom + 400 + max(len(self.tracks) - 1, 0) * TRACK_PITCH + 400
+        # the first net nearest the row above, whose strips come down to this channel
+        nets = self.nets()[::-1]
+        for k, net in enumerate(nets):
+            if net is not None:
+                self.tracks[net] = bottom + 400 + k * TRACK_PITCH
+        self.top = bottom + 400 + max(len(nets) - 1, 0) * TRACK_PITCH + 400
         return self.top
 
 
-def strip(cell, x, bottom, top):
+def strip(cell, x, bottom, top, rising):
+    # li along the strip, met1 only over its end nearest the channel: no met1 stands
+    # beside the next strip along the finger
     starts = cuts(bottom, top, CONTACT, CONTACT_SPACE, 60)
     for y in starts:
         cell.rect(LICON, x - CONTACT // 2, y, x + CONTACT // 2, y + CONTACT)
     li_bottom, li_top = starts[0] - 80, starts[-1] + CONTACT + 80
     cell.rect(LI, x - CONTACT // 2, li_bottom, x + CONTACT // 2, li_top)
-    for y in cuts(li_bottom, li_top, CONTACT, MCON_SPACE, 60):
+    if rising:
+        end = max(li_bottom, li_top - END)
+        window = end, li_top
+    else:
+        end = min(li_top, li_bottom + END)
+        window = li_bottom, end
+    for y in cuts(window[0], window[1], CONTACT, MCON_SPACE, 60):
         cell.rect(MCON, x - CONTACT // 2, y, x + CONTACT // 2, y + CONTACT)
-    return li_bottom, li_top
+    return window
 
 
 def poly_contact(cell, x, y):
@@ -297,11 +331,12 @@ def draw_row(cell, row, y, below, above):
         at = x
         for k, net in enumerate(island.strips):
             middle = at + SOURCE_DRAIN // 2
-            li_bottom, li_top = strip(cell, middle, bottom, top)
-            if net in island.rising:
-                above.add(net, middle, min(bottom, li_bottom))
+            rising = net in island.rising
+            low, high = strip(cell, middle, bottom, top, rising)
+            if rising:
+                above.add(net, middle, low)
             else:
-                below.add(net, middle, max(top, li_top))
+                below.add(net, middle, high)
             at += SOURCE_DRAIN
             if k == len(island.gates):
                 break
@@ -314,9 +349,10 @@ def draw_row(cell, row, y, below, above):
     high = low + row.height
     cell.rect(implant, row.places[0] - IMPLANT, low - IMPLANT, row.right + IMPLANT, high + IMPLANT)
     supply = VDD if row.kind == "p" else VSS
-    contact, middle = tap_strip(cell, row.places[0] - 900, row.right, low - GAP - TAP_STRIP, tap_implant)
-    below.add(supply, contact, middle)
-    if row.tall():
+    if not row.tap_above:
+        contact, middle = tap_strip(cell, row.places[0] - 900, row.right, low - GAP - TAP_STRIP, tap_implant)
+        below.add(supply, contact, middle)
+    if row.tall() or row.tap_above:
         # a second tap above a tall row, within the latch-up reach of its upper half
         contact, middle = tap_strip(cell, row.places[0] - 900, row.right, high + UPPER_TAP, tap_implant)
         above.add(supply, contact, middle)
@@ -341,11 +377,11 @@ def draw_resistors(cell, block, y, below):
         cell.rect(layer, block.left - 200, y - 200, block.right - HEAD + HEAD + 200, y + block.height + 200)
 
 
-def draw_stubs(cell, channel, rising):
+def draw_stubs(cell, channel):
     # met1 from each strip, head or gate contact to its net's track, via1 there
     for net, x, y in channel.stubs:
         track = channel.tracks[net]
-        if rising:
+        if y < track:
             cell.rect(MET1, x - STUB // 2, y, x + STUB // 2, track + 160)
         else:
             cell.rect(MET1, x - STUB // 2, track - 160, x + STUB // 2, y)
@@ -360,16 +396,16 @@ def draw(path):
     # rows, bottom to top: the sign cascodes nearest the outputs' edge, the units, the
     # switches and drivers, the capacitors; nmos rows and the resistors above the well
     rows = [
-        # The steering cascodes and the sign cascodes share two rows: OUTN's track lies
-        # nearest the lower row and OUTP's nearest the upper, so
-        # that each output has as many short and long drain stubs as the other. A VDD
-        # track runs between them along their whole length.
-        Row("p", [dummy(CASCODE), cascodes(3, "ABBAABBAABBAABBA", CASCODE),
-                  folded("OUTN", "GHN", "SH", STEER), device(VSS, "HYST_EN", "SH", DUMP), dummy(CASCODE)],
-            order=["OUTN", VDD, "OUTP"], centred=False),
-        Row("p", [dummy(CASCODE), cascodes(2, "ABBAABBA", CASCODE), cascodes(1, "ABBA", CASCODE),
-                  cascodes(0, "ABBA", CASCODE_BIT0), folded("OUTP", "GHP", "SH", STEER), dummy(CASCODE)],
-            order=["OUTP", VDD, "OUTN"], centred=False),
+        # The steering cascodes and the sign cascodes share two rows about one channel,
+        # the lower row upside down. OUTN's track lies nearest the lower row and OUTP's
+        # nearest the upper, so that each output has nine short drain stubs and eight
+        # long ones, and both run the same length of track.
+        Row("p", [dummy(CASCODE, [VDD]), cascodes(3, "AAAABBBBBBBBAAAA", CASCODE),
+                  folded("OUTN", "GHN", "SH", STEER), dummy(CASCODE, [VDD])],
+            centred=False, tap_above=True, flipped=True),
+        Row("p", [dummy(CASCODE, [VDD]), cascodes(2, "AABBBBAA", CASCODE), cascodes(1, "ABBA", CASCODE)]
+            + cascodes_bit0(CASCODE) + [folded("OUTP", "GHP", "SH", STEER), dummy(CASCODE, [VDD])],
+            order=["OUTP", None, None, "OUTN", "SH"], centred=False, tap_above=True),
         Row("p", unit_row()),
         Row("p", logic_p_bits()),
         Row("p", logic_p_steering()),
@@ -379,35 +415,55 @@ def draw(path):
         Resistors(),
     ]
 
-    # first pass: which nets each channel holds, drawn into a scratch cell
+    # first pass: which nets each channel holds, drawn into a scratch cell; a row's
+    # channels below and above it
     scratch = Cell(db.Layout(), "scratch")
-    channels = []
+    templates = []
     for row in rows:
-        below, above = Channel(getattr(row, "order", ())), Channel()
+        below, above = Channel(), Channel()
         if row.kind == "res":
             draw_resistors(scratch, row, 0, below)
         else:
             draw_row(scratch, row, 0, below, above)
-        channels.append((below, above))
+        templates.append((above, below) if getattr(row, "flipped", False) else (below, above))
 
     # second pass: channels and rows stacked
     y = 0
     well = []
     placed = []
-    for row, (first_below, first_above) in zip(rows, channels):
-        below, above = Channel(first_below.order), Channel()
-        y = channels_place(below, first_below, y)
+    shared = None
+    for k, row in enumerate(rows):
+        lower, upper = templates[k]
+        if shared is not None:
+            below = shared
+        else:
+            below = Channel(getattr(row, "order", ()))
+            y = channels_place(below, [lower], y)
         if row.kind == "res":
             row_bottom = y + 600
             draw_resistors(cell, row, row_bottom, below)
             y = row_bottom + row.height + 600
+            placed.append((below, below, row))
+            continue
+        under, over = (row.crown(), row.foot()) if row.flipped else (row.foot(), row.crown())
+        row_bottom = y + under
+        if row.flipped:
+            following = rows[k + 1]
+            above = Channel(following.order)
+            top = channels_place(above, [upper, templates[k + 1][0]], row_bottom + row.height + over)
+            following.shift(clear_shift(upper, templates[k + 1][0], above))
+            shared = above
         else:
-            row_bottom = y + 400 + TAP_STRIP + GAP
-            top = channels_place(above, first_above, row_bottom + row.height + row.crown())
+            above = Channel()
+            top = channels_place(above, [upper], row_bottom + row.height + over)
+            shared = None
+        if row.flipped:
+            draw_flipped(cell, row, row_bottom, below, above)
+        else:
             draw_row(cell, row, row_bottom, below, above)
-            if row.kind == "p":
-                well.append((y, top - 300))
-            y = top
+        if row.kind == "p":
+            well.append((y, top - 300))
+        y = top
         placed.append((below, above, row))
 
     # the well over every pmos row and the channels between them
@@ -417,10 +473,11 @@ def draw(path):
     # stubs and tracks
     all_channels = []
     for below, above, row in placed:
-        draw_stubs(cell, below, rising=False)
-        all_channels.append(below)
-        if row.kind != "res":
-            draw_stubs(cell, above, rising=True)
+        if below not in all_channels:
+            draw_stubs(cell, below)
+            all_channels.append(below)
+        if row.kind != "res" and above not in all_channels:
+            draw_stubs(cell, above)
             all_channels.append(above)
 
     # trunks: every net in two channels or more, and every port, gets a met3 column
@@ -437,11 +494,12 @@ def draw(path):
         xs = [x for channel in uses[net] for stub_net, x, _ in channel.stubs if stub_net == net]
         return sum(xs) / len(xs)
 
-    # the outputs side by side nearest the middle of their drains, a free column apart
+    # the outputs side by side nearest the middle of their drains, three free columns
+    # apart and two on either side
     middle = (wanted("OUTP") + wanted("OUTN")) / 2
-    first = min(free[:-2], key=lambda x: abs(x + TRUNK_PITCH - middle))
-    columns["OUTN"], columns["OUTP"] = first, first + 2 * TRUNK_PITCH
-    for x in range(first - TRUNK_PITCH, first + 4 * TRUNK_PITCH, TRUNK_PITCH):
+    first = min(free[:-6], key=lambda x: abs(x + 3 * TRUNK_PITCH - middle))
+    columns["OUTN"], columns["OUTP"] = first, first + 6 * TRUNK_PITCH
+    for x in range(first - 2 * TRUNK_PITCH, first + 9 * TRUNK_PITCH, TRUNK_PITCH):
         if x in free:
             free.remove(x)
     order = sorted((net for net in trunked if net not in columns),
@@ -467,7 +525,16 @@ def draw(path):
                 spans[VDD] = [min(low, spans[VDD][0]), max(high, spans[VDD][1])]
         for net, (x0, x1) in spans.items():
             track = channel.tracks[net]
-            cell.rect(MET2, x0, track - TRACK // 2, x1, track + TRACK // 2)
+            if net in ("OUTP", "OUTN"):
+                # the outputs' tracks at the least width, widened only at their vias
+                cell.rect(MET2, x0, track - 70, x1, track + 70)
+                xs = sorted(x for stub_net, x, _ in channel.stubs if stub_net == net)
+                for k, x in enumerate(xs):
+                    # pads nearer than a spacing apart are joined, leaving no notch
+                    reach = xs[k + 1] if k + 1 < len(xs) and xs[k + 1] - x < 320 + 140 else x
+                    cell.rect(MET2, x - 160, track - TRACK // 2, reach + 160, track + TRACK // 2)
+            else:
+                cell.rect(MET2, x0, track - TRACK // 2, x1, track + TRACK // 2)
             if net in columns:
                 x = columns[net]
                 cell.square(VIA2, x, track, VIA2_SIZE)
@@ -506,14 +573,50 @@ def draw(path):
     layout.write(path)
 
 
-def channels_place(channel, template, y):
-    channel.stubs = []
-    channel.order = template.order
-    for net in template.nets():
-        channel.stubs.append([net, 0, 0])
+def channels_place(channel, templates, y):
+    channel.stubs = [list(stub) for template in templates for stub in template.stubs]
     top = channel.place(y)
     channel.stubs = []
     return top
+
+
+def clear_shift(lower, upper, channel):
+    # The shared channel takes stubs rising from the row below and falling from the row
+    # above. The upper row moves right by the shift, up to 8 um, that leaves no falling
+    # stub beside a rising one of another net closer than the met1 pitch, and of those
+    # the one that keeps such passing stubs furthest apart.
+    def cost(dx):
+        total = 0
+        for net_low, x_low, _ in lower.stubs:
+            for net_high, x_high, _ in upper.stubs:
+                if net_high == net_low:
+                    continue
+                if channel.tracks[net_high] < channel.tracks[net_low]:
+                    gap = abs(x_high + dx - x_low)
+                    if gap < STUB + 145:
+                        return None
+                    total += max(0, 2000 - gap)
+        return total
+    costs = [(cost(dx), dx) for dx in range(0, 8000, 5)]
+    clear = [(total, dx) for total, dx in costs if total is not None]
+    if not clear:
+        raise RuntimeError("no clear shift for the shared channel")
+    return min(clear)[1]
+
+
+def draw_flipped(cell, row, bottom, below, above):
+    # the row drawn upright in a cell of its own, then mirrored into place
+    layout = cell.layout
+    upright = Cell(layout, "upright")
+    strips, gates = Channel(), Channel()
+    draw_row(upright, row, 0, strips, gates)
+    top = bottom + row.height
+    cell.cell.insert(db.CellInstArray(upright.cell.cell_index(), db.Trans(db.Trans.M0, 0, top)))
+    cell.cell.flatten(True)
+    for net, x, y in strips.stubs:
+        above.add(net, x, top - y)
+    for net, x, y in gates.stubs:
+        below.add(net, x, top - y)
 
 
 if __name__ == "__main__":
