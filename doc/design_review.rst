@@ -81,6 +81,10 @@ Runs
    * - cmp-12b
      - ``signoff sim signoff/grulatch.toml BENCH --corner C --schematic`` at commit
        ee7a700, beside the same bench in run-12.
+   * - sim-13
+     - ``signoff sim signoff/grulatch.toml BENCH --corner C`` with the drawn threshold DAC
+       extracted, at commit 64c4ec1: dac_margin at ff_hot, threshold at tt, recovery
+       at ss_hot, one at a time.
 
 Cases
 -----
@@ -440,6 +444,14 @@ Cases
      - README opens with what the IP is, its block diagram and the results table.
      - Reading.
      - Closed.
+   * - B13. The drawn threshold DAC's output wiring lowers the recovery margin under its
+       row.
+     - major
+     - The sign and steering cascodes stand in two rows about one channel, each output
+       with as many short and long drain stubs as the other; 11.6 fF on OUTP and 12.4 fF
+       on OUTN, 3.1 fF of it between them (design notes, notes 53 and 54).
+     - ``recovery`` at ss_hot (sim-13).
+     - Open. 3.47 mV against at least 5 mV; 6.72 mV with the schematic's 3.2 fF.
 
 Recovery repair, before and after
 ---------------------------------

@@ -214,19 +214,6 @@ class Row:
         # from the channel below to the bottom of the diffusions
         return 400 if self.tap_above else 400 + TAP_STRIP + GAP
 
-    def strips(self):
-        # (net, x) of every source and drain strip, and of every gate
-        strips, gates = [], []
-        for island, x in zip(self.islands, self.places):
-            at = x
-            for k, net in enumerate(island.strips):
-                strips.append((net, at + SOURCE_DRAIN // 2, island))
-                at += SOURCE_DRAIN
-                if k < len(island.gates):
-                    gates.append((island.gates[k], at + island.length // 2, island))
-                    at += island.length
-        return strips, gates
-
 
 class Resistors:
     # four horizontal segments stacked, each row of heads right of the one below, so
@@ -238,14 +225,6 @@ class Resistors:
         self.left = X_ROWS + 1000
         self.height = 3 * RES_PITCH + RES_W
         self.right = self.left + 3 * RES_STAGGER + RES_L + 2 * HEAD
-
-    def heads(self):
-        heads = []
-        for k, nets in enumerate(self.ends):
-            left = self.left + k * RES_STAGGER
-            heads.append((nets[0], left + HEAD // 2, k))
-            heads.append((nets[1], left + RES_L + HEAD + HEAD // 2, k))
-        return heads
 
 
 class Channel:

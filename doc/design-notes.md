@@ -411,3 +411,22 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
     `benches/blocks/model_near_trip.sp` sets reltol to 1e-4 as the searches do. The
     trip point stays at -3.14 uV at ss_cold and the slowest timed decision moves from
     3.48 to 3.44 ns.
+53. **Sign-cascode fingers off their width moved the bits' currents.** Drawn as two
+    units a side of 0.535 um fingers, bit 0's cascodes fell in another model bin; the
+    changed vds of its unit moved its current, and code 15 missed fifteen times code 1 by
+    0.9 to 1.6 % over the corners. Fingers of 4.29, 2.145 and 1.075 um for bits 3 to 1
+    did the same, by 3.2 to 5.5 %. Fix: every sign-cascode finger stays 1.0725 um wide,
+    the schematic's. Bit 0's unit is drawn as two single fingers a side, ABBA over two
+    diffusions with a drain at each end, so that OUTN and OUTP keep the same drains. The
+    full-scale error is under 0.001 % at the five corners (row `full_scale` of
+    `signoff/thdac.toml`).
+54. **The drawn DAC loads the preamplifier's outputs with 12 fF of wiring a side.** The
+    schematic estimated 3.2 fF. The first cut, every drain brought down in met1 to met2
+    tracks beside its sources, carried 29 fF on OUTP and 33 fF on OUTN, 9 fF of it
+    between them, and the recovery margin at ss_hot fell to 0.08 mV. Sources sent up and
+    strips contacted in li, the output tracks at the least width, and the two cascode rows
+    set about one channel, the lower one upside down, brought the wiring to 11.6 fF on
+    OUTP and 12.4 fF on OUTN, 3.1 fF of it between them. The recovery margin at ss_hot is
+    3.47 mV against at least 5 (it was 6.72 mV with the estimate). Wider fingers with half
+    the drains reached 5.15 mV, but moved the bits' currents (note 53). No fix yet
+    (pending row `grulatch:spec:recovery_margin`).
