@@ -1,5 +1,5 @@
 CONFIG  := signoff/grulatch.toml
-DRAWN   := preamp strongarm
+DRAWN   := preamp strongarm thdac
 GDS     := $(DRAWN:%=build/gds/%.gds)
 WIRED   := build/wired/grulatch_wired.spice
 VENV    := build/venv
