@@ -81,6 +81,10 @@ Runs
    * - cmp-12b
      - ``signoff sim signoff/grulatch.toml BENCH --corner C --schematic`` at commit
        ee7a700, beside the same bench in run-12.
+   * - sim-13
+     - ``signoff sim signoff/grulatch.toml BENCH --corner C`` with the drawn threshold DAC
+       extracted, at commit 64c4ec1: dac_margin at ff_hot, threshold at tt, recovery
+       at ss_hot, one at a time.
    * - mac-13
      - ``signoff run signoff/macro.toml`` at commit e373954, the five drawn cells placed
        and joined in the macro of ``layout/grulatch.py``, its recovery row on the whole
@@ -374,12 +378,12 @@ Cases
        ``benches/wires.inc``, which ``make wired`` adds to ``cells/grulatch.spice`` in a
        generated top that only the benches include.
        Since the macro is drawn, each load between the blocks is the macro's extracted
-       wiring less the leaves' own share (note 57).
+       wiring less the leaves' own share (note 59).
      - Every channel row (run-12); ``tests/test_wired.py``; the macro's and the leaves'
        extractions (mac-13).
      - Met. Every figure from cmp-12 on includes them. Against the macro the old
        estimates were high on OUTP and OUTN (8.0 against 5.6 fF a side with their
-       coupling) and low on the sensor pins, the bias lines, OUT and QB (note 57).
+       coupling) and low on the sensor pins, the bias lines, OUT and QB (note 59).
    * - B6. Overload recovery at ss_hot hung on the latch's evaluation time once the
        wires were loaded.
      - major
@@ -398,7 +402,7 @@ Cases
        from 0.94 mV at ss_hot before the repair (cmp-12). The noise bound on the
        schematic rose to 251.8 uV at ff_hot, above its 250 uV design target and under the
        300 uV row. Open on the whole extracted macro: 1.26 mV at ss_hot (mac-13), through
-       the drawn DAC's 24 fF of wiring on each output (note 58, pending
+       the drawn DAC's 24 fF of wiring on each output (note 60, pending
        ``macro:spec:recovery_margin``).
    * - B7. The model's delay row could not fail on a wrong law, since its 1 mV point lay
        inside the fit.
@@ -458,6 +462,14 @@ Cases
      - README opens with what the IP is, its block diagram and the results table.
      - Reading.
      - Closed.
+   * - B13. The drawn threshold DAC's output wiring lowers the recovery margin under its
+       row.
+     - major
+     - The sign and steering cascodes stand in two rows about one channel, each output
+       with as many short and long drain stubs as the other; 11.6 fF on OUTP and 12.4 fF
+       on OUTN, 3.1 fF of it between them (design notes, notes 57 and 58).
+     - ``recovery`` at ss_hot (sim-13).
+     - Open. 3.47 mV against at least 5 mV; 6.72 mV with the schematic's 3.2 fF.
 
 Recovery repair, before and after
 ---------------------------------

@@ -116,7 +116,7 @@ The five drawn cells are placed and joined in the macro `grulatch` by
 (`make macro`). `signoff run signoff/macro.toml` checks it whole: DRC, LVS against
 `cells/grulatch.spice` and its five blocks, extraction, the LEF and the overload recovery
 row on the extracted macro, which it misses at ss_hot (1.26 mV against 5 mV, pending
-`macro:spec:recovery_margin`, design notes, note 58). Verdict SIGNOFF OPEN.
+`macro:spec:recovery_margin`, design notes, note 60). Verdict SIGNOFF OPEN.
 
 ![macro](doc/grulatch.png)
 
@@ -134,11 +134,10 @@ conditions, the characteristics over the five corners and what an integrator nee
 | srlatch | `cells/srlatch.spice` | NOR set-reset latch holding the decision for the cycle |
 | grulatch | `cells/grulatch.spice` | the channel, the five blocks connected |
 
-The preamplifier, the StrongARM, the bias and the NOR latch are drawn by
-`layout/preamp.py`, `layout/strongarm.py`, `layout/bias.py` and `layout/srlatch.py` and
-simulated extracted in every channel row. The DAC is drawn by `layout/thdac.py` and
-checked in the macro, and the channel rows still simulate its schematic, which carries no
-wire loads since the DAC was drawn. The wires between the blocks carry the macro's
+The preamplifier, the StrongARM, the bias, the NOR latch and the DAC are drawn by
+`layout/preamp.py`, `layout/strongarm.py`, `layout/bias.py`, `layout/srlatch.py` and
+`layout/thdac.py` and simulated extracted in every channel row. The wires between the
+blocks carry the macro's
 extracted wiring less the cells' own, listed in `benches/wires.inc`: `make wired` adds them to `cells/grulatch.spice` in
 `build/wired/grulatch_wired.spice`, which every channel bench simulates, and
 `cells/grulatch.spice` stays the bare netlist. Every channel bench takes CLK from a

@@ -443,9 +443,31 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
     apart gained 0.6 ps more and were not kept. The latch's row holds at 0.325 ns at
     ss_cold against 0.35 ns, and the channel's at 1.51 ns against 5 ns.
 
+## Drawn threshold DAC
+
+57. **Sign-cascode fingers off their width moved the bits' currents.** Drawn as two
+    units a side of 0.535 um fingers, bit 0's cascodes fell in another model bin; the
+    changed vds of its unit moved its current, and code 15 missed fifteen times code 1 by
+    0.9 to 1.6 % over the corners. Fingers of 4.29, 2.145 and 1.075 um for bits 3 to 1
+    did the same, by 3.2 to 5.5 %. Fix: every sign-cascode finger stays 1.0725 um wide,
+    the schematic's. Bit 0's unit is drawn as two single fingers a side, ABBA over two
+    diffusions with a drain at each end, so that OUTN and OUTP keep the same drains. The
+    full-scale error is under 0.001 % at the five corners (row `full_scale` of
+    `signoff/thdac.toml`).
+58. **The drawn DAC loads the preamplifier's outputs with 12 fF of wiring a side.** The
+    schematic estimated 3.2 fF. The first cut, every drain brought down in met1 to met2
+    tracks beside its sources, carried 29 fF on OUTP and 33 fF on OUTN, 9 fF of it
+    between them, and the recovery margin at ss_hot fell to 0.08 mV. Sources sent up and
+    strips contacted in li, the output tracks at the least width, and the two cascode rows
+    set about one channel, the lower one upside down, brought the wiring to 11.6 fF on
+    OUTP and 12.4 fF on OUTN, 3.1 fF of it between them. The recovery margin at ss_hot is
+    3.47 mV against at least 5 (it was 6.72 mV with the estimate). Wider fingers with half
+    the drains reached 5.15 mV, but moved the bits' currents (note 57). No fix yet
+    (pending row `grulatch:spec:recovery_margin`).
+
 ## Macro assembled
 
-57. **The wire loads between the blocks were estimates.** Note 37 estimated them from a
+59. **The wire loads between the blocks were estimates.** Note 37 estimated them from a
     floorplan with the DAC at 60 by 30 um and the bias at 35 by 25 um. The drawn DAC is
     65.9 by 145.2 um and the bias 41.5 by 35.3 um, and the macro of
     `layout/grulatch.py` places the bias west of the DAC, so the sensor pins come 49 um
@@ -478,7 +500,7 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
     and the preamplifier's upper trunks the other way round, so the two drops land over
     different parts of the preamplifier's upper half. The DAC's own outputs differ by
     0.27 fF the other way, and the macro's totals by 0.08 fF.
-58. **Overload recovery failed at ss_hot on the extracted macro.** The recovery row of
+60. **Overload recovery failed at ss_hot on the extracted macro.** The recovery row of
     `signoff/macro.toml` read 1.26 mV the right way at ss_hot against at least 5 mV
     (9.35 at tt, 8.17 at ss_cold, 13.18 at ff_cold, 8.82 at ff_hot; commit e373954).
     Cause: the drawn DAC's own wiring on each output, 24.2 fF on OUTP and 24.0 fF on
