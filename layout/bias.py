@@ -224,7 +224,7 @@ def draw(path):
     layout.dbu = 0.001
     c = Cell(layout, "bias")
 
-    # substrate tap below the nmos rows, columns either side of them
+    # resistor along the bottom edge, substrate tap above it
     draw_resistor(c)
     tap_bar(c, LEFT, PTAP_Y, RIGHT, PTAP_Y + TAP_WIDTH, PSDM)
 
@@ -274,15 +274,15 @@ def draw(path):
     L2 = 500
     mp2 = Island(PCASCODE_W, ["ps1", "VBP"] * 3 + ["ps1"], [("VBPC", L2)] * 6)
     mp3 = Island(DIODE_W, ["VDD", "VBPC", "VDD"], [("VBPC", L2)] * 2)
-    # the diode stands at the right end of the reference row's span
     reference = [Island(REFERENCE_W, ["VDD", "VDD"] + ["ps1", "VDD"] * 10 + ["ps1"], [(None, L)] + [("VBP", L)] * 21),
                  Island(REFERENCE_W, ["VDD", "VDD"], [(None, L)])]
     reference_half = row_span(reference) // 2
     pstrips, pgates = draw_row(c, [mp2], PCASCODE_Y, PSDM)
+    # the diode stands at the right end of the reference row's span, by the well's tap
     dstrips, dgates = draw_row(c, [mp3], PCASCODE_Y, PSDM, start=reference_half - mp3.span())
     gate_bar(c, pgates + dgates, VBPC_BAR_Y)
 
-    # references row: MP1's 21 fingers, dummies at the ends, gates VBP above the row
+    # reference row: MP1's 21 fingers, dummies at the ends, gates VBP above the row
     rstrips, rgates = draw_row(c, reference, REFERENCE_Y, PSDM)
     gate_bar(c, rgates, VBP_BAR_Y)
 

@@ -15,7 +15,7 @@ NEAR = 450
 BAR = 260
 
 # The right half is the NOR for Q and the left half its mirror image, the NOR for QB,
-# except that the lower NMOS row holds each input device's second finger on the other
+# except that the upper NMOS row holds each input device's second finger on the other
 # side: R and S each have one finger in either row, crossed about the axis, so both
 # input pull-downs share their centroid.
 
