@@ -421,8 +421,10 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
     on the schematic. Cause: the kit bins nfet_01v8 by finger width, and the tail copies
     the unit in W=2 fingers (note 1). Fix: MN1 and MN3 stay single W=2 fingers that share
     their source, and the copy is back to -0.5 to 3.8 % at the five corners. Their
-    centroids stand one finger pitch (1.29 um) apart, which the stretch row
-    `vbn_mirror_dx` prints. The cascodes MN2 and MN4 are in common centroid.
+    centroids stand one finger pitch (1.29 um) apart, and the row `vbn_mirror_dx` of
+    `signoff/bias.toml` stays unmet and listed in `signoff/pending`. A common centroid
+    needs two W=2 fingers each, which doubles the unit that the tail copies six times.
+    The cascodes MN2 and MN4 are in common centroid.
 54. **A ps1 riser of the bias floated one finger of MP1.** LVS found a fourth pfet_01v8
     with one side on no net. Cause: the layout script placed one via where two risers of
     a net stood within 0.5 um of each other, and two risers 0.35 um apart did not touch.
