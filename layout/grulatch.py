@@ -6,7 +6,7 @@ from sky130 import *
 
 # sizes in nm
 GAP = 1500
-CHANNEL = 7500
+CHANNEL = 3500
 MARGIN = 4500
 WIRE = 300
 WIRE_SPACE = 300
@@ -86,8 +86,7 @@ class Leaf:
                     self.regions[via].interacting(pieces[lower]))).merged()
                 pieces[lower] = (pieces[lower] + self.regions[lower].interacting(
                     self.regions[via].interacting(pieces[upper]))).merged()
-        top = max(metal for metal in pieces if not pieces[metal].is_empty())
-        return pieces[top], top
+        return {metal: piece for metal, piece in pieces.items() if not piece.is_empty()}
 
 
 class Macro:
@@ -141,9 +140,22 @@ class Macro:
             return False
         return self.blocked(net, MET4, WIRE_SPACE - 1).interacting(db.Region(square(x, y, pad))).is_empty()
 
-    def spot(self, leaf, net, target, within=None, pad=PAD, port=None):
-        # a point of the net's own metal where a stack up to met4 clears every other net
-        piece, top = leaf.piece(port or net)
+    def spot(self, leaf, net, target, within=None, pad=PAD, port=None, anywhere=False):
+        # A point of the net's own metal where a stack up to met4 clears every other net:
+        # on its highest metal, or anywhere, the nearest to the target on any of them.
+        pieces = leaf.piece(port or net)
+        levels = sorted(pieces) if anywhere else [max(pieces)]
+        found = []
+        for top in levels:
+            try:
+                found.append(self.spot_on(leaf, net, target, within, pad, pieces[top], top))
+            except ValueError:
+                pass
+        if not found:
+            raise ValueError(f"{leaf.name}: no room for a stack on {net} near {target}")
+        return min(found, key=lambda spot: spot[0].distance(target))
+
+    def spot_on(self, leaf, net, target, within, pad, piece, top):
         via, size, low, high, upper, upper_pad = STACK[top]
         half = size // 2
         room = piece.sized(-(half + low - 2), -(half + high - 2), 2) + piece.sized(-(half + high - 2), -(half + low - 2), 2)
@@ -163,7 +175,8 @@ class Macro:
             steps = sorted(((dx, dy) for dx in range(-6, 7) for dy in range(-6, 7)), key=lambda d: d[0] ** 2 + d[1] ** 2)
             for dx, dy in steps:
                 point = db.Point(x0 + dx * GRID, y0 + dy * GRID)
-                if point not in tried and self.fits(leaf, piece, top, point, net, pad):
+                inside = within is None or not within.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty()
+                if point not in tried and inside and self.fits(leaf, piece, top, point, net, pad):
                     return point, top
                 tried.add(point)
             room -= db.Region(square(near.x, near.y, 30 * GRID))
@@ -342,25 +355,40 @@ def assemble(out, paths):
         raise ValueError(f"StrongARM inputs {ip} {in_} or preamplifier outputs {outp} {outn} are not mirrored")
     pair(macro, ("OUTP", "OUTN"), ([(MET4, [outp, ip])], [(MET4, [outn, in_])]))
 
-    # DAC outputs down onto the preamplifier's upper trunks, mirror images about the
-    # middle of the trunks. Where the DAC has them the other way round from the trunks,
-    # each net jogs outwards in met4 and comes back across in met5 on its own track, one
-    # crossing over the other's drop.
-    land = min(preamp.label("OUTP").y, preamp.label("OUTN").y)
+    # DAC outputs down onto the preamplifier's own output metal, each straight below its
+    # pin where the two land in the DAC's order; the shorter takes up the difference in a
+    # hairpin. Landed in the other order, each net jogs outwards in met4 and comes back
+    # across in met5 on its own track, one crossing over the other's drop.
+    level = min(preamp.label("OUTP").y, preamp.label("OUTN").y)
     drop_n = macro.port(dac, "OUTN", dac.label("OUTN"))
     drop_p = macro.port(dac, "OUTP", db.Point(2 * trunks - drop_n.x, drop_n.y))
-    land_p = macro.port(preamp, "OUTP", db.Point(preamp.label("OUTP").x, land))
-    land_n = macro.port(preamp, "OUTN", db.Point(preamp.label("OUTN").x, land))
+    land_n, top_n = macro.spot(preamp, "OUTN", db.Point(drop_n.x, level), anywhere=True)
+    land_p, top_p = macro.spot(preamp, "OUTP", db.Point(drop_p.x, level), anywhere=True)
+    if (length([(MET4, [drop_p, land_p])]) - length([(MET4, [drop_n, land_n])])) % (2 * GRID):
+        # a hairpin evens only whole pairs of grid steps
+        row_off = db.Region(outline) - db.Region(db.Box(outline.left, land_p.y - 2, outline.right, land_p.y + 2))
+        land_p, top_p = macro.spot(preamp, "OUTP", db.Point(drop_p.x, level), within=row_off, anywhere=True)
+    macro.stack("OUTP", top_p, land_p)
+    macro.stack("OUTN", top_n, land_n)
     jog, upper, lower = row - 1000, row - 2500, row - 2500 - 2 * STRAP
     if (drop_p.x < drop_n.x) == (land_p.x < land_n.x):
-        routes = [[(MET4, [drop, db.Point(drop.x, jog), db.Point(end.x, jog), end])]
-                  for drop, end in ((drop_p, land_p), (drop_n, land_n))]
+        lengths = {"OUTP": length([(MET4, [drop_p, land_p])]), "OUTN": length([(MET4, [drop_n, land_n])])}
+        extra = abs(lengths["OUTP"] - lengths["OUTN"])
+        routes = []
+        for net, drop, end, other in (("OUTP", drop_p, land_p, drop_n), ("OUTN", drop_n, land_n, drop_p)):
+            points = [drop]
+            if extra and lengths[net] < max(lengths.values()):
+                side = 1 if drop.x > other.x else -1
+                points += [db.Point(drop.x, jog), db.Point(drop.x + side * extra // 2, jog),
+                           db.Point(drop.x + side * extra // 2, jog - 600), db.Point(drop.x, jog - 600)]
+            points += [db.Point(drop.x, upper), db.Point(end.x, upper), end]
+            routes.append([(MET4, points)])
     else:
         outward = JOG if drop_p.x > drop_n.x else -JOG
-        routes = [[(MET4, [drop, db.Point(drop.x, jog), db.Point(drop.x + side, jog), db.Point(drop.x + side, level)]),
-                   (MET5, [db.Point(drop.x + side, level), db.Point(end.x, level)]),
-                   (MET4, [db.Point(end.x, level), end])]
-                  for drop, end, side, level in ((drop_p, land_p, outward, upper), (drop_n, land_n, -outward, lower))]
+        routes = [[(MET4, [drop, db.Point(drop.x, jog), db.Point(drop.x + side, jog), db.Point(drop.x + side, track)]),
+                   (MET5, [db.Point(drop.x + side, track), db.Point(end.x, track)]),
+                   (MET4, [db.Point(end.x, track), end])]
+                  for drop, end, side, track in ((drop_p, land_p, outward, upper), (drop_n, land_n, -outward, lower))]
     pair(macro, ("OUTP", "OUTN"), routes)
 
     # StrongARM outputs to the NOR latch, mirror images about the axis
