@@ -85,10 +85,13 @@ Runs
      - ``signoff sim signoff/grulatch.toml BENCH --corner C`` with the drawn threshold DAC
        extracted, at commit 64c4ec1: dac_margin at ff_hot, threshold at tt, recovery
        at ss_hot, one at a time.
+   * - mac-13b
+     - ``signoff sim signoff/grulatch.toml recovery`` at the five corners, every cell
+       drawn and extracted, with the wire loads of note 59, at commit b37070b.
    * - mac-13
-     - ``signoff run signoff/macro.toml`` at commit e373954, the five drawn cells placed
+     - ``signoff run signoff/macro.toml`` at commit b37070b, the five drawn cells placed
        and joined in the macro of ``layout/grulatch.py``, its recovery row on the whole
-       extracted macro at the five corners. SIGNOFF OPEN.
+       extracted macro at the five corners, and the crossed-outputs fault. SIGNOFF PASS.
 
 Cases
 -----
@@ -258,7 +261,7 @@ Cases
        extraction, the cell's own rows and its matching rows (run-7, block).
      - Met for four cells, each SIGNOFF PASS. Preamplifier 1011.9 um2, StrongARM
        311.4 um2 (run-12), from 1201.5 and 383.6 um2 before B2 and B3 (run-7); bias
-       1504.6 um2 and NOR latch 66.4 um2 (block). The DAC is drawn (9563.7 um2); its
+       1504.6 um2 and NOR latch 66.4 um2 (block). The DAC is drawn (9446.2 um2); its
        own run is not recorded here. The bias's MN1 and MN3 stay one finger pitch apart
        (note 53), and the drawn NOR latch adds 0.1 ns to the channel's delay at ss_hot
        (note 56).
@@ -382,8 +385,8 @@ Cases
      - Every channel row (run-12); ``tests/test_wired.py``; the macro's and the leaves'
        extractions (mac-13).
      - Met. Every figure from cmp-12 on includes them. Against the macro the old
-       estimates were high on OUTP and OUTN (8.0 against 5.6 fF a side with their
-       coupling) and low on the sensor pins, the bias lines, OUT and QB (note 59).
+       estimates were high on OUTP and OUTN (8.0 against 3.7 and 3.9 fF a side with
+       their coupling) and low on the sensor pins, the bias lines, OUT and QB (note 59).
    * - B6. Overload recovery at ss_hot hung on the latch's evaluation time once the
        wires were loaded.
      - major
@@ -401,9 +404,10 @@ Cases
      - Met on the channel: 6.72 mV at ss_hot and 10.4 to 14.4 mV elsewhere (run-12),
        from 0.94 mV at ss_hot before the repair (cmp-12). The noise bound on the
        schematic rose to 251.8 uV at ff_hot, above its 250 uV design target and under the
-       300 uV row. Open on the whole extracted macro: 1.26 mV at ss_hot (mac-13), through
-       the drawn DAC's 24 fF of wiring on each output (note 60, pending
-       ``macro:spec:recovery_margin``).
+       300 uV row. On the whole extracted macro the same row in ``signoff/macro.toml``
+       reads 5.39 mV at ss_hot and 10.0 to 14.1 mV elsewhere (mac-13), once the DAC's
+       outputs drop straight onto the preamplifier's own metal without crossing
+       (note 60).
    * - B7. The model's delay row could not fail on a wrong law, since its 1 mV point lay
        inside the fit.
      - major
@@ -468,8 +472,11 @@ Cases
      - The sign and steering cascodes stand in two rows about one channel, each output
        with as many short and long drain stubs as the other; 11.6 fF on OUTP and 12.4 fF
        on OUTN, 3.1 fF of it between them (design notes, notes 57 and 58).
-     - ``recovery`` at ss_hot (sim-13).
-     - Open. 3.47 mV against at least 5 mV; 6.72 mV with the schematic's 3.2 fF.
+     - ``recovery`` at ss_hot (sim-13); ``recovery`` at the five corners with the wire
+       loads of the assembled macro (mac-13b).
+     - Met. 5.28 mV at ss_hot once the wires between the blocks carry the macro's
+       extracted loads in place of the floorplan's estimates (note 60), from 3.47 mV
+       with the estimates (sim-13); 6.72 mV with the schematic's 3.2 fF.
 
 Recovery repair, before and after
 ---------------------------------

@@ -112,11 +112,11 @@ on their own, not yet in a whole run of the channel:
 ![preamp](doc/preamp.png) ![strongarm](doc/strongarm.png) ![bias](doc/bias.png) ![srlatch](doc/srlatch.png)
 
 The five drawn cells are placed and joined in the macro `grulatch` by
-`layout/grulatch.py`, 126.585 by 193.585 um, with its abstract `build/lef/grulatch.lef`
+`layout/grulatch.py`, 128.185 by 187.800 um, with its abstract `build/lef/grulatch.lef`
 (`make macro`). `signoff run signoff/macro.toml` checks it whole: DRC, LVS against
-`cells/grulatch.spice` and its five blocks, extraction, the LEF and the overload recovery
-row on the extracted macro, which it misses at ss_hot (1.26 mV against 5 mV, pending
-`macro:spec:recovery_margin`, design notes, note 60). Verdict SIGNOFF OPEN.
+`cells/grulatch.spice` and its five blocks, extraction, the LEF, the overload recovery
+row on the extracted macro (5.39 mV at ss_hot against at least 5 mV, design notes,
+note 60) and a planted fault with OUTP and OUTN crossed. Verdict SIGNOFF PASS.
 
 ![macro](doc/grulatch.png)
 

@@ -134,9 +134,9 @@ sensor sees it as common mode, and the differential kick stays under 0.15 mV.
 | preamp | 1011.9 | drawn, `layout/preamp.py` |
 | strongarm | 311.4 | drawn, `layout/strongarm.py` |
 | bias | 1504.6 | drawn, `layout/bias.py` |
-| thdac | 9563.7 | drawn, `layout/thdac.py` |
+| thdac | 9446.2 | drawn, `layout/thdac.py` |
 | srlatch | 66.4 | drawn, `layout/srlatch.py` |
-| grulatch | 24505 | the macro, `layout/grulatch.py` (mac-13) |
+| grulatch | 24073 | the macro, `layout/grulatch.py` (mac-13) |
 
 In the preamplifier and the StrongARM the matched groups share one centroid in x and y
 and every row ends in a dummy: the input pair, the neutralisers and the loads of the
@@ -149,7 +149,7 @@ input pull-downs share one centroid. Every row of these groups ends in a dummy.
 
 ### Macro
 
-The macro `grulatch` is 126.585 by 193.585 um, with its origin at its lower left. Its
+The macro `grulatch` is 128.185 by 187.800 um, with its origin at its lower left. Its
 abstract is `build/lef/grulatch.lef` (`make macro`), CLASS BLOCK, with every pin on met4
 at the edge and li1 to met3 obstructed over the whole cell.
 

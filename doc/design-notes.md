@@ -464,52 +464,57 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
     set about one channel, the lower one upside down, brought the wiring to 11.6 fF on
     OUTP and 12.4 fF on OUTN, 3.1 fF of it between them. The recovery margin at ss_hot is
     3.47 mV against at least 5 (it was 6.72 mV with the estimate). Wider fingers with half
-    the drains reached 5.15 mV, but moved the bits' currents (note 57). No fix yet
-    (pending row `grulatch:spec:recovery_margin`).
+    the drains reached 5.15 mV, but moved the bits' currents (note 57). With the wire
+    loads of the assembled macro in place of the floorplan's estimates the row reads
+    5.28 mV at ss_hot (note 60).
 
 ## Macro assembled
 
 59. **The wire loads between the blocks were estimates.** Note 37 estimated them from a
     floorplan with the DAC at 60 by 30 um and the bias at 35 by 25 um. The drawn DAC is
-    65.9 by 145.2 um and the bias 41.5 by 35.3 um, and the macro of
+    65.9 by 143.5 um and the bias 41.5 by 35.3 um, and the macro of
     `layout/grulatch.py` places the bias west of the DAC, so the sensor pins come 49 um
     from the west edge and the bias lines run on columns between the bias and the DAC.
     Fix: each estimate in `benches/wires.inc` is now the macro's extracted capacitance on
     that net less the share that the leaves' own extractions already carry
     (`signoff extract signoff/macro.toml grulatch`, and `signoff extract` of each leaf's
-    configuration, commit e373954). Figures in fF.
+    configuration, commit b37070b). Figures in fF.
 
     | Net | Old estimate | Macro extracted | Leaves' share | New estimate |
     |---|---|---|---|---|
-    | OUTP | 4.3 | 43.87 | 38.28 | 3.07 |
-    | OUTN | 4.3 | 43.95 | 38.02 | 3.42 |
-    | OUTP to OUTN | 3.7 | 8.51 | 5.99 | 2.52 |
-    | INP | 1.3 | 20.98 | 16.71 | 4.27 |
-    | INN | 1.3 | 21.17 | 16.78 | 4.39 |
-    | VBN | 2.0 | 23.37 | 20.04 | 3.33 |
-    | VBP | 2.8 | 91.82 | 84.51 | 7.31 |
-    | VBPC | 2.8 | 59.83 | 50.73 | 9.10 |
+    | OUTP | 4.3 | 29.36 | 25.64 | 2.65 |
+    | OUTN | 4.3 | 30.29 | 26.40 | 2.82 |
+    | OUTP to OUTN | 3.7 | 7.41 | 6.34 | 1.07 |
+    | INP | 1.3 | 21.11 | 16.71 | 4.40 |
+    | INN | 1.3 | 21.33 | 16.78 | 4.55 |
+    | VBN | 2.0 | 23.18 | 20.04 | 3.14 |
+    | VBP | 2.8 | 83.18 | 75.72 | 7.46 |
+    | VBPC | 2.8 | 57.84 | 48.99 | 8.85 |
     | IBIAS | 0.4 | 14.22 | 12.97 | 1.25 |
-    | S | 0.7 | 6.75 | 5.26 | 1.49 |
+    | S | 0.7 | 6.76 | 5.26 | 1.50 |
     | R | 0.7 | 6.95 | 5.48 | 1.47 |
-    | OUT | 2.8 | 45.53 | 38.67 | 6.87 |
-    | QB | 2.4 | 38.08 | 32.49 | 5.59 |
+    | OUT | 2.8 | 42.94 | 37.54 | 5.40 |
+    | QB | 2.4 | 36.90 | 32.51 | 4.39 |
     | CLK | 0.9 | 12.44 | 10.60 | 1.84 |
 
     The OUTP and OUTN figures count each net's capacitance to the other as well; the new
-    estimates to VSS leave it out, since `cw_outpn` carries it. OUTN's wiring is 0.35 fF
-    heavier than OUTP's, 2.82 against 2.46 fF of it to VSS. The DAC has OUTN west of OUTP
-    and the preamplifier's upper trunks the other way round, so the two drops land over
-    different parts of the preamplifier's upper half. The DAC's own outputs differ by
-    0.27 fF the other way, and the macro's totals by 0.08 fF.
-60. **Overload recovery failed at ss_hot on the extracted macro.** The recovery row of
-    `signoff/macro.toml` read 1.26 mV the right way at ss_hot against at least 5 mV
-    (9.35 at tt, 8.17 at ss_cold, 13.18 at ff_cold, 8.82 at ff_hot; commit e373954).
-    Cause: the drawn DAC's own wiring on each output, 24.2 fF on OUTP and 24.0 fF on
-    OUTN, of which 10.2 and 11.0 fF to VDD and 2.78 fF between the outputs, where its
-    schematic carried 3.2 fF a side. With the DAC's capacitance to VDD, to HYST_EN and to
-    its inner nets on OUTP and OUTN taken out of the macro's netlist (19.1 and 18.5 fF)
-    and 3.2 fF a side put back, the same bench reads 5.63 mV at ss_hot (a netlist edited
-    by hand, not a sign-off). The macro's own wiring, 5.6 fF a side with its coupling, is
-    less than the 8.0 fF that note 37 assumed. No fix yet: the DAC's output wiring is its
-    layout's to shorten (pending row `macro:spec:recovery_margin`).
+    estimates to VSS leave it out, since `cw_outpn` carries it. OUTN's wiring is 0.17 fF
+    heavier than OUTP's, and the DAC's own OUTN 0.76 fF heavier than its OUTP, so the
+    macro's totals differ by 0.93 fF.
+60. **Overload recovery failed at ss_hot on the extracted macro.** With the DAC's
+    outputs brought onto the preamplifier's upper trunks, which lie the other way round
+    from the DAC's pins, OUTN crossed OUTP's drop in met5 and the two drops ran 1.29 um
+    apart for 12 um under a 7.5 um channel. The recovery row of `signoff/macro.toml`
+    read 4.64 mV at ss_hot against at least 5 mV with the redrawn DAC (commit a37fedc),
+    and 1.26 mV with the DAC's first cut, whose outputs carried 24 fF of its own wiring
+    each (commit e373954). Cause: the macro's own wiring, 5.45 fF on OUTP and 5.71 fF on
+    OUTN with 2.13 fF between them, on top of the DAC's 11.6 and 12.4 fF. Fix: each drop
+    lands on its own net's metal straight below its pin on the DAC, OUTN on its row bus
+    west of the trunks and OUTP on its load wire, both in met2, so the two neither cross nor
+    run side by side, and OUTN, the shorter by about 1 um, takes a hairpin. The channel
+    under the DAC is 3.5 um. The wiring is 3.72 and 3.89 fF with 1.07 fF between them,
+    and the row reads 5.39 mV at ss_hot, 11.53 at tt, 11.70 at ss_cold, 14.09 at ff_cold
+    and 10.02 at ff_hot (commit b37070b). With these loads in `benches/wires.inc` the
+    channel's own recovery row reads 5.28 mV at ss_hot and 10.0 to 14.1 mV elsewhere
+    (`signoff sim signoff/grulatch.toml recovery`, five corners), where the floorplan's
+    estimates gave 3.47 mV (note 58).
