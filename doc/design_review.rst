@@ -87,7 +87,7 @@ Runs
        at ss_hot, one at a time.
    * - mac-13b
      - ``signoff sim signoff/grulatch.toml recovery`` at the five corners, every cell
-       drawn and extracted, with the wire loads of note 59, at commit b37070b.
+       drawn and extracted, with the wire loads of note 59, at commit de7e5bc.
    * - mac-13
      - ``signoff run signoff/macro.toml`` at commit b37070b, the five drawn cells placed
        and joined in the macro of ``layout/grulatch.py``, its recovery row on the whole
