@@ -21,9 +21,18 @@ PAD = 330
 NEAR = 450
 GAP = 600
 STUB = 260
+NARROW = 140
 TRACK = 260
 TRACK_PITCH = 500
 TRUNK = 400
+OUTPUT_TRUNK = 300
+# the outputs' channel: a met1 track beside the lower row, SH's in met2 halfway up, a
+# met2 track beside the upper row
+OUTPUT_FOOT = 120
+OUTPUT_GAP = 2600
+OUTPUT_SH = 1300
+# the outputs' trunks either side of the middle, over drains of their own
+OUTPUT_SIDE = 5340
 TRUNK_PITCH = 800
 PORT_PAD = 500
 SLOT_WIDTH = 190
@@ -39,6 +48,7 @@ END = 500
 X_ROWS = 2000
 
 VDD, VSS = "VDD", "VSS"
+OUTPUTS = ("OUTP", "OUTN")
 # internal nets labelled for the matching check
 NAMED = ["G0", "G1", "G2", "G3", "STH0", "STH1", "STH2", "STH3", "SH",
          "GTN0", "GTN1", "GTN2", "GTN3", "GTP0", "GTP1", "GTP2", "GTP3"]
@@ -86,9 +96,18 @@ def cascodes(bit, pattern, size):
     return Island(strips, gates, size, rising=[source])
 
 
+def cascode_row(left, right):
+    # bits 3 to 1 from the ends inwards, half of each bit's units on the left and half
+    # on the right, one of bit 0's two diffusions in the middle
+    ends = [cascodes(bit, left * (2 ** bit // 2), CASCODE) for bit in (3, 2, 1)]
+    middle = cascodes_bit0(CASCODE)[0 if left == "A" else 1]
+    starts = [cascodes(bit, right * (2 ** bit // 2), CASCODE) for bit in (1, 2, 3)]
+    return [dummy(CASCODE, [VDD])] + ends + [middle] + starts
+
+
 def cascodes_bit0(size):
-    # Bit 0 has one unit a side: its four fingers stand ABBA over two diffusions, each
-    # with an OUTN and an OUTP drain at its ends about the shared source.
+    # Bit 0 has one unit a side: its four fingers stand ABBA over two diffusions, one in
+    # each row, each with an OUTN and an OUTP drain at its ends about the shared source.
     return [Island(["OUTN", "STH0", "OUTP"], ["GTN0", "GTP0"], size, rising=["STH0"]),
             Island(["OUTP", "STH0", "OUTN"], ["GTP0", "GTN0"], size, rising=["STH0"])]
 
@@ -212,7 +231,7 @@ class Row:
 
     def foot(self):
         # from the channel below to the bottom of the diffusions
-        return 400 if self.tap_above else 400 + TAP_STRIP + GAP
+        return OUTPUT_FOOT if self.tap_above else 400 + TAP_STRIP + GAP
 
 
 class Resistors:
@@ -228,10 +247,11 @@ class Resistors:
 
 
 class Channel:
-    def __init__(self, order=()):
+    def __init__(self, order=(), outputs=False):
         self.stubs = []
         self.tracks = {}
         self.order = list(order)
+        self.outputs = outputs
 
     def add(self, net, x, y=None):
         self.stubs.append([net, x, y])
@@ -247,6 +267,14 @@ class Channel:
 
     def place(self, bottom):
         self.bottom = bottom
+        if self.outputs:
+            # both outputs reach their trunks on the lower track
+            assert {stub[0] for stub in self.stubs} <= {"OUTP", "OUTN", "SH"}
+            self.low = bottom + OUTPUT_FOOT
+            self.high = self.low + OUTPUT_GAP
+            self.tracks = {"OUTP": self.low, "OUTN": self.low, "SH": self.low + OUTPUT_SH}
+            self.top = self.high + OUTPUT_FOOT
+            return self.top
         # the first net nearest the row above, whose strips come down to this channel
         nets = self.nets()[::-1]
         for k, net in enumerate(nets):
@@ -358,6 +386,9 @@ def draw_resistors(cell, block, y, below):
 
 def draw_stubs(cell, channel):
     # met1 from each strip, head or gate contact to its net's track, via1 there
+    if channel.outputs:
+        draw_output_stubs(cell, channel)
+        return
     for net, x, y in channel.stubs:
         track = channel.tracks[net]
         if y < track:
@@ -365,6 +396,84 @@ def draw_stubs(cell, channel):
         else:
             cell.rect(MET1, x - STUB // 2, track - 160, x + STUB // 2, y)
         cell.square(VIA1, x, track, VIA1_SIZE)
+
+
+def draw_output_stubs(cell, channel):
+    # The upper row's drains land with via1 on the met2 track above, the lower row's
+    # join the met1 track below; SH crosses to its met2 track between them.
+    for net, x, y in channel.stubs:
+        # y is the far end of the strip's contacts, which run END towards the channel
+        from_below = y < channel.low
+        step = 1 if from_below else -1
+        window_end = y + step * END
+        cell.rect(MET1, x - STUB // 2, y, x + STUB // 2, window_end)
+        if net == "SH" and from_below:
+            # up to met2 on the strip's contacts, across the met1 track
+            via = window_end - 160
+            cell.square(VIA1, x, via, VIA1_SIZE)
+            landing(cell, x, via, MET2)
+            cell.rect(MET2, x - NARROW // 2, via, x + NARROW // 2, channel.tracks[net])
+        elif net == "SH":
+            track = channel.tracks[net]
+            cell.rect(MET1, x - NARROW // 2, window_end, x + NARROW // 2, track)
+            landing(cell, x, track, MET1)
+            cell.square(VIA1, x, track, VIA1_SIZE)
+        elif from_below:
+            cell.rect(MET1, x - NARROW // 2, window_end, x + NARROW // 2, channel.low)
+        else:
+            cell.rect(MET1, x - NARROW // 2, window_end, x + NARROW // 2, channel.high)
+            landing(cell, x, channel.high, MET1)
+            cell.square(VIA1, x, channel.high, VIA1_SIZE)
+
+
+def draw_output_tracks(cell, channel, middle, columns):
+    # Left of the middle OUTP's drains face the lower track and OUTN's the upper, right
+    # of it the other way round. The two cross once at the middle: OUTN drops in met1
+    # under OUTP's met2, which rises after it.
+    stubs = [(net, x, y) for net, x, y in channel.stubs if net in OUTPUTS]
+    low, high = channel.low, channel.high
+    left = min(x for _, x, _ in stubs) - 300
+    right = max(x for _, x, _ in stubs) + 300
+    for net, x, y in stubs:
+        if (x < middle) != ((net == "OUTP") == (y < low)):
+            raise RuntimeError(f"{net} drain at {x} on the wrong side of the middle")
+    drop, turn, rise = middle, middle - 450, middle + 400
+
+    # OUTN: met2 above, met1 below
+    cell.rect(MET2, left, high - NARROW // 2, drop, high + NARROW // 2)
+    landing(cell, drop, high, MET1)
+    landing(cell, drop, high, MET2)
+    cell.square(VIA1, drop, high, VIA1_SIZE)
+    cell.rect(MET1, drop - NARROW // 2, low - NARROW // 2, drop + NARROW // 2, high)
+    cell.rect(MET1, drop - NARROW // 2, low - NARROW // 2, right, low + NARROW // 2)
+
+    # OUTP: met1 below, met2 across the drop and up
+    cell.rect(MET1, left, low - NARROW // 2, turn, low + NARROW // 2)
+    landing(cell, turn, low, MET1)
+    landing(cell, turn, low, MET2)
+    cell.square(VIA1, turn, low, VIA1_SIZE)
+    cell.rect(MET2, turn, low - NARROW // 2, rise + NARROW // 2, low + NARROW // 2)
+    cell.rect(MET2, rise - NARROW // 2, low - NARROW // 2, rise + NARROW // 2, high + NARROW // 2)
+    cell.rect(MET2, rise - NARROW // 2, high - NARROW // 2, right, high + NARROW // 2)
+
+    # pads of the upper row's vias, joined where nearer than a spacing
+    xs = sorted(x for _, x, y in stubs if y > low)
+    for k, x in enumerate(xs):
+        reach = xs[k + 1] if k + 1 < len(xs) and xs[k + 1] - x < 320 + 140 else x
+        cell.rect(MET2, x - 160, high - 130, reach + 160, high + 130)
+
+    # down to the trunks from the met1 track
+    for net in OUTPUTS:
+        x = columns[net]
+        landing(cell, x, low, MET1)
+        cell.square(VIA1, x, low, VIA1_SIZE)
+        cell.square(MET2, x, low, 370)
+        cell.square(VIA2, x, low, VIA2_SIZE)
+
+
+def landing(cell, x, y, layer):
+    # a via1's pad, its long sides across the stub
+    cell.rect(layer, x - 160, y - 130, x + 160, y + 130)
 
 
 def draw(path):
@@ -375,16 +484,14 @@ def draw(path):
     # rows, bottom to top: the sign cascodes nearest the outputs' edge, the units, the
     # switches and drivers, the capacitors; nmos rows and the resistors above the well
     rows = [
-        # The steering cascodes and the sign cascodes share two rows about one channel,
-        # the lower row upside down. OUTN's track lies nearest the lower row and OUTP's
-        # nearest the upper, so that each output has nine short drain stubs and eight
-        # long ones, and both run the same length of track.
-        Row("p", [dummy(CASCODE, [VDD]), cascodes(3, "AAAABBBBBBBBAAAA", CASCODE),
-                  folded("OUTN", "GHN", "SH", STEER), dummy(CASCODE, [VDD])],
+        # The sign cascodes of each bit stand in both rows about one channel, OUTP's units
+        # left of the middle in the lower row and right of it in the upper, OUTN's the
+        # other way round: each bit's halves share one centroid, and every drain reaches
+        # a track beside its row. The lower row is drawn upside down.
+        Row("p", cascode_row("B", "A") + [folded("OUTN", "GHN", "SH", STEER), dummy(CASCODE, [VDD])],
             centred=False, tap_above=True, flipped=True),
-        Row("p", [dummy(CASCODE, [VDD]), cascodes(2, "AABBBBAA", CASCODE), cascodes(1, "ABBA", CASCODE)]
-            + cascodes_bit0(CASCODE) + [folded("OUTP", "GHP", "SH", STEER), dummy(CASCODE, [VDD])],
-            order=["OUTP", None, None, "OUTN", "SH"], centred=False, tap_above=True),
+        Row("p", cascode_row("A", "B") + [folded("OUTP", "GHP", "SH", STEER), dummy(CASCODE, [VDD])],
+            centred=False, tap_above=True),
         Row("p", unit_row()),
         Row("p", logic_p_bits()),
         Row("p", logic_p_steering()),
@@ -428,7 +535,7 @@ def draw(path):
         row_bottom = y + under
         if row.flipped:
             following = rows[k + 1]
-            above = Channel(following.order)
+            above = Channel(following.order, outputs=True)
             top = channels_place(above, [upper, templates[k + 1][0]], row_bottom + row.height + over)
             following.shift(clear_shift(upper, templates[k + 1][0], above))
             shared = above
@@ -473,22 +580,34 @@ def draw(path):
         xs = [x for channel in uses[net] for stub_net, x, _ in channel.stubs if stub_net == net]
         return sum(xs) / len(xs)
 
-    # the outputs side by side nearest the middle of their drains, three free columns
-    # apart and two on either side
-    middle = (wanted("OUTP") + wanted("OUTN")) / 2
-    first = min(free[:-6], key=lambda x: abs(x + 3 * TRUNK_PITCH - middle))
-    columns["OUTN"], columns["OUTP"] = first, first + 6 * TRUNK_PITCH
-    for x in range(first - 2 * TRUNK_PITCH, first + 9 * TRUNK_PITCH, TRUNK_PITCH):
-        if x in free:
-            free.remove(x)
+    # The outputs' trunks stand mirrored about the middle of the cascode rows, OUTP's on
+    # the left and OUTN's on the right where each has its met1 track, so that each
+    # crosses the same wiring on its way to the bottom edge. No other column comes
+    # within four pitches of them. SH takes the free column nearest its strips in the
+    # outputs' channel, clear of the outputs' crossing.
+    k = [island.strips for island in rows[0].islands].index(["OUTP", "STH0", "OUTN"])
+    middle = rows[0].places[k] + rows[0].islands[k].span() // 2
+    columns["OUTP"], columns["OUTN"] = middle - OUTPUT_SIDE, middle + OUTPUT_SIDE
+    free = [x for x in free if min(abs(x - columns["OUTN"]), abs(x - columns["OUTP"])) >= 4 * TRUNK_PITCH]
+    outputs = next(channel for channel in all_channels if channel.outputs)
+    sh = [x for net, x, _ in outputs.stubs if net == "SH"]
+    columns["SH"] = min(free, key=lambda x: abs(x - sum(sh) / len(sh)))
+    free.remove(columns["SH"])
     order = sorted((net for net in trunked if net not in columns),
                    key=lambda net: -sum(len(c.stubs) for c in uses[net]))
+    # Nets of the cascodes' gate channels rise clear of the cascode rows, right of them:
+    # a column over the rows would couple to the outputs' drains and cross their tracks.
+    cascode_channels = [placed[0][0], placed[1][1]]
+    clear = max(rows[0].right, rows[1].right) + 1000
     for net in order:
-        x = min(free, key=lambda x: abs(x - wanted(net)))
+        spots = free
+        if any(channel in cascode_channels for channel in uses[net]) and net not in (VDD, VSS):
+            spots = [x for x in free if x >= clear]
+        x = min(spots, key=lambda x: abs(x - wanted(net)))
         columns[net] = x
         free.remove(x)
 
-    # tracks in met2, the outputs' equal in length in every channel
+    # tracks in met2; the outputs' channel draws its own
     for channel in all_channels:
         spans = {}
         for net, track in channel.tracks.items():
@@ -496,24 +615,14 @@ def draw(path):
             if net in columns:
                 xs.append(columns[net])
             spans[net] = [min(xs) - 300, max(xs) + 300]
-        if "OUTP" in spans and "OUTN" in spans:
-            low = min(spans["OUTP"][0], spans["OUTN"][0])
-            high = max(spans["OUTP"][1], spans["OUTN"][1])
-            spans["OUTP"] = spans["OUTN"] = [low, high]
-            if VDD in channel.order:
-                spans[VDD] = [min(low, spans[VDD][0]), max(high, spans[VDD][1])]
+        if channel.outputs:
+            draw_output_tracks(cell, channel, middle, columns)
+            del spans["OUTP"], spans["OUTN"]
+            if spans["SH"][0] < middle + 1000:
+                raise RuntimeError("SH's track over the outputs' crossing")
         for net, (x0, x1) in spans.items():
             track = channel.tracks[net]
-            if net in ("OUTP", "OUTN"):
-                # the outputs' tracks at the least width, widened only at their vias
-                cell.rect(MET2, x0, track - 70, x1, track + 70)
-                xs = sorted(x for stub_net, x, _ in channel.stubs if stub_net == net)
-                for k, x in enumerate(xs):
-                    # pads nearer than a spacing apart are joined, leaving no notch
-                    reach = xs[k + 1] if k + 1 < len(xs) and xs[k + 1] - x < 320 + 140 else x
-                    cell.rect(MET2, x - 160, track - TRACK // 2, reach + 160, track + TRACK // 2)
-            else:
-                cell.rect(MET2, x0, track - TRACK // 2, x1, track + TRACK // 2)
+            cell.rect(MET2, x0, track - TRACK // 2, x1, track + TRACK // 2)
             if net in columns:
                 x = columns[net]
                 cell.square(VIA2, x, track, VIA2_SIZE)
@@ -522,6 +631,8 @@ def draw(path):
     # labels of the internal nets on one stub each, for the matching check
     labelled = set()
     for channel in all_channels:
+        if channel.outputs:
+            continue
         for net, x, _ in channel.stubs:
             if net in NAMED and net not in labelled:
                 cell.label(MET1_LABEL, x, channel.tracks[net], net)
@@ -537,6 +648,17 @@ def draw(path):
             low = bottom
         if net in TOP_PORTS:
             high = top
+        if net in OUTPUTS:
+            # The outputs' trunks run in met4 at the least width, over the lower row and its
+            # channel, with via3 onto met3 pads at the track and at the square port.
+            cell.rect(MET4, x - OUTPUT_TRUNK // 2, bottom, x + OUTPUT_TRUNK // 2, high)
+            for y in (max(ys), bottom + PORT_PAD // 2):
+                cell.square(MET3, x, y, 490)
+                cell.square(VIA3, x, y, 200)
+                cell.square(MET4, x, y, 330)
+            cell.rect(MET3, x - PORT_PAD // 2, bottom, x + PORT_PAD // 2, bottom + PORT_PAD)
+            cell.label(MET3_LABEL, x, bottom + PORT_PAD // 2, net)
+            continue
         cell.rect(MET3, x - TRUNK // 2, low, x + TRUNK // 2, high)
         if net in BOTTOM_PORTS:
             cell.rect(MET3, x - PORT_PAD // 2, bottom, x + PORT_PAD // 2, bottom + 2 * PORT_PAD)
@@ -576,6 +698,11 @@ def clear_shift(lower, upper, channel):
                         return None
                     total += max(0, 2000 - gap)
         return total
+    if channel.outputs:
+        # the rows stand aligned, each bit's halves one above the other
+        if cost(0) is None:
+            raise RuntimeError("the outputs' rows clash unshifted")
+        return 0
     costs = [(cost(dx), dx) for dx in range(0, 8000, 5)]
     clear = [(total, dx) for total, dx in costs if total is not None]
     if not clear:
