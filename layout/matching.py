@@ -168,8 +168,8 @@ def extract(path):
     except ImportError as exc:
         raise MatchingError(f"{sys.executable} has no klayout module") from exc
 
-    from sky130 import (DIFF, LI, LICON, MCON, MET1, MET1_LABEL, MET2, MET3, MET3_LABEL, NSDM,
-                        NWELL, POLY, POLY_RESISTOR, PSDM, TAP, VIA1, VIA2)
+    from sky130 import (DIFF, LI, LICON, MCON, MET1, MET1_LABEL, MET2, MET3, MET3_LABEL, MET4,
+                        NSDM, NWELL, POLY, POLY_RESISTOR, PSDM, TAP, VIA1, VIA2, VIA3)
 
     layout = db.Layout()
     try:
@@ -188,7 +188,8 @@ def extract(path):
     nsdm, psdm, marker = drawn(NSDM, "nsdm"), drawn(PSDM, "psdm"), drawn(POLY_RESISTOR, "marker")
     conductors = [drawn(layer, name) for layer, name in (
         (LICON, "licon"), (LI, "li"), (MCON, "mcon"), (MET1, "met1"),
-        (VIA1, "via1"), (MET2, "met2"), (VIA2, "via2"), (MET3, "met3"))]
+        (VIA1, "via1"), (MET2, "met2"), (VIA2, "via2"), (MET3, "met3"),
+        (VIA3, "via3"), (MET4, "met4"))]
     labels = [l2n.make_text_layer(layout.layer(*layer), name)
               for layer, name in ((MET1_LABEL, "met1_label"), (MET3_LABEL, "met3_label"))]
 
@@ -209,8 +210,8 @@ def extract(path):
     l2n.extract_devices(db.DeviceExtractorResistor("res", 1.0), {"R": regions["res"], "C": wire})
 
     # nets, named by the met1 and met3 labels
-    licon, li, mcon, met1, via1, met2, via2, met3 = conductors
-    stack = [licon, li, mcon, met1, via1, met2, via2, met3]
+    licon, li, mcon, met1, via1, met2, via2, met3, via3, met4 = conductors
+    stack = [licon, li, mcon, met1, via1, met2, via2, met3, via3, met4]
     for below, above in zip(stack, stack[1:]):
         l2n.connect(below, above)
     for layer in [nsd, psd, tap, wire] + stack:
