@@ -85,6 +85,11 @@ Runs
      - ``signoff sim signoff/grulatch.toml BENCH --corner C`` with the drawn threshold DAC
        extracted, at commit 64c4ec1: dac_margin at ff_hot, threshold at tt, recovery
        at ss_hot, one at a time.
+   * - sim-14
+     - The same three benches, one at a time, at commit ab5905a, the DAC's output wiring
+       redrawn; ``signoff sim signoff/thdac.toml thdac_outcap --corner ss_hot``, extracted
+       and with ``--schematic``, on the layouts of commits 808107e and ab5905a; and
+       ``signoff run signoff/thdac.toml`` at commit 0f82ffd, SIGNOFF PASS.
 
 Cases
 -----
@@ -447,11 +452,15 @@ Cases
    * - B13. The drawn threshold DAC's output wiring lowers the recovery margin under its
        row.
      - major
-     - The sign and steering cascodes stand in two rows about one channel, each output
-       with as many short and long drain stubs as the other; 11.6 fF on OUTP and 12.4 fF
-       on OUTN, 3.1 fF of it between them (design notes, notes 53 and 54).
-     - ``recovery`` at ss_hot (sim-13).
-     - Open. 3.47 mV against at least 5 mV; 6.72 mV with the schematic's 3.2 fF.
+     - Each bit's sign cascodes stand in both rows, each output's units on opposite sides
+       of the middle in the two rows, so that every drain reaches a track beside its row;
+       the outputs' tracks on met1 and met2 cross once, and their trunks run in met4. The
+       differential capacitance a side at ss_hot fell from 30.07 and 30.82 fF to 24.66
+       and 24.75 fF, 0.38 fF of it between the outputs (design notes, note 54). Rows
+       ``output_capacitance`` and ``output_balance`` of ``signoff/thdac.toml`` hold it.
+     - ``recovery`` at ss_hot (sim-13, sim-14), ``benches/blocks/thdac_outcap.sp``.
+     - Closed. 5.04 mV against at least 5 mV at ss_hot (sim-14); 3.47 mV before. The
+       DAC headroom reads 40.5 mV at ff_hot and the threshold transfer 0.023 LSB at tt.
 
 Recovery repair, before and after
 ---------------------------------

@@ -420,13 +420,39 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
     diffusions with a drain at each end, so that OUTN and OUTP keep the same drains. The
     full-scale error is under 0.001 % at the five corners (row `full_scale` of
     `signoff/thdac.toml`).
-54. **The drawn DAC loads the preamplifier's outputs with 12 fF of wiring a side.** The
+54. **The drawn DAC loaded the preamplifier's outputs with 12 fF of wiring a side.** The
     schematic estimated 3.2 fF. The first cut, every drain brought down in met1 to met2
     tracks beside its sources, carried 29 fF on OUTP and 33 fF on OUTN, 9 fF of it
     between them, and the recovery margin at ss_hot fell to 0.08 mV. Sources sent up and
     strips contacted in li, the output tracks at the least width, and the two cascode rows
     set about one channel, the lower one upside down, brought the wiring to 11.6 fF on
-    OUTP and 12.4 fF on OUTN, 3.1 fF of it between them. The recovery margin at ss_hot is
-    3.47 mV against at least 5 (it was 6.72 mV with the estimate). Wider fingers with half
-    the drains reached 5.15 mV, but moved the bits' currents (note 53). No fix yet
-    (pending row `grulatch:spec:recovery_margin`).
+    OUTP and 12.4 fF on OUTN, 3.1 fF of it between them, and the margin to 3.47 mV
+    against at least 5 (it was 6.72 mV with the estimate). Wider fingers with half the
+    drains reached 5.15 mV, but moved the bits' currents (note 53). In that layout each
+    row held drains of both outputs, so eight drains of each output crossed the other's
+    track and ran beside the other's long stubs. Fix: each bit's sign cascodes stand in
+    both rows, OUTP's units left of the middle in the lower row and right of it in the
+    upper, OUTN's the other way round, and each bit's halves keep one centroid. Every
+    drain then reaches a track beside its own row, met1 beside the lower row and met2
+    beside the upper, 2.6 um apart, and the two outputs' tracks cross once at the middle.
+    The stubs run at the least width, the trunks in met4 over drains of their own to
+    met3 ports of 0.5 um, and the nets of the cascodes' gate channels rise right of the
+    rows, clear of the outputs. `layout/matching.py` follows the nets through via3 and
+    met4 to the port labels. `benches/blocks/thdac_outcap.sp` drives OUTP and OUTN in
+    opposition at 10 MHz about 1.04 V, at code 0 with the hysteresis off, and gives each
+    side's current over its swing, so that the coupling between them counts twice. At
+    ss_hot, before (layout of commit 808107e) and after (commit ab5905a):
+
+    | Capacitance at ss_hot | Before | After |
+    |---|---|---|
+    | OUTP, differential (fF) | 30.07 | 24.66 |
+    | OUTN, differential (fF) | 30.82 | 24.75 |
+    | between OUTP and OUTN (fF) | 3.12 | 0.38 |
+    | devices alone, `--schematic` (fF) | 15.33 | 15.33 |
+
+    The recovery margin at ss_hot is 5.04 mV, and the full-scale error stays under
+    0.003 % at the five corners. The 22 fF aimed at was not reached: the
+    drain strips alone carry 3.9 fF a side in Magic's extraction, each output still runs
+    about 34 um of track, and each trunk 13.6 um over the lower row's gate channel, which
+    now holds the gate and source tracks of every bit. That channel and the wider gap
+    between the rows grew the cell from 9446 to 9807 um2.
