@@ -29,7 +29,7 @@ STACK = {
     MET3: (VIA3, 200, 60, 90, MET4, PAD),
 }
 SPACE = {VIA1: 170, VIA2: 200, VIA3: 200, MET2: 140, MET3: 300, MET4: WIRE_SPACE, MET5: STRAP_SPACE}
-LABELS = {MET1_LABEL: MET1, MET2_LABEL: MET2, MET3_LABEL: MET3}
+LABELS = {MET1_LABEL: MET1, MET2_LABEL: MET2, MET3_LABEL: MET3, MET4_LABEL: MET4}
 STATIC = ["TH_NEG", "TH3", "TH2", "TH1", "TH0", "HYST_EN"]
 
 
@@ -59,7 +59,7 @@ class Leaf:
         self.trans = trans
         self.box = self.cell.bbox().transformed(trans)
         self.regions = {}
-        for layer in (MET1, MET2, MET3, VIA1, VIA2):
+        for layer in (MET1, MET2, MET3, MET4, MET5, VIA1, VIA2, VIA3, VIA4):
             shapes = self.cell.begin_shapes_rec(layout.layer(*layer))
             self.regions[layer] = db.Region(shapes).transformed(trans).merged()
         self.labels = {}
@@ -73,15 +73,15 @@ class Leaf:
         return self.labels[net][0][1]
 
     def piece(self, net):
-        # the net's metal reached from its labels through met1 to met3
-        pieces = {metal: db.Region() for metal in (MET1, MET2, MET3)}
+        # the net's metal reached from its labels through met1 to met4
+        pieces = {metal: db.Region() for metal in (MET1, MET2, MET3, MET4)}
         for metal, point in self.labels[net]:
             probe = db.Region(db.Box(point, point).enlarged(1, 1))
             pieces[metal] += self.regions[metal].interacting(probe)
         count = -1
         while count != sum(piece.count() for piece in pieces.values()):
             count = sum(piece.count() for piece in pieces.values())
-            for lower, via, upper in ((MET1, VIA1, MET2), (MET2, VIA2, MET3)):
+            for lower, via, upper in ((MET1, VIA1, MET2), (MET2, VIA2, MET3), (MET3, VIA3, MET4)):
                 pieces[upper] = (pieces[upper] + self.regions[upper].interacting(
                     self.regions[via].interacting(pieces[lower]))).merged()
                 pieces[lower] = (pieces[lower] + self.regions[lower].interacting(
@@ -97,15 +97,21 @@ class Macro:
         self.drawn = {MET4: {}, MET5: {}}
         self.cuts = db.Region()
         self.outline = None
+        # the leaves' own met4 and met5, and the part of it known to be each net's
+        self.foreign = {MET4: db.Region(), MET5: db.Region()}
+        self.owned = {}
 
     def place(self, name, trans):
         self.cell.insert(db.CellInstArray(self.layout.cell(name).cell_index(), trans))
-        self.leaves[name] = Leaf(self.layout, name, trans)
-        return self.leaves[name]
+        leaf = self.leaves[name] = Leaf(self.layout, name, trans)
+        for layer in self.foreign:
+            self.foreign[layer] += leaf.regions[layer]
+        self.cuts += leaf.regions[VIA3]
+        return leaf
 
     def rect(self, layer, box, net=None):
         if net is not None:
-            others = db.Region()
+            others = self.foreign[layer] - self.owned.get(net, db.Region())
             for other, region in self.drawn[layer].items():
                 if other != net:
                     others += region
@@ -116,7 +122,7 @@ class Macro:
         self.cell.shapes(self.layout.layer(*layer)).insert(box)
 
     def blocked(self, net, layer, margin):
-        region = db.Region()
+        region = self.foreign[layer] - self.owned.get(net, db.Region())
         for other, shapes in self.drawn[layer].items():
             if other != net:
                 region += shapes
@@ -124,6 +130,10 @@ class Macro:
 
     def fits(self, leaf, piece, top, point, net, pad):
         x, y = point.x, point.y
+        if top == MET4:
+            # the leaf's own met4: the wire ends on it without a via
+            inside = (db.Region(square(x, y, WIRE)) - piece).is_empty()
+            return inside and self.blocked(net, MET4, WIRE_SPACE - 1).interacting(db.Region(square(x, y, WIRE))).is_empty()
         via, size, low, high, upper, upper_pad = STACK[top]
         cut = square(x, y, size)
         if not any((db.Region(cut.enlarged(a, b)) - piece).is_empty() for a, b in ((low, high), (high, low))):
@@ -143,24 +153,33 @@ class Macro:
     def spot(self, leaf, net, target, within=None, pad=PAD, port=None, anywhere=False):
         # A point of the net's own metal where a stack up to met4 clears every other net:
         # on its highest metal, or anywhere, the nearest to the target on any of them.
-        pieces = leaf.piece(port or net)
-        levels = sorted(pieces) if anywhere else [max(pieces)]
-        found = []
-        for top in levels:
-            try:
-                found.append(self.spot_on(leaf, net, target, within, pad, pieces[top], top))
-            except ValueError:
-                pass
+        found = self.spots(leaf, net, target, within, pad, port, anywhere)
         if not found:
             raise ValueError(f"{leaf.name}: no room for a stack on {net} near {target}")
         return min(found, key=lambda spot: spot[0].distance(target))
 
+    def spots(self, leaf, net, target, within=None, pad=PAD, port=None, anywhere=True):
+        # the nearest such point on each metal of the net
+        pieces = leaf.piece(port or net)
+        found = []
+        for top in sorted(pieces) if anywhere else [max(pieces)]:
+            try:
+                found.append(self.spot_on(leaf, net, target, within, pad, pieces[top], top))
+            except ValueError:
+                pass
+        return found
+
     def spot_on(self, leaf, net, target, within, pad, piece, top):
-        via, size, low, high, upper, upper_pad = STACK[top]
-        half = size // 2
-        room = piece.sized(-(half + low - 2), -(half + high - 2), 2) + piece.sized(-(half + high - 2), -(half + low - 2), 2)
+        if top == MET4:
+            self.owned[net] = self.owned.get(net, db.Region()) + piece
+            room = piece.sized(-(WIRE // 2 - 2))
+            pad = WIRE
+        else:
+            via, size, low, high, upper, upper_pad = STACK[top]
+            half = size // 2
+            room = piece.sized(-(half + low - 2), -(half + high - 2), 2) + piece.sized(-(half + high - 2), -(half + low - 2), 2)
         layer = top
-        while layer != MET3:
+        while layer < MET3:
             via, size, low, high, upper, upper_pad = STACK[layer]
             room -= leaf.regions[via].sized(SPACE[via] + size // 2 - 2)
             room -= leaf.regions[upper].sized(SPACE[upper] + upper_pad // 2 - 2)
@@ -362,12 +381,21 @@ def assemble(out, paths):
     level = min(preamp.label("OUTP").y, preamp.label("OUTN").y)
     drop_n = macro.port(dac, "OUTN", dac.label("OUTN"))
     drop_p = macro.port(dac, "OUTP", db.Point(2 * trunks - drop_n.x, drop_n.y))
-    land_n, top_n = macro.spot(preamp, "OUTN", db.Point(drop_n.x, level), anywhere=True)
-    land_p, top_p = macro.spot(preamp, "OUTP", db.Point(drop_p.x, level), anywhere=True)
-    if (length([(MET4, [drop_p, land_p])]) - length([(MET4, [drop_n, land_n])])) % (2 * GRID):
+
+    def reach(drop, land):
+        return length([(MET4, [drop, land[0]])])
+
+    # of the landings on each metal, the two that land in the DAC's order, then the
+    # shortest longer drop
+    choices = [(p, n) for p in macro.spots(preamp, "OUTP", db.Point(drop_p.x, level))
+               for n in macro.spots(preamp, "OUTN", db.Point(drop_n.x, level))]
+    (land_p, top_p), (land_n, top_n) = min(choices, key=lambda pn: (
+        (drop_p.x < drop_n.x) != (pn[0][0].x < pn[1][0].x), max(reach(drop_p, pn[0]), reach(drop_n, pn[1]))))
+    if (reach(drop_p, (land_p,)) - reach(drop_n, (land_n,))) % (2 * GRID):
         # a hairpin evens only whole pairs of grid steps
         row_off = db.Region(outline) - db.Region(db.Box(outline.left, land_p.y - 2, outline.right, land_p.y + 2))
-        land_p, top_p = macro.spot(preamp, "OUTP", db.Point(drop_p.x, level), within=row_off, anywhere=True)
+        land_p, top_p = macro.spot_on(preamp, "OUTP", db.Point(drop_p.x, level), row_off, PAD,
+                                      preamp.piece("OUTP")[top_p], top_p)
     macro.stack("OUTP", top_p, land_p)
     macro.stack("OUTN", top_n, land_n)
     jog, upper, lower = row - 1000, row - 2500, row - 2500 - 2 * STRAP
