@@ -14,6 +14,7 @@ PAD = 500
 PIN = 1000
 JOG = 1200
 HOP = 2400
+BESIDE = 1500
 STRAP = 1600
 STRAP_SPACE = 1600
 BUS = 2000
@@ -269,10 +270,14 @@ def finger(macro, leaf, net, outline):
     obstacles = [(box.bbox(), reach) for region in macro.drawn[MET5].values() for box in region.each()]
     obstacles += [(other.box, STRAP // 2) for other in macro.leaves.values()
                   if other is not leaf and other.name in ("preamp", "strongarm", "srlatch")]
+    # nor runs alongside the preamplifier's outputs
+    beside = [box.bbox() for pair in ("OUTP", "OUTN") for box in macro.drawn[MET4].get(pair, db.Region()).each()]
     best = None
     for side in ("bottom", "left") if net == "VSS" else ("top", "right"):
         shadow = db.Region()
-        for box, margin in obstacles:
+        upright = side in ("bottom", "top")
+        along = [(box, STRAP // 2 + BESIDE) for box in beside if (box.height() > box.width()) == upright]
+        for box, margin in obstacles + along:
             box = box.enlarged(margin, margin)
             if side == "bottom":
                 box = db.Box(box.left, box.bottom, box.right, outline.top)
