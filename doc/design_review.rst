@@ -92,9 +92,9 @@ Runs
        ``signoff run signoff/thdac.toml`` at commit 0f82ffd, SIGNOFF PASS.
    * - mac-13b
      - ``signoff sim signoff/grulatch.toml recovery`` at the five corners, every cell
-       drawn and extracted, with the wire loads of note 59, at commit de7e5bc.
+       drawn and extracted, with the wire loads of note 59, at commit 8caad60.
    * - mac-13
-     - ``signoff run signoff/macro.toml`` at commit b37070b, the five drawn cells placed
+     - ``signoff run signoff/macro.toml`` at commit 8caad60, the five drawn cells placed
        and joined in the macro of ``layout/grulatch.py``, its recovery row on the whole
        extracted macro at the five corners, and the crossed-outputs fault. SIGNOFF PASS.
 
@@ -266,7 +266,7 @@ Cases
        extraction, the cell's own rows and its matching rows (run-7, block).
      - Met for four cells, each SIGNOFF PASS. Preamplifier 1011.9 um2, StrongARM
        311.4 um2 (run-12), from 1201.5 and 383.6 um2 before B2 and B3 (run-7); bias
-       1504.6 um2 and NOR latch 66.4 um2 (block). The DAC is drawn (9446.2 um2); its
+       1504.6 um2 and NOR latch 66.4 um2 (block). The DAC is drawn (9807 um2); its
        own run is not recorded here. The bias's MN1 and MN3 stay one finger pitch apart
        (note 53), and the drawn NOR latch adds 0.1 ns to the channel's delay at ss_hot
        (note 56).
@@ -390,7 +390,7 @@ Cases
      - Every channel row (run-12); ``tests/test_wired.py``; the macro's and the leaves'
        extractions (mac-13).
      - Met. Every figure from cmp-12 on includes them. Against the macro the old
-       estimates were high on OUTP and OUTN (8.0 against 3.7 and 3.9 fF a side with
+       estimates were high on OUTP and OUTN (8.0 against 3.3 and 3.8 fF a side with
        their coupling) and low on the sensor pins, the bias lines, OUT and QB (note 59).
    * - B6. Overload recovery at ss_hot hung on the latch's evaluation time once the
        wires were loaded.
@@ -410,7 +410,7 @@ Cases
        from 0.94 mV at ss_hot before the repair (cmp-12). The noise bound on the
        schematic rose to 251.8 uV at ff_hot, above its 250 uV design target and under the
        300 uV row. On the whole extracted macro the same row in ``signoff/macro.toml``
-       reads 5.39 mV at ss_hot and 10.0 to 14.1 mV elsewhere (mac-13), once the DAC's
+       reads 6.97 mV at ss_hot and 10.4 to 14.4 mV elsewhere (mac-13), once the DAC's
        outputs drop straight onto the preamplifier's own metal without crossing
        (note 60).
    * - B7. The model's delay row could not fail on a wrong law, since its 1 mV point lay
@@ -480,9 +480,12 @@ Cases
        differential capacitance a side at ss_hot fell from 30.07 and 30.82 fF to 24.66
        and 24.75 fF, 0.38 fF of it between the outputs (design notes, note 58). Rows
        ``output_capacitance`` and ``output_balance`` of ``signoff/thdac.toml`` hold it.
-     - ``recovery`` at ss_hot (sim-13, sim-14), ``benches/blocks/thdac_outcap.sp``.
+     - ``recovery`` at ss_hot (sim-13, sim-14), ``benches/blocks/thdac_outcap.sp``;
+       ``recovery`` at the five corners with the macro's wire loads (mac-13b).
      - Closed. 5.04 mV against at least 5 mV at ss_hot (sim-14); 3.47 mV before. The
        DAC headroom reads 40.5 mV at ff_hot and the threshold transfer 0.023 LSB at tt.
+       With the wire loads of the assembled macro in place of the floorplan's estimates
+       the margin reads 6.88 mV at ss_hot (mac-13b, note 60).
 
 Recovery repair, before and after
 ---------------------------------

@@ -54,7 +54,7 @@ def test_wire_loads_follow_the_floorplan_list():
     assert names == ["cw_outp", "cw_outn", "cw_outpn"]
     assert caps[2].split()[1:3] == ["OUTP", "OUTN"] and caps[0].split()[2] == "0"
     renamed = modelbench.wire_loads({"INP": "INP2"}, "2")
-    assert renamed == ["cw_inp2 INP2 0 4.40f"]
+    assert renamed == ["cw_inp2 INP2 0 4.39f"]
 
 
 @pytest.mark.parametrize("poles", [(2.2e-9, 0.75e-9, -0.2e-9), (1.5e-9, 1.5e-9, 0.1e-9)])

@@ -112,10 +112,10 @@ on their own, not yet in a whole run of the channel:
 ![preamp](doc/preamp.png) ![strongarm](doc/strongarm.png) ![bias](doc/bias.png) ![srlatch](doc/srlatch.png)
 
 The five drawn cells are placed and joined in the macro `grulatch` by
-`layout/grulatch.py`, 128.185 by 187.800 um, with its abstract `build/lef/grulatch.lef`
+`layout/grulatch.py`, 127.280 by 193.280 um, with its abstract `build/lef/grulatch.lef`
 (`make macro`). `signoff run signoff/macro.toml` checks it whole: DRC, LVS against
 `cells/grulatch.spice` and its five blocks, extraction, the LEF, the overload recovery
-row on the extracted macro (5.39 mV at ss_hot against at least 5 mV, design notes,
+row on the extracted macro (6.97 mV at ss_hot against at least 5 mV, design notes,
 note 60) and a planted fault with OUTP and OUTN crossed. Verdict SIGNOFF PASS.
 
 ![macro](doc/grulatch.png)

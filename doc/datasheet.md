@@ -134,9 +134,9 @@ sensor sees it as common mode, and the differential kick stays under 0.15 mV.
 | preamp | 1011.9 | drawn, `layout/preamp.py` |
 | strongarm | 311.4 | drawn, `layout/strongarm.py` |
 | bias | 1504.6 | drawn, `layout/bias.py` |
-| thdac | 9446.2 | drawn, `layout/thdac.py` |
+| thdac | 9807 | drawn, `layout/thdac.py` |
 | srlatch | 66.4 | drawn, `layout/srlatch.py` |
-| grulatch | 24073 | the macro, `layout/grulatch.py` (mac-13) |
+| grulatch | 24601 | the macro, `layout/grulatch.py` (mac-13) |
 
 In the preamplifier and the StrongARM the matched groups share one centroid in x and y
 and every row ends in a dummy: the input pair, the neutralisers and the loads of the
@@ -149,18 +149,18 @@ input pull-downs share one centroid. Every row of these groups ends in a dummy.
 
 ### Macro
 
-The macro `grulatch` is 128.185 by 187.800 um, with its origin at its lower left. Its
+The macro `grulatch` is 127.280 by 193.280 um, with its origin at its lower left. Its
 abstract is `build/lef/grulatch.lef` (`make macro`), CLASS BLOCK, with every pin on met4
 at the edge and li1 to met3 obstructed over the whole cell.
 
 | Edge | Pins |
 |---|---|
 | west | INP at y = 33.405 um, INN at y = 7.445 um, IBIAS |
-| south | CLK, VSS |
-| north | VDD, HYST_EN, TH0, TH1, TH2, TH3, TH_NEG |
+| south | VSS, CLK |
+| north | TH1, VDD, TH3, TH2, TH0, HYST_EN, TH_NEG, from west to east |
 | east | OUT |
 
-The preamplifier sits at the lower left with its axis at y = 20.425 um, and INP and INN
+The preamplifier sits on the south side with its axis at y = 20.425 um, and INP and INN
 lie mirrored about it. The StrongARM lies east of it, turned a quarter, on the same
 axis, and the NOR latch east of the StrongARM. The DAC stands above the preamplifier and
 the StrongARM, and the bias west of the DAC. The supplies run in met5: a VSS bus along

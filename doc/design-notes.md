@@ -497,49 +497,51 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
 
 59. **The wire loads between the blocks were estimates.** Note 37 estimated them from a
     floorplan with the DAC at 60 by 30 um and the bias at 35 by 25 um. The drawn DAC is
-    65.9 by 143.5 um and the bias 41.5 by 35.3 um, and the macro of
+    65.9 by 148.9 um and the bias 41.5 by 35.3 um, and the macro of
     `layout/grulatch.py` places the bias west of the DAC, so the sensor pins come 49 um
     from the west edge and the bias lines run on columns between the bias and the DAC.
     Fix: each estimate in `benches/wires.inc` is now the macro's extracted capacitance on
     that net less the share that the leaves' own extractions already carry
     (`signoff extract signoff/macro.toml grulatch`, and `signoff extract` of each leaf's
-    configuration, commit b37070b). Figures in fF.
+    configuration, commit 8caad60). Figures in fF.
 
     | Net | Old estimate | Macro extracted | Leaves' share | New estimate |
     |---|---|---|---|---|
-    | OUTP | 4.3 | 29.36 | 25.64 | 2.65 |
-    | OUTN | 4.3 | 30.29 | 26.40 | 2.82 |
-    | OUTP to OUTN | 3.7 | 7.41 | 6.34 | 1.07 |
-    | INP | 1.3 | 21.11 | 16.71 | 4.40 |
-    | INN | 1.3 | 21.33 | 16.78 | 4.55 |
-    | VBN | 2.0 | 23.18 | 20.04 | 3.14 |
-    | VBP | 2.8 | 83.18 | 75.72 | 7.46 |
-    | VBPC | 2.8 | 57.84 | 48.99 | 8.85 |
+    | OUTP | 4.3 | 26.28 | 22.98 | 2.62 |
+    | OUTN | 4.3 | 26.92 | 23.08 | 3.16 |
+    | OUTP to OUTN | 3.7 | 4.27 | 3.59 | 0.68 |
+    | INP | 1.3 | 21.10 | 16.71 | 4.39 |
+    | INN | 1.3 | 21.27 | 16.78 | 4.49 |
+    | VBN | 2.0 | 23.05 | 20.04 | 3.01 |
+    | VBP | 2.8 | 83.02 | 74.95 | 8.07 |
+    | VBPC | 2.8 | 58.70 | 49.31 | 9.39 |
     | IBIAS | 0.4 | 14.22 | 12.97 | 1.25 |
     | S | 0.7 | 6.76 | 5.26 | 1.50 |
     | R | 0.7 | 6.95 | 5.48 | 1.47 |
-    | OUT | 2.8 | 42.94 | 37.54 | 5.40 |
-    | QB | 2.4 | 36.90 | 32.51 | 4.39 |
+    | OUT | 2.8 | 45.52 | 39.45 | 6.07 |
+    | QB | 2.4 | 39.62 | 34.44 | 5.18 |
     | CLK | 0.9 | 12.44 | 10.60 | 1.84 |
 
     The OUTP and OUTN figures count each net's capacitance to the other as well; the new
-    estimates to VSS leave it out, since `cw_outpn` carries it. OUTN's wiring is 0.17 fF
-    heavier than OUTP's, and the DAC's own OUTN 0.76 fF heavier than its OUTP, so the
-    macro's totals differ by 0.93 fF.
-60. **Overload recovery failed at ss_hot on the extracted macro.** With the DAC's
-    outputs brought onto the preamplifier's upper trunks, which lie the other way round
-    from the DAC's pins, OUTN crossed OUTP's drop in met5 and the two drops ran 1.29 um
-    apart for 12 um under a 7.5 um channel. The recovery row of `signoff/macro.toml`
-    read 4.64 mV at ss_hot against at least 5 mV with the redrawn DAC (commit a37fedc),
-    and 1.26 mV with the DAC's first cut, whose outputs carried 24 fF of its own wiring
-    each (commit e373954). Cause: the macro's own wiring, 5.45 fF on OUTP and 5.71 fF on
-    OUTN with 2.13 fF between them, on top of the DAC's 11.6 and 12.4 fF. Fix: each drop
-    lands on its own net's metal straight below its pin on the DAC, OUTN on its row bus
-    west of the trunks and OUTP on its load wire, both in met2, so the two neither cross nor
-    run side by side, and OUTN, the shorter by about 1 um, takes a hairpin. The channel
-    under the DAC is 3.5 um. The wiring is 3.72 and 3.89 fF with 1.07 fF between them,
-    and the row reads 5.39 mV at ss_hot, 11.53 at tt, 11.70 at ss_cold, 14.09 at ff_cold
-    and 10.02 at ff_hot (commit b37070b). With these loads in `benches/wires.inc` the
-    channel's own recovery row reads 5.28 mV at ss_hot and 10.0 to 14.1 mV elsewhere
-    (`signoff sim signoff/grulatch.toml recovery`, five corners), where the floorplan's
-    estimates gave 3.47 mV (note 58).
+    estimates to VSS leave it out, since `cw_outpn` carries it. OUTN's wiring is 0.54 fF
+    heavier than OUTP's: OUTP drops onto its row bus over the input pair, OUTN onto its
+    load wire beside the load resistors.
+60. **Overload recovery failed at ss_hot on the extracted macro.** The DAC's outputs
+    were first brought onto the preamplifier's upper trunks, which lay the other way
+    round from the DAC's pins: OUTN crossed OUTP's drop in met5 and the two drops ran
+    1.29 um apart for 12 um under a 7.5 um channel. The recovery row of
+    `signoff/macro.toml` read 1.26 mV at ss_hot against at least 5 mV with the DAC's
+    first cut, whose outputs carried 24 fF of its own wiring each (commit e373954), and
+    4.64 mV with its second (commit a37fedc). Cause: on top of the DAC's wiring, the
+    macro's own, 5.45 fF on OUTP and 5.71 fF on OUTN with 2.13 fF between them. Fix: each
+    drop lands on its own net's metal straight below its pin on the DAC, on whichever
+    metal keeps the longer drop shortest, and the shorter takes up the difference in a
+    hairpin; the two cross only where they land the other way round. The channel under
+    the DAC is 3.5 um, and no supply finger runs alongside a drop, where one had added
+    1.3 fF to OUTN. With the DAC as now drawn, its trunks in met4, the two drops land on
+    OUTP's row bus and OUTN's load wire, the macro's wiring is 3.30 and 3.84 fF with
+    0.68 fF between them, and the row reads 6.97 mV at ss_hot, 12.29 at tt, 12.99 at
+    ss_cold, 14.37 at ff_cold and 10.41 at ff_hot (commit 8caad60). With these loads in
+    `benches/wires.inc` the channel's own recovery row reads 6.88 mV at ss_hot and 10.41
+    to 14.38 mV elsewhere (`signoff sim signoff/grulatch.toml recovery`, five corners),
+    where the floorplan's estimates gave 5.04 mV (note 58).
