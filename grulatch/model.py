@@ -189,8 +189,8 @@ def fit_delay_law(v_sa: np.ndarray, t_d: np.ndarray, rising: np.ndarray, vdd: fl
     law of law_delay with tau_m given, od = v - vos_rise (OUT rising) or vos_fall - v
     (falling). Inputs at which OUT stayed low (`held_low`) bound vos_rise from below, those
     at which it stayed high bound vos_fall from above. The trip points are searched within
-    +-vos_span, v_tail over `tails` (by default up to the largest overdrive). A t0 or a
-    tau that is not positive is refused."""
+    +-vos_span, v_tail over `tails` (by default up to the largest overdrive). Only
+    solutions with a positive tau and positive t0 compete; with none, the fit is refused."""
     v = np.asarray(v_sa, float)
     t = np.asarray(t_d, float)
     up = np.asarray(rising, bool)
@@ -214,7 +214,7 @@ def fit_delay_law(v_sa: np.ndarray, t_d: np.ndarray, rising: np.ndarray, vdd: fl
 
     # every pair of trip points at once, axes rise, fall, point; one tail at a time
     od = np.where(up, v - rise[:, None, None], fall[None, :, None] - v)
-    best = None
+    best = least = None
     for v_tail in tails:
         cols, fixed = _law_columns(od, up, tau_m, v_tail, vdd)
         rhs = t - fixed
@@ -223,15 +223,20 @@ def fit_delay_law(v_sa: np.ndarray, t_d: np.ndarray, rising: np.ndarray, vdd: fl
         coef = np.einsum("...ij,...j->...i", np.linalg.pinv(gram), proj)
         resid = np.einsum("...ki,...i->...k", cols, coef) - rhs
         rms = np.sqrt(np.mean(resid ** 2, axis=-1))
+        if least is None or rms.min() < least[0]:
+            i, j = np.unravel_index(int(np.argmin(rms)), rms.shape)
+            least = (float(rms[i, j]), coef[i, j])
+        # only a law with a positive tau and t0 is a latch's
+        rms = np.where(np.all(coef > 0, axis=-1), rms, np.inf)
         i, j = np.unravel_index(int(np.argmin(rms)), rms.shape)
-        if best is None or rms[i, j] < best[0]:
+        if np.isfinite(rms[i, j]) and (best is None or rms[i, j] < best[0]):
             best = (float(rms[i, j]), rise[i], fall[j], v_tail, coef[i, j])
+    if best is None:
+        tau, t0r, t0f = least[1]
+        raise ModelError(f"no trip points and tail give a positive tau and t0: the closest fit "
+                         f"has tau {tau:.3g} s, t0 rising {t0r:.3g} s, falling {t0f:.3g} s, "
+                         f"not positive")
     rms, vr, vf, v_tail, (tau, t0r, t0f) = best
-    if tau <= 0:
-        raise ModelError(f"fitted regeneration time constant is not positive: {tau:.3g} s")
-    if min(t0r, t0f) <= 0:
-        raise ModelError(f"fitted delay constant is not positive: t0 rising {t0r:.3g} s, "
-                         f"falling {t0f:.3g} s")
     return {"tau_far": float(tau), "t0_rise": float(t0r), "t0_fall": float(t0f),
             "vos_rise": float(vr), "vos_fall": float(vf), "v_tail": float(v_tail),
             "fit_rms": rms}

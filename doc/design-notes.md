@@ -545,3 +545,32 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
     `benches/wires.inc` the channel's own recovery row reads 6.88 mV at ss_hot and 10.41
     to 14.38 mV elsewhere (`signoff sim signoff/grulatch.toml recovery`, five corners),
     where the floorplan's estimates gave 5.04 mV (note 58).
+61. **The DAC's unit stays in weak inversion.** The unit is a pfet_01v8 of W=8 L=1 at
+    IBIAS over 21, about 0.49 uA, where gm/ID is near its weak-inversion ceiling, so a
+    unit's V_T mismatch of about 2 mV turns into a few percent of its current. A longer
+    unit of the same area in strong inversion would match about three times better, but
+    its vdsat of 0.2 to 0.25 V, against about 0.1 V now, would not fit under the 0.3 V
+    that the load drop leaves at the trip point with full-scale code and hysteresis on the
+    same side at the fast corners, where the unit and its sign cascode share it and the
+    row `dac_headroom` holds each to 25 mV (40.5 mV at ff_hot with the DAC drawn, note
+    58). The threshold needs no better match: the code steps in ten mismatch samples miss
+    the sample's own LSB by 0.06 LSB at most at ff_hot, against 0.5 (row
+    `threshold_step_mismatch`, run-12). The unit is unchanged, and so are the recovery
+    row and the datasheet's DAC figures.
+62. **The model bench refused the slow-latch fault at three corners.** With every cell
+    extracted, the fault copy whose cross-coupled PMOS are at L=0.5 gave no figure at tt,
+    ss_hot and ff_cold: the least-squares fit of the delay law over the trip points and
+    the tail chose a negative tau_far (-97 ps at tt) and was refused, so the faults check
+    saw no row go from met to missed. Cause: the fit took the global least error and only
+    then refused it when unphysical. Fix: only solutions with a positive tau_far and
+    positive t0 compete, and the fit is refused only when none exists. On the fault copy
+    the model's tau_r then reads 135.6 ps at tt, 240.7 ps at ss_hot and 70.5 ps at ff_cold
+    (`signoff sim signoff/grulatch.toml model` on a patched copy), and 507 ps at ss_cold,
+    so the row `regeneration_tau` catches it at ss_cold and ss_hot. The channel as
+    designed fits as before, since its least-error solution was physical at every corner.
+63. **The threshold fault stopped reaching the channel.** The fault `threshold_weights_wrong`
+    patched the weights in `cells/thdac.spice`, which the channel no longer simulates once
+    the DAC is drawn, and no row moved. Fix: the fault now plants the same kind of slip in
+    the layout, a unit of bit 2 on bit 3's gate line (`tests/faults/thdac_unit_wrong_bit.patch`,
+    which LVS refuses in `signoff/thdac.toml`), and the channel's threshold transfer
+    must fail on it.
