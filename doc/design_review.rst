@@ -8,7 +8,9 @@ review of the first cut's threshold check. The cases from D1 on come from the re
 the first cut as a whole, which asked for the corners and the mismatch to be closed and
 the core to be drawn. M1 and M2 came up while the behavioural model was built. The cases
 from B1 on come from the review of the built channel, its drawn cells, its model and its
-datasheet. A figure names the run that made it.
+datasheet. B13 came up while the threshold DAC was drawn. The cases from K1 on come from
+the review of the repairs, with every row met and the preamplifier and the StrongARM
+drawn. A figure names the run that made it.
 
 Runs
 ----
@@ -486,6 +488,38 @@ Cases
        DAC headroom reads 40.5 mV at ff_hot and the threshold transfer 0.023 LSB at tt.
        With the wire loads of the assembled macro in place of the floorplan's estimates
        the margin reads 6.88 mV at ss_hot (mac-13b, note 60).
+   * - K1. The common-mode kick at the pins, up to about 29 mV behind 2 kOhm, turns
+       differential wherever the two source resistances differ: about 1 mV at the fast
+       corners with the two resistors 5 % apart.
+     - major
+     - None yet. A kickback bench with the two source resistors 5 % apart comes first,
+       then a circuit repair that keeps the common-mode step at OUTP and OUTN off the
+       pair, held by a row.
+     - Not yet built.
+     - Open. Listed in ``signoff/pending`` (``review-K1``).
+   * - K2. Overload recovery with 10 fF more a side on OUTP and OUTN than the floorplan's
+       estimate left 4.13 mV the right way at ss_hot, under the row's 5 mV.
+     - major
+     - The macro's extracted wiring replaces the estimate (note 59), and the DAC's output
+       wiring was redrawn (note 58). Recovery is judged both on the channel with the
+       macro's wire loads and on the whole extracted macro (``signoff/macro.toml``).
+     - Row ``recovery_margin`` of ``signoff/grulatch.toml`` and of
+       ``signoff/macro.toml`` at the five corners (mac-13, mac-13b).
+     - Met on the drawn channel (figures under B6). The figure with 10 fF more a side
+       is a datasheet figure still to be taken.
+   * - K3. Wire estimates stood inside ``cells/thdac.spice`` and ``cells/bias.spice``,
+       which LVS refuses once those cells are drawn.
+     - minor
+     - The DAC, the bias and the NOR latch are drawn, their schematics hold no ideal
+       capacitor, and their extracted netlists carry their wiring in every channel row.
+     - LVS of ``signoff/thdac.toml``, ``signoff/bias.toml``, ``signoff/srlatch.toml``
+       and ``signoff/macro.toml``.
+     - Closed.
+   * - K4. Three benches over the 45 s CPU target a run, with no attempt made.
+     - minor
+     - None yet.
+     - ``grulatch.cputime`` (cpu-13).
+     - Open. Listed in ``signoff/pending`` (``sign-off-run-budget``).
 
 Recovery repair, before and after
 ---------------------------------
