@@ -55,6 +55,8 @@ NAMED = ["G0", "G1", "G2", "G3", "STH0", "STH1", "STH2", "STH3", "SH",
 TOP_PORTS = ["TH_NEG", "TH3", "TH2", "TH1", "TH0", "HYST_EN", VDD, VSS]
 BOTTOM_PORTS = ["OUTN", "OUTP", "Q", "QB", VDD, VSS]
 LEFT_PORTS = ["VBPC", "VBP"]
+OPPOSITES = {"Q": ["QB"], "QB": ["Q"], "xup": ["xun", "xdn"], "xun": ["xup", "xdp"],
+             "xdp": ["xdn", "xun"], "xdn": ["xdp", "xup"], "GHP": ["GHN"], "GHN": ["GHP"]}
 
 
 class Island:
@@ -152,18 +154,37 @@ def logic_p_steering():
         device("GTN", "NEGB", VDD, SWITCH),
         device("GTP", "NEGB", "VBPT", SWITCH),
         device("GTP", "TH_NEG", VDD, SWITCH),
-        device("npsel", "Q", VDD, SWITCH),
-        device("npsel", "HYST_EN", VDD, SWITCH),
-        device("apsel", "npsel", VDD, INVERTER_P),
+        device("VBPT", VSS, "VBPC", PASS),
+    ]
+
+
+def driver_p():
+    # pull-ups and pass gates first, under the resistors' heads of their nets
+    return [
         device("xup", "apsel", VDD, (1000, 150)),
         device("xdp", "npsel", "VBPC", (2000, 150)),
-        device("nnsel", "QB", VDD, SWITCH),
-        device("nnsel", "HYST_EN", VDD, SWITCH),
-        device("ansel", "nnsel", VDD, INVERTER_P),
         device("xun", "ansel", VDD, (1000, 150)),
         device("xdn", "nnsel", "VBPC", (2000, 150)),
+        device("apsel", "npsel", VDD, INVERTER_P),
+        device("npsel", "Q", VDD, SWITCH),
+        device("npsel", "HYST_EN", VDD, SWITCH),
+        device("ansel", "nnsel", VDD, INVERTER_P),
+        device("nnsel", "QB", VDD, SWITCH),
+        device("nnsel", "HYST_EN", VDD, SWITCH),
         device(VSS, "HYST_EN", "SH", DUMP),
-        device("VBPT", VSS, "VBPC", PASS),
+    ]
+
+
+def driver_n():
+    return [
+        device("xdp", "apsel", "VBPC", (2000, 150)),
+        device("xdn", "ansel", "VBPC", (2000, 150)),
+        device("apsel", "npsel", VSS, SWITCH),
+        device("npsel", "Q", "ndpx", SWITCH),
+        device("ndpx", "HYST_EN", VSS, SWITCH),
+        device("ansel", "nnsel", VSS, SWITCH),
+        device("nnsel", "QB", "ndnx", SWITCH),
+        device("ndnx", "HYST_EN", VSS, SWITCH),
     ]
 
 
@@ -185,14 +206,6 @@ def logic_n_steering():
         device("NEGB", "TH_NEG", VSS, SWITCH),
         device("GTN", "NEGB", "VBPT", SWITCH),
         device("GTP", "TH_NEG", "VBPT", SWITCH),
-        device("npsel", "Q", "ndpx", SWITCH),
-        device("ndpx", "HYST_EN", VSS, SWITCH),
-        device("apsel", "npsel", VSS, SWITCH),
-        device("xdp", "apsel", "VBPC", (2000, 150)),
-        device("nnsel", "QB", "ndnx", SWITCH),
-        device("ndnx", "HYST_EN", VSS, SWITCH),
-        device("ansel", "nnsel", VSS, SWITCH),
-        device("xdn", "ansel", "VBPC", (2000, 150)),
         device("VBPT", VDD, "VBPC", PASS),
     ]
 
@@ -481,8 +494,9 @@ def draw(path):
     layout.dbu = 0.001
     cell = Cell(layout, "thdac")
 
-    # rows, bottom to top: the sign cascodes nearest the outputs' edge, the units, the
-    # switches and drivers, the capacitors; nmos rows and the resistors above the well
+    # rows, bottom to top: the sign cascodes nearest the outputs' edge, the steering
+    # drivers and their resistors, the units, the switches, the capacitors; nmos rows
+    # above the well
     rows = [
         # The sign cascodes of each bit stand in both rows about one channel, OUTP's units
         # left of the middle in the lower row and right of it in the upper, OUTN's the
@@ -492,13 +506,18 @@ def draw(path):
             centred=False, tap_above=True, flipped=True),
         Row("p", cascode_row("A", "B") + [folded("OUTP", "GHP", "SH", STEER), dummy(CASCODE, [VDD])],
             centred=False, tap_above=True),
+        # Each steering turn-on dumps the charge of GHP or GHN, of xdp or xdn and of xup or
+        # xun into VBPC: the resistors and drivers stand right above the steering cascodes,
+        # so that these nets stay short.
+        Resistors(),
+        Row("n", driver_n()),
+        Row("p", driver_p()),
         Row("p", unit_row()),
         Row("p", logic_p_bits()),
         Row("p", logic_p_steering()),
         Row("p", [device(VDD, "VBPT", VDD, CAPACITOR), device(VDD, "VBPC", VDD, CAPACITOR)]),
         Row("n", logic_n_bits()),
         Row("n", logic_n_steering()),
-        Resistors(),
     ]
 
     # first pass: which nets each channel holds, drawn into a scratch cell; a row's
@@ -548,13 +567,20 @@ def draw(path):
         else:
             draw_row(cell, row, row_bottom, below, above)
         if row.kind == "p":
-            well.append((y, top - 300))
+            well.append((k, y, top - 300, row.right))
         y = top
         placed.append((below, above, row))
 
-    # the well over every pmos row and the channels between them
+    # a well over each run of pmos rows and the channels between them
     right = max(row.right for row in rows)
-    cell.rect(NWELL, X_ROWS - 300, min(w[0] for w in well), max(row.right for row in rows if row.kind == "p") + 600, max(w[1] for w in well))
+    runs = []
+    for k, low, high, row_right in well:
+        if runs and runs[-1][0] == k - 1:
+            runs[-1] = [k, min(runs[-1][1], low), max(runs[-1][2], high), max(runs[-1][3], row_right)]
+        else:
+            runs.append([k, low, high, row_right])
+    for _, low, high, row_right in runs:
+        cell.rect(NWELL, X_ROWS - 300, low, row_right + 600, high)
 
     # stubs and tracks
     all_channels = []
@@ -597,12 +623,16 @@ def draw(path):
                    key=lambda net: -sum(len(c.stubs) for c in uses[net]))
     # Nets of the cascodes' gate channels rise clear of the cascode rows, right of them:
     # a column over the rows would couple to the outputs' drains and cross their tracks.
+    # So do Q and QB, which come up from the bottom edge to the drivers.
     cascode_channels = [placed[0][0], placed[1][1]]
     clear = max(rows[0].right, rows[1].right) + 1000
     for net in order:
         spots = free
-        if any(channel in cascode_channels for channel in uses[net]) and net not in (VDD, VSS):
+        crossing = any(channel in cascode_channels for channel in uses[net]) or net in ("Q", "QB")
+        if crossing and net not in (VDD, VSS):
             spots = [x for x in free if x >= clear]
+        # no column beside its opposite, which moves the other way
+        spots = [x for x in spots if all(abs(x - columns.get(other, -TRUNK_PITCH * 9)) > TRUNK_PITCH for other in OPPOSITES.get(net, ()))]
         x = min(spots, key=lambda x: abs(x - wanted(net)))
         columns[net] = x
         free.remove(x)
