@@ -626,16 +626,32 @@ def draw(path):
     # So do Q and QB, which come up from the bottom edge to the drivers.
     cascode_channels = [placed[0][0], placed[1][1]]
     clear = max(rows[0].right, rows[1].right) + 1000
+    # A column's x serves again for a net whose tracks all lie above or below its span.
+    taken = {}
+
+    def span(net):
+        ys = [channel.tracks[net] for channel in uses[net]]
+        low, high = min(ys) - 200, max(ys) + 200
+        if net in BOTTOM_PORTS:
+            low = -10 ** 9
+        if net in TOP_PORTS:
+            high = 10 ** 9
+        return low, high
+
+    def open_at(x, net):
+        low, high = span(net)
+        return all(high + 1000 <= below or above + 1000 <= low for below, above in taken.get(x, []))
+
     for net in order:
-        spots = free
+        spots = [x for x in free if open_at(x, net)]
         crossing = any(channel in cascode_channels for channel in uses[net]) or net in ("Q", "QB")
         if crossing and net not in (VDD, VSS):
-            spots = [x for x in free if x >= clear]
+            spots = [x for x in spots if x >= clear]
         # no column beside its opposite, which moves the other way
         spots = [x for x in spots if all(abs(x - columns.get(other, -TRUNK_PITCH * 9)) > TRUNK_PITCH for other in OPPOSITES.get(net, ()))]
         x = min(spots, key=lambda x: abs(x - wanted(net)))
         columns[net] = x
-        free.remove(x)
+        taken.setdefault(x, []).append(span(net))
 
     # tracks in met2; the outputs' channel draws its own
     for channel in all_channels:
