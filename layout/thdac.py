@@ -55,8 +55,10 @@ NAMED = ["G0", "G1", "G2", "G3", "STH0", "STH1", "STH2", "STH3", "SH",
 TOP_PORTS = ["TH_NEG", "TH3", "TH2", "TH1", "TH0", "HYST_EN", VDD, VSS]
 BOTTOM_PORTS = ["OUTN", "OUTP", "Q", "QB", VDD, VSS]
 LEFT_PORTS = ["VBPC", "VBP"]
-OPPOSITES = {"Q": ["QB"], "QB": ["Q"], "xup": ["xun", "xdn"], "xun": ["xup", "xdp"],
-             "xdp": ["xdn", "xun"], "xdn": ["xdp", "xup"], "GHP": ["GHN"], "GHN": ["GHP"]}
+OPPOSITES = {"Q": ["QB", "GHN", "GHP"], "QB": ["Q", "GHN", "GHP"],
+             "GHP": ["GHN", "Q", "QB"], "GHN": ["GHP", "Q", "QB"],
+             "xup": ["xun", "xdn"], "xun": ["xup", "xdp"],
+             "xdp": ["xdn", "xun"], "xdn": ["xdp", "xup"]}
 
 
 class Island:
