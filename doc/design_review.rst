@@ -486,6 +486,19 @@ Cases
        DAC headroom reads 40.5 mV at ff_hot and the threshold transfer 0.023 LSB at tt.
        With the wire loads of the assembled macro in place of the floorplan's estimates
        the margin reads 6.88 mV at ss_hot (mac-13b, note 60).
+   * - B14. The drawn DAC's steering drivers pumped VBPC, and OUT stopped toggling at
+       full scale.
+     - major
+     - The drivers and their resistors stand right above the steering cascodes, and Q
+       and QB rise beside them, so that the steering gate, xdn and xun carry 12.1, 9.9
+       and 7.4 fF of wiring where they carried 28.0, 22.5 and 23.4 fF (note 61).
+     - ``current`` at tt, ``dac_margin`` at ff_cold and ff_hot, ``recovery`` and
+       ``delay`` at ss_hot, with the DAC extracted; ``benches/bias_toggle.sp`` with the
+       DAC's layout; ``signoff run signoff/thdac.toml``.
+     - Open. OUT toggles in all 10 cycles and the DAC headroom reads 38.8 mV at
+       ff_cold and 31.2 mV at ff_hot, where it read -44.7 and 26.9 mV. VBPC still
+       rises 29.6 mV under toggling at tt against 11.1 mV with the schematic DAC, and
+       the steering gates keep more than the 5 fF aimed at.
 
 Recovery repair, before and after
 ---------------------------------

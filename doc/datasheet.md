@@ -134,7 +134,7 @@ sensor sees it as common mode, and the differential kick stays under 0.15 mV.
 | preamp | 1011.9 | drawn, `layout/preamp.py` |
 | strongarm | 311.4 | drawn, `layout/strongarm.py` |
 | bias | 1504.6 | drawn, `layout/bias.py` |
-| thdac | 9807 | drawn, `layout/thdac.py` |
+| thdac | 10437 | drawn, `layout/thdac.py` |
 | srlatch | 66.4 | drawn, `layout/srlatch.py` |
 | grulatch | 24601 | the macro, `layout/grulatch.py` (mac-13) |
 

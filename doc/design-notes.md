@@ -545,3 +545,51 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
     `benches/wires.inc` the channel's own recovery row reads 6.88 mV at ss_hot and 10.41
     to 14.38 mV elsewhere (`signoff sim signoff/grulatch.toml recovery`, five corners),
     where the floorplan's estimates gave 5.04 mV (note 58).
+61. **The drawn DAC's steering drivers pumped VBPC.** Each steering turn-on pulls GHN or
+    GHP from VDD to VBPC through the pass gate and RD, and the charge of the steering
+    gate, of xdn or xdp and of xun or xup goes into VBPC. The first drawing put the
+    resistors at the top edge and the drivers in the switch rows, 100 to 130 um from the
+    steering cascodes, so that each of these nets carried 22 to 28 fF of wiring against
+    1 fF in the schematic. About 85 fC went into VBPC at each event against 37 fC, and
+    with OUT toggling every cycle VBPC rose far enough to take the units' vds at full
+    scale. Channel bench `current` at tt toggled only 6 times in 10 cycles, and row
+    `dac_headroom` read -44.7 mV at ff_cold. Fix: the drivers stand in two rows right
+    above the steering cascodes, the pmos row in the cascodes' well and the nmos row
+    between the resistors and the units' well, with the four resistors between them. Q
+    and QB rise right of the cascode rows, a column's place serves again for a net whose
+    tracks lie clear of its span, and no column stands beside its opposite's (Q and QB,
+    GHN and GHP, the drivers' nets of the two sides). The cell grew from 9807 to
+    10437 um2. Wiring from `signoff extract signoff/thdac.toml thdac`, in fF.
+
+    | Net | Before | After |
+    |---|---|---|
+    | GHN | 27.95 | 12.06 |
+    | GHP | 23.29 | 7.53 |
+    | xdn | 22.50 | 9.89 |
+    | xdp | 23.97 | 7.89 |
+    | xun | 23.44 | 7.38 |
+    | xup | 23.66 | 5.04 |
+    | Q | 35.59 | 19.35 |
+    | QB | 30.46 | 17.22 |
+    | HYST_EN | 26.72 | 25.55 |
+
+    Runs with the DAC extracted, before (layout of commit 6713abc) and after (commit
+    4c5d15b). VBPC's rise is `benches/bias_toggle.sp` through `checks/crossings.toml`
+    with the DAC's layout added to its cells, the bias and the NOR latch as schematics.
+
+    | Run | Before | After | Schematic DAC |
+    |---|---|---|---|
+    | `current` at tt, OUT toggles in 10 cycles | 6 | 10 (96.8 uA) | |
+    | VBPC rise under toggling at tt (mV) | 83.8 | 29.6 | 11.1 |
+    | unit margin under toggling at tt (mV) | -56.5 | 17.0 | 36.7 |
+    | `dac_margin` at ff_cold (mV) | -44.7 | 38.8 | |
+    | `dac_margin` at ff_hot (mV) | 26.9 | 31.2 | |
+    | `recovery` at ss_hot (mV) | 6.88 | 6.90 | |
+    | `delay` at ss_hot (ns) | 2.02 | 1.86 | |
+
+    The trip points at codes +15 and -15 read 14.82 and -14.91 mV at ff_cold. The
+    steering gates keep 12.1 and 7.5 fF, over the 5 fF aimed at. GHN's gate contacts lie
+    in the channel under the lower cascode row, so its column climbs the two cascode
+    rows to the resistors, and each resistor's 50 um body keeps its two heads apart.
+    VBPC still rises 2.7 times as far as with the schematic DAC. HYST_EN keeps its
+    column from the top edge.
