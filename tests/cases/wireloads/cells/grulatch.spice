@@ -1,0 +1,3 @@
+.subckt grulatch VDD VSS INP INN VBN OUTP OUTN
+xpre VDD VSS INP INN VBN OUTP OUTN preamp
+.ends grulatch

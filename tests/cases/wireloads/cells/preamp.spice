@@ -1,0 +1,2 @@
+.subckt preamp VDD VSS INP INN VBN OUTP OUTN
+.ends preamp
