@@ -99,6 +99,13 @@ Runs
      - ``signoff run signoff/macro.toml`` at commit 8caad60, the five drawn cells placed
        and joined in the macro of ``layout/grulatch.py``, its recovery row on the whole
        extracted macro at the five corners, and the crossed-outputs fault. SIGNOFF PASS.
+   * - cpu-13
+     - ``python3 -m grulatch.cputime --corners tt ss_hot --jobs 3`` at commit 390d9c5,
+       every cell extracted: CPU seconds a run of each bench, three runs side by side.
+   * - run-13
+     - ``make`` at commit bf6cc2a, which runs ``signoff run`` of
+       ``signoff/grulatch.toml`` with every cell extracted, then of each drawn cell's
+       configuration and of ``signoff/macro.toml``.
 
 Cases
 -----
@@ -201,7 +208,9 @@ Cases
      - Trip points at codes 0, +-1, +-2, +-4, +-8, +-15 against code times the end-point
        LSB, judged by the locked row ``threshold_transfer`` and the own row
        ``threshold_transfer_tight`` (0.3 LSB).
-     - Faults ``threshold_bits_swapped`` and ``threshold_weights_wrong`` (run-7).
+     - Faults ``threshold_bits_swapped`` and ``threshold_weights_wrong`` (run-7,
+       run-13). Since the DAC is drawn, ``threshold_weights_wrong`` puts a unit of bit 2
+       on bit 3's gate line in the layout (design notes, note 64).
      - Met. 0.024 LSB at tt (run-7). Both faults caught (run-7, 2 of 2).
    * - D1. Files sent the reader to documents that a user of the IP does not have.
      - minor
@@ -260,18 +269,20 @@ Cases
      - Closed. 11.6 mV rise, unit margin 33.7 mV while toggling at ss_cold (sim-6).
    * - D10. The core was not drawn.
      - major
-     - ``layout/preamp.py`` and ``layout/strongarm.py`` draw the preamplifier and the
-       StrongARM, ``layout/bias.py`` and ``layout/srlatch.py`` the bias and the NOR
-       latch. Each channel row simulates their extracted netlists.
-     - ``signoff run signoff/preamp.toml``, ``signoff/strongarm.toml``,
-       ``signoff/bias.toml`` and ``signoff/srlatch.toml``: DRC in KLayout and Magic, LVS,
-       extraction, the cell's own rows and its matching rows (run-7, block).
-     - Met for four cells, each SIGNOFF PASS. Preamplifier 1011.9 um2, StrongARM
-       311.4 um2 (run-12), from 1201.5 and 383.6 um2 before B2 and B3 (run-7); bias
-       1504.6 um2 and NOR latch 66.4 um2 (block). The DAC is drawn (9807 um2); its
-       own run is not recorded here. The bias's MN1 and MN3 stay one finger pitch apart
-       (note 53), and the drawn NOR latch adds 0.1 ns to the channel's delay at ss_hot
-       (note 56).
+     - ``layout/preamp.py``, ``layout/strongarm.py``, ``layout/thdac.py``,
+       ``layout/bias.py`` and ``layout/srlatch.py`` draw the five cells, and
+       ``layout/grulatch.py`` joins them in one macro with its LEF (``layout/lef.py``).
+       Each channel row simulates the five extracted netlists, with the wires between
+       them from the macro's extraction.
+     - ``signoff run`` of ``signoff/preamp.toml``, ``strongarm.toml``, ``thdac.toml``,
+       ``bias.toml``, ``srlatch.toml`` and ``macro.toml``: DRC in KLayout and Magic, LVS,
+       extraction, the cell's own rows and its matching rows (run-13).
+     - Met. Every row of ``signoff/grulatch.toml`` is met with every cell extracted
+       (run-13). Every cell and the macro SIGNOFF PASS but the bias, OPEN on the row
+       ``vbn_mirror_dx``: its MN1 and MN3 stay one finger pitch apart (note 53). Areas
+       1011.9, 311.4, 10436.9, 1504.6 and 66.4 um2, the macro 25818.1 um2 (run-13).
+       The drawn NOR latch and the DAC's Q and QB wiring raised the delay at ss_hot from
+       1.40 to 1.83 ns (notes 56 and 61).
    * - D11. The drawn StrongARM was slow and offset by its routing.
      - major
      - Minimum-length cross-coupled pairs and a compact floorplan (note 25), the latch
@@ -414,7 +425,8 @@ Cases
        300 uV row. On the whole extracted macro the same row in ``signoff/macro.toml``
        reads 6.97 mV at ss_hot and 10.4 to 14.4 mV elsewhere (mac-13), once the DAC's
        outputs drop straight onto the preamplifier's own metal without crossing
-       (note 60).
+       (note 60). With every cell drawn, the channel reads 6.99 mV at ss_hot and 10.4 to
+       14.4 mV elsewhere, and the macro 6.99 mV at ss_hot (run-13).
    * - B7. The model's delay row could not fail on a wrong law, since its 1 mV point lay
        inside the fit.
      - major
@@ -518,8 +530,8 @@ Cases
        macro's wire loads and on the whole extracted macro (``signoff/macro.toml``).
      - Row ``recovery_margin`` of ``signoff/grulatch.toml`` and of
        ``signoff/macro.toml`` at the five corners (mac-13, mac-13b).
-     - Met on the drawn channel (figures under B6). The figure with 10 fF more a side
-       is a datasheet figure still to be taken.
+     - Met on the drawn channel and on the macro, 6.99 mV at ss_hot (run-13). The figure
+       with 10 fF more a side is a datasheet figure still to be taken.
    * - K3. Wire estimates stood inside ``cells/thdac.spice`` and ``cells/bias.spice``,
        which LVS refuses once those cells are drawn.
      - minor
@@ -530,9 +542,11 @@ Cases
      - Closed.
    * - K4. Three benches over the 45 s CPU target a run, with no attempt made.
      - minor
-     - None yet.
+     - None yet. With every cell extracted each channel run costs about twice as much,
+       and seven of the twelve row benches are over the target (table below).
      - ``grulatch.cputime`` (cpu-13).
-     - Open. Listed in ``signoff/pending`` (``sign-off-run-budget``).
+     - Open. Listed in ``signoff/pending`` (``sign-off-run-budget``). The whole
+       sign-off took 19 minutes on 8 cores (run-13).
 
 Recovery repair, before and after
 ---------------------------------
@@ -592,69 +606,97 @@ figures are at the default reltol, before the change to the searches of D15.
 CPU seconds a run
 -----------------
 
-From cpu-12: each row bench at tt and at ss_hot, with the two corners running side by
-side and nothing else on the machine. A sampled row runs its deck once a sample, and the
-figure is a run's. The model's command bench runs its block simulations and the
-transistor channel in one run. The threshold bench is over its 45 s target by 13 s, the
-DAC-margin bench by 3 s at tt (its row runs it at the ff corners) and the kickback bench
-by 0.7 s, since the redrawn cells and the split loads add devices and parasitics to every
-channel run (pending ``sign-off-run-budget``). The whole sign-off stays within its
-90 CPU-minutes: run-12 took 65.9 CPU-minutes, 10.7 minutes on 8 cores.
+From cpu-12 and cpu-13: each row bench at tt and at ss_hot, one run a bench at each
+corner. cpu-12 had the preamplifier and the StrongARM extracted and the other cells as
+schematics; cpu-13 has every cell extracted, with the DAC's drivers before their move
+(note 61), where the current bench's OUT did not toggle in every cycle. A sampled row
+runs its deck once a sample, and the figure is a run's. The model's command bench runs
+its block simulations and the transistor channel in one run. The extracted DAC, with
+about a thousand wiring capacitors, about doubles the cost of every channel run, and
+seven of the twelve row benches are over their target (pending
+``sign-off-run-budget``). The whole sign-off still took 19 minutes on 8 cores
+(run-13), against 10.7 minutes for run-12.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - tt
-     - ss_hot
+     - tt, cpu-12
+     - ss_hot, cpu-12
+     - tt, cpu-13
+     - ss_hot, cpu-13
      - Budget
    * - offset
      - 11.4
      - 10.3
+     - 20.7
+     - 18.9
      - 12
    * - delay
      - 9.5
      - 7.7
+     - 14.0
+     - 15.2
      - 45
    * - decisions
      - 38.1
      - 32.3
+     - 58.9
+     - 55.3
      - 45
    * - hysteresis
      - 18.1
      - 18.2
+     - 30.4
+     - 30.7
      - 45
    * - kickback
      - 45.7
      - 44.9
+     - 82.5
+     - 80.9
      - 45
    * - noise
      - 3.2
      - 3.6
+     - 6.0
+     - 5.7
      - 45
    * - current
      - 11.3
      - 11.1
+     - 20.9
+     - 19.6
      - 45
    * - model
      - 42.5
      - 42.3
+     - 85.1
+     - 85.5
      - 45
    * - threshold
      - 58.4
      - 54.4
+     - 100.2
+     - 96.0
      - 45
    * - recovery
      - 8.9
      - 8.0
+     - 14.8
+     - 16.2
      - 45
    * - dac_margin
      - 47.7
      - 41.3
+     - 78.5
+     - 73.6
      - 45
    * - steps
      - 37.9
      - 36.2
+     - 56.5
+     - 52.2
      - 45
 
 Schematic against extracted

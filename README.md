@@ -32,93 +32,112 @@ names the run that made it. The datasheet gives the same figures by corner, with
 curves.
 
 <!-- results:begin -->
-From `signoff run signoff/grulatch.toml`, 2026-12-25 20:21 UTC, commit ee7a700, verdict PASS.
+From `signoff run signoff/grulatch.toml`, 2026-12-26 02:37 UTC, commit bf6cc2a, verdict PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input offset before trim, one fixed-seed mismatch sample a run, schematic channel, hysteresis off, zero threshold | at most 2 | 1.2598 | mV | ff_hot, sigma of 40 samples | 1.1454 | 1.2598 | met on the schematic |
-| stretch goal for the untrimmed offset | at most 1.5 | 1.2598 | mV | ff_hot, sigma of 40 samples | 1.1454 | 1.2598 | met on the schematic (stretch) |
-| clock rising edge to output at 1 mV input, worst of the rising and the falling output | at most 5 | 1.3994 | ns | ss_hot | 0.50768 | 1.3994 | met on the schematic |
-| stretch goal for the delay at 1 mV | at most 3 | 1.3994 | ns | ss_hot | 0.50768 | 1.3994 | met on the schematic (stretch) |
-| correct of 100 pseudo-random decisions at +-2 mV and 50 MHz, hysteresis off | at least 100 | 100 | decisions | tt | 100 | 100 | met on the schematic |
-| distance between the rising and the falling trip point, hysteresis on | at least 2.5, at most 6 | 3.4438 | mV | ff_cold | 3.4438 | 5.0375 | met on the schematic |
-| peak differential disturbance at the channel's input pins behind the sensor's 2 kOhm | at most 1 | 0.14066 | mV | ss_hot | 0.027965 | 0.14066 | met on the schematic |
-| schematic estimate: preamplifier differential output noise from .noise, 1 Hz to 10 GHz, over its DC gain, at 125 C | at most 300 | 217.91 | uV rms | ff_hot temp=125 | 182.66 | 217.91 | met on the schematic |
-| mean current into VDD over whole clock cycles at 50 MHz | at most 160 | 91.665 | uA | tt | 91.665 | 91.665 | met on the schematic |
-| behavioural model against the transistors: magnitude of the difference in delay at 1 mV, over the transistor figure | at most 20 | 0.58144 | % | ss_hot | 0.10215 | 0.58144 | met on the schematic |
-| threshold transfer: largest error of a code's trip-point shift against code times the end-point LSB, codes 0, +-1, +-2, +-4, +-8, +-15, hysteresis off | at most 0.5 | 0.022971 | LSB | tt | 0.022971 | 0.022971 | met on the schematic |
-| threshold transfer held to 0.3 LSB, the threshold bench's own tolerance | at most 0.3 | 0.022971 | LSB | tt | 0.022971 | 0.022971 | met on the schematic |
-| threshold transfer at the fast corners, held to the threshold bench's own tolerance | at most 0.3 | 0.05807 | LSB | ff_hot | 0.027488 | 0.05807 | met on the schematic |
-| least vds - vdsat of the DAC's conducting units, sign cascodes, hysteresis source and steering cascode at the trip points of codes 0, +-8 and +-15 with hysteresis on the same side; one thermal voltage at 27 C | at least 25 | 44.251 | mV | ff_hot | 44.251 | 52.533 | met on the schematic |
-| preamplifier's differential output at the deciding edge of the first decision at -+2 mV after +-50 mV, in the direction of the right decision, the less of the two | at least 5 | 6.7151 | mV | ss_hot | 6.7151 | 14.355 | met on the schematic |
-| correct of the two first decisions at -+2 mV after +-50 mV | at least 2 | 2 | decisions | tt | 2 | 2 | met on the schematic |
-| hysteresis width in each of 10 fixed-seed mismatch samples | at least 2.5, at most 6 | 2.9438 | mV | ff_cold sample 9 | 2.9438 | 5.35 | met on the schematic |
-| error of the code +-1 trip-point steps against the sample's own end-point LSB, in each of 10 fixed-seed mismatch samples | at most 0.5 | 0.059368 | LSB | ff_hot sample 4 | 0.018565 | 0.059368 | met on the schematic |
-| model: regeneration time constant of the StrongARM's delay law, its mean over 0.3 to 10 mV at its input; the StrongARM's 1.5 ns share of the 2 ns delay budget at 1 mV allows about 5.5 tau from the gain times 1 mV to the swing | at most 240 | 155.04 | ps | ss_cold | 27.318 | 155.04 | met on the schematic |
-| behavioural model against the transistors: magnitude of the difference in delay at 0.3 mV after -+0.3 to 1 mV, over the transistor figure, the worse direction | at most 20 | 0.5771 | % | ff_hot | 0.34565 | 0.5771 | met on the schematic |
-| behavioural model against the transistors: magnitude of the difference in delay at 10 mV after 0.3 and 10 mV the other way, over the transistor figure, the worse direction | at most 20 | 0.7996 | % | tt | 0.096809 | 0.7996 | met on the schematic |
-| behavioural model against the transistors: magnitude of the difference in the fall of the delay from 0.3 to 10 mV, over the transistor figure, the worse direction | at most 20 | 4.8014 | % | tt | 2.3161 | 4.8014 | met on the schematic |
-| supply current held to the specification's limit at every corner, not at tt alone | at most 160 | 96.425 | uA | ff_hot | 87.37 | 96.425 | met on the schematic |
+| input offset before trim, one fixed-seed mismatch sample a run, schematic channel, hysteresis off, zero threshold | at most 2 | 1.2672 | mV | ff_hot, sigma of 40 samples | 1.0939 | 1.2672 | met |
+| stretch goal for the untrimmed offset | at most 1.5 | 1.2672 | mV | ff_hot, sigma of 40 samples | 1.0939 | 1.2672 | met (stretch) |
+| clock rising edge to output at 1 mV input, worst of the rising and the falling output | at most 5 | 1.8312 | ns | ss_hot | 0.74342 | 1.8312 | met |
+| stretch goal for the delay at 1 mV | at most 3 | 1.8312 | ns | ss_hot | 0.74342 | 1.8312 | met (stretch) |
+| correct of 100 pseudo-random decisions at +-2 mV and 50 MHz, hysteresis off | at least 100 | 100 | decisions | tt | 100 | 100 | met |
+| distance between the rising and the falling trip point, hysteresis on | at least 2.5, at most 6 | 5.1 | mV | ff_hot | 3.5063 | 5.1 | met |
+| peak differential disturbance at the channel's input pins behind the sensor's 2 kOhm | at most 1 | 0.14109 | mV | ss_hot | 0.028965 | 0.14109 | met |
+| schematic estimate: preamplifier differential output noise from .noise, 1 Hz to 10 GHz, over its DC gain, at 125 C | at most 300 | 218.77 | uV rms | ff_hot temp=125 | 183.24 | 218.77 | met |
+| mean current into VDD over whole clock cycles at 50 MHz | at most 160 | 96.579 | uA | tt | 96.579 | 96.579 | met |
+| behavioural model against the transistors: magnitude of the difference in delay at 1 mV, over the transistor figure | at most 20 | 0.75989 | % | ff_cold | 0.062361 | 0.75989 | met |
+| threshold transfer: largest error of a code's trip-point shift against code times the end-point LSB, codes 0, +-1, +-2, +-4, +-8, +-15, hysteresis off | at most 0.5 | 0.068696 | LSB | tt | 0.068696 | 0.068696 | met |
+| threshold transfer held to 0.3 LSB, the threshold bench's own tolerance | at most 0.3 | 0.068696 | LSB | tt | 0.068696 | 0.068696 | met |
+| threshold transfer at the fast corners, held to the threshold bench's own tolerance | at most 0.3 | 0.081367 | LSB | ff_cold | 0.057477 | 0.081367 | met |
+| least vds - vdsat of the DAC's conducting units, sign cascodes, hysteresis source and steering cascode at the trip points of codes 0, +-8 and +-15 with hysteresis on the same side; one thermal voltage at 27 C | at least 25 | 31.606 | mV | ff_hot | 31.606 | 39.114 | met |
+| preamplifier's differential output at the deciding edge of the first decision at -+2 mV after +-50 mV, in the direction of the right decision, the less of the two | at least 5 | 6.9863 | mV | ss_hot | 6.9863 | 14.383 | met |
+| correct of the two first decisions at -+2 mV after +-50 mV | at least 2 | 2 | decisions | tt | 2 | 2 | met |
+| hysteresis width in each of 10 fixed-seed mismatch samples | at least 2.5, at most 6 | 5.3187 | mV | ss_hot sample 7 | 3.3188 | 5.3187 | met |
+| error of the code +-1 trip-point steps against the sample's own end-point LSB, in each of 10 fixed-seed mismatch samples | at most 0.5 | 0.05762 | LSB | ff_hot sample 9 | 0.018472 | 0.05762 | met |
+| model: regeneration time constant of the StrongARM's delay law, its mean over 0.3 to 10 mV at its input; the StrongARM's 1.5 ns share of the 2 ns delay budget at 1 mV allows about 5.5 tau from the gain times 1 mV to the swing | at most 240 | 147.58 | ps | ss_cold | 30.563 | 147.58 | met |
+| behavioural model against the transistors: magnitude of the difference in delay at 0.3 mV after -+0.3 to 1 mV, over the transistor figure, the worse direction | at most 20 | 0.58872 | % | ss_hot | 0.014976 | 0.58872 | met |
+| behavioural model against the transistors: magnitude of the difference in delay at 10 mV after 0.3 and 10 mV the other way, over the transistor figure, the worse direction | at most 20 | 0.65496 | % | ss_hot | 0.18333 | 0.65496 | met |
+| behavioural model against the transistors: magnitude of the difference in the fall of the delay from 0.3 to 10 mV, over the transistor figure, the worse direction | at most 20 | 2.6131 | % | ff_cold | 0.30652 | 2.6131 | met |
+| supply current held to the specification's limit at every corner, not at tt alone | at most 160 | 101.88 | uA | ff_hot | 91.867 | 101.88 | met |
 <!-- results:end -->
 
-The channel in this table simulates the extracted netlists of the preamplifier and the
-StrongARM, and the bias, DAC and NOR latch as schematics with estimated wire loads. The
-sign-off writes "met on the schematic" for a row while any block of the channel is still
-a schematic.
+The channel in this table simulates every cell extracted from its layout: the
+preamplifier, the StrongARM, the bias, the DAC and the NOR latch, with the wires between
+them taken from the macro's extraction (`benches/wires.inc`), and the bench's clock
+buffer and output inverter extracted from the kit's own layouts.
 
-The schematic figure beside the extracted one, at the worst corner. Extracted figures
-are from the run named above the table, schematic ones from
-`signoff sim signoff/grulatch.toml BENCH --corner C --schematic` at commit ee7a700. No
-cell has changed since that commit.
+Drawing the last three cells moved these figures at their worst corner. The first column
+is run-12 at commit ee7a700, with the preamplifier and the StrongARM extracted and the
+bias, DAC and NOR latch as schematics with estimated wire loads. The second is the run
+named above the table.
 
-| Row | Corner | Schematic | Extracted | Limit |
+| Row | Corner | Two cells extracted (run-12) | Every cell extracted | Limit |
 |---|---|---|---|---|
-| offset sigma, 40 samples | ff_hot | 1.17 mV | 1.26 mV | 2.0 mV |
-| delay at 1 mV | ss_hot | 1.14 ns | 1.40 ns | 5 ns |
-| hysteresis width, least | ff_cold | 3.51 mV | 3.44 mV | 2.5 to 6.0 mV |
-| hysteresis width, at ss_hot | ss_hot | 4.94 mV | 5.01 mV | 2.5 to 6.0 mV |
-| kickback | ss_hot | 0.225 mV | 0.141 mV | 1.0 mV |
-| noise at 125 C | ff_hot | 252.2 uV | 217.9 uV | 300 uV |
+| offset sigma, 40 samples | ff_hot | 1.26 mV | 1.27 mV | 2.0 mV |
+| delay at 1 mV | ss_hot | 1.40 ns | 1.83 ns | 5 ns |
+| hysteresis width, least | ff_cold | 3.44 mV | 3.51 mV | 2.5 to 6.0 mV |
+| hysteresis width, greatest | ff_hot | 5.04 mV | 5.10 mV | 2.5 to 6.0 mV |
+| kickback | ss_hot | 0.141 mV | 0.141 mV | 1.0 mV |
+| noise at 125 C | ff_hot | 217.9 uV | 218.8 uV | 300 uV |
+| supply current | tt | 91.7 uA | 96.6 uA | 160 uA |
+| recovery margin | ss_hot | 6.72 mV | 6.99 mV | at least 5 mV |
 
-The drawn cells, from `signoff run signoff/preamp.toml` and `signoff/strongarm.toml` in
-the same `make`, both SIGNOFF PASS. The matching check (`layout/matching.py`) reads each
-matched group's centroids and row ends from the drawn cell:
+The delay grew with the drawn NOR latch and the DAC's wiring on Q and QB, which the latch
+drives (design notes, notes 56 and 61). It stays under the 2 ns of the delay budget.
 
-| Cell | Area | Own row | Worst | Limit |
-|---|---|---|---|---|
-| preamp | 1011.9 um2 | differential gain | 5.73 (ff_hot) | at least 5.0 |
-| preamp | | centroid distance, input pair, neutralisers, loads, x and y | 0 um | at most 0.005 um |
-| preamp | | row ends without a dummy, each group | 0 | 0 |
-| strongarm | 311.4 um2 | clock to output at 1 mV | 1.24 ns (ss_hot) | at most 1.5 ns |
-| strongarm | | centroid distance, input pair, cross-coupled NMOS and PMOS, x and y | 0 um | at most 0.005 um |
-| strongarm | | row ends without a dummy, each group | 0 | 0 |
+## Drawn cells and the macro
 
-The bias and the NOR latch are drawn by `layout/bias.py` and `layout/srlatch.py` and
-checked by `signoff run signoff/bias.toml` and `signoff/srlatch.toml`, both SIGNOFF PASS
-on their own, not yet in a whole run of the channel:
+Each cell is drawn by a klayout.db script under `layout/` and checked by its own
+configuration under `signoff/`: DRC in KLayout and Magic, LVS against its schematic,
+extraction, its own rows at the five corners and its matching rows. The matching check
+(`layout/matching.py`) reads each matched group's centroids and row ends from the drawn
+cell. Figures are from `signoff run` of each configuration in the run named above the
+table.
 
-| Cell | Area | Own row | Worst | Limit |
-|---|---|---|---|---|
-| bias | 1504.6 um2 | preamplifier tail's copy against six times IBIAS | 3.77 % (ss_hot) | within 6 % |
-| bias | | DAC unit against IBIAS / 21 | 4.68 % (ff_cold) | within 6 % |
-| bias | | start-up from zero supply, 1 us ramp, every bias node within 1 % | 1.00 us | at most 1.5 us |
-| bias | | centroid distance, cascodes MN2 and MN4, x and y; MN1 and MN3, y | 0 um | at most 0.005 um |
-| bias | | centroid distance, MN1 and MN3, x (stretch, single W=2 fingers) | 1.29 um | at most 0.005 um |
-| bias | | row ends without a dummy, each group | 0 | 0 |
-| srlatch | 66.4 um2 | S to Q and R to QB | 0.325 ns (ss_cold) | at most 0.35 ns |
-| srlatch | | centroid distance, input pull-downs, x and y | 0 um | at most 0.005 um |
-| srlatch | | row ends without a dummy | 0 | 0 |
+| Cell | Area | Own row | Worst | Limit | Verdict |
+|---|---|---|---|---|---|
+| preamp | 1011.9 um2 | differential gain | 5.73 (ff_hot) | at least 5.0 | PASS |
+| strongarm | 311.4 um2 | clock to output at 1 mV | 1.24 ns (ss_hot) | at most 1.5 ns | PASS |
+| thdac | 10436.9 um2 | code 15 against 15 times code 1 | 0.002 % (ss_hot) | at most 2 % | PASS |
+| thdac | | capacitance on OUTP and OUTN, differential, a side | 24.67 fF (ss_hot) | at most 25 fF | |
+| thdac | | OUTN's capacitance less OUTP's | 0.137 fF (ff_hot) | at most 0.2 fF | |
+| bias | 1504.6 um2 | preamplifier tail's copy against six times IBIAS | 3.77 % (ss_hot) | within 6 % | OPEN |
+| bias | | DAC unit against IBIAS / 21 | 4.68 % (ff_cold) | within 6 % | |
+| bias | | start-up from zero supply, 1 us ramp, every bias node within 1 % | 1.00 us | at most 1.5 us | |
+| srlatch | 66.4 um2 | S to Q and R to QB | 0.325 ns (ss_cold) | at most 0.35 ns | PASS |
+| grulatch | 25818.1 um2 | recovery margin on the whole extracted macro | 6.99 mV (ss_hot) | at least 5 mV | PASS |
 
-![preamp](doc/preamp.png) ![strongarm](doc/strongarm.png) ![bias](doc/bias.png) ![srlatch](doc/srlatch.png)
+Every matched group shares one centroid in x and y, within one 5 nm grid step, and every
+row of a group ends in a dummy: the input pair, the neutralisers and the loads of the
+preamplifier; the input pair and both cross-coupled pairs of the StrongARM; each bit's
+units and the hysteresis source against bit 3's, and each bit's pair of sign cascodes, in
+the DAC; the cascodes MN2 and MN4 of the bias; the input pull-downs of the NOR latch. One
+group misses: the bias's MN1 and MN3 are single W=2 fingers that share their source,
+1.29 um apart in x against 0.005 um, so the bias ends SIGNOFF OPEN with the row in
+`signoff/pending` (design notes, note 53).
 
-The five drawn cells are placed and joined in the macro `grulatch` by
-`layout/grulatch.py`, 127.280 by 193.280 um, with its abstract `build/lef/grulatch.lef`
-(`make macro`). `signoff run signoff/macro.toml` checks it whole: DRC, LVS against
-`cells/grulatch.spice` and its five blocks, extraction, the LEF, the overload recovery
-row on the extracted macro (6.97 mV at ss_hot against at least 5 mV, design notes,
-note 60) and a planted fault with OUTP and OUTN crossed. Verdict SIGNOFF PASS.
+![preamp](doc/preamp.png) ![strongarm](doc/strongarm.png) ![thdac](doc/thdac.png) ![bias](doc/bias.png) ![srlatch](doc/srlatch.png)
+
+`layout/grulatch.py` places the five cells and joins them with straight wires in met4
+and met5, drawn symmetric for OUTP and OUTN, S and R, and Q and QB, with the supplies in
+met5 and every pin on met4 at the macro's edge. The macro is 127.280 by 202.845 um.
+`signoff run signoff/macro.toml` checks it whole: DRC, LVS against `cells/grulatch.spice`
+and its five cells, extraction, the LEF, the overload recovery row on the extracted macro
+and a planted fault with OUTP and OUTN crossed, which LVS catches.
 
 ![macro](doc/grulatch.png)
+
+## Views for an integrator
+
+| View | Where | Made by |
+|---|---|---|
+| SPICE | `cells/grulatch.spice` and the five cell files under `cells/` | hand-written |
+| GDS | `build/gds/grulatch.gds`, top cell `grulatch` | `make`, from `layout/grulatch.py` and the five cell scripts |
+| LEF | `build/lef/grulatch.lef`, CLASS BLOCK | `make`, from the GDS by `layout/lef.py` |
+| Python model | `grulatch/model.py`, parameters by corner in the datasheet | hand-written, fitted by the sign-off's model bench |
+| Datasheet | `doc/datasheet.md` | hand-written, figures from named runs |
+
+`make macro` builds the GDS and the LEF alone.
 
 ## Blocks
 
@@ -137,10 +156,11 @@ conditions, the characteristics over the five corners and what an integrator nee
 The preamplifier, the StrongARM, the bias, the NOR latch and the DAC are drawn by
 `layout/preamp.py`, `layout/strongarm.py`, `layout/bias.py`, `layout/srlatch.py` and
 `layout/thdac.py` and simulated extracted in every channel row. The wires between the
-blocks carry the macro's
-extracted wiring less the cells' own, listed in `benches/wires.inc`: `make wired` adds them to `cells/grulatch.spice` in
-`build/wired/grulatch_wired.spice`, which every channel bench simulates, and
-`cells/grulatch.spice` stays the bare netlist. Every channel bench takes CLK from a
+blocks carry the macro's extracted wiring less the cells' own, listed in
+`benches/wires.inc` with the figures that `python3 -m grulatch.wireloads` prints after
+`signoff extract` of the macro and of each cell. `make wired` adds them to
+`cells/grulatch.spice` in `build/wired/grulatch_wired.spice`, which every channel bench
+simulates, and `cells/grulatch.spice` stays the bare netlist. Every channel bench takes CLK from a
 sky130_fd_sc_hd__clkbuf_2 on its own supply and times each delay from CLK at the
 channel's pin.
 
@@ -159,9 +179,9 @@ Both make a virtual environment under `build/venv` from `requirements.txt` on fi
 
 `signoff run` judges each configuration under `signoff/`: `grulatch.toml` holds every row
 of the specification on the channel, with the locked limits `grulatch.limits.toml`, and
-`preamp.toml`, `strongarm.toml`, `bias.toml` and `srlatch.toml` check the drawn cells
-(DRC, LVS, extraction, the electrical rows of each cell alone and the matching rows), and
-`macro.toml` the assembled macro. The last line of a run is its verdict. Only **SIGNOFF PASS** is signed off.
+`preamp.toml`, `strongarm.toml`, `thdac.toml`, `bias.toml` and `srlatch.toml` check the
+drawn cells (DRC, LVS, extraction, the electrical rows of each cell alone and the matching
+rows), and `macro.toml` the assembled macro. The last line of a run is its verdict. Only **SIGNOFF PASS** is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also
 holds every part of the specification not built yet.
 
@@ -187,8 +207,8 @@ the rows at the five corners.
 offset and hysteresis, the input-referred noise, the preamplifier's gain and two poles,
 the StrongARM's delay law t_d = t_0 + tau ln(V_swing / v) with its metastable tail, and
 the kickback carried back through the preamplifier. The sign-off's command bench `model`
-(`grulatch/modelbench.py`) runs the blocks at each corner, with the preamplifier and the
-StrongARM extracted, fits the parameters, simulates the transistor channel at 0.3, 1 and
+(`grulatch/modelbench.py`) runs the blocks at each corner, every cell extracted, fits the
+parameters, simulates the transistor channel at 0.3, 1 and
 10 mV and prints the model's delay errors for the `model_delay` rows.
 
 `make records` writes the S-curve and the metastability record into `doc/records/` with

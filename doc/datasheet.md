@@ -82,43 +82,45 @@ resistor and capacitor corners, and the input common mode.
 
 Minimum and maximum are taken over the five corners and typical is tt, with the
 hysteresis off and threshold code 0 unless a row says otherwise. The source column says
-what made each figure. "Extracted" is the channel with the preamplifier and the
-StrongARM extracted from their layouts and the bias, DAC and NOR latch as schematics with
-estimated wire loads. "Model" is the behavioural model with its parameters from block runs
+what made each figure. "Extracted" is the channel with all five cells extracted from
+their layouts and the wire loads between them from the macro's extraction (run-13). The
+figures of char-12 and cmp-12b are older: the channel then had the preamplifier and the
+StrongARM extracted and the bias, DAC and NOR latch as schematics with estimated wire
+loads, and they are marked so. "Model" is the behavioural model with its parameters from block runs
 of the same netlists. The runs are defined under "Runs" below.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Input offset sigma, untrimmed | 40 fixed-seed mismatch samples a corner | 1.15 | 1.18 | 1.26 | mV | extracted | run-12 |
-| Delay, CLK to OUT | 1 mV after 10 mV the other way, worse edge | 0.508 | 0.780 | 1.399 | ns | extracted | run-12 |
-| Delay, CLK to OUT | 0.3 mV, worse edge | 0.539 | 0.832 | 1.480 | ns | extracted | run-12 |
-| Delay, CLK to OUT | 10 mV, worse edge | 0.452 | 0.681 | 1.184 | ns | extracted | run-12 |
-| Correct decisions | 100 pseudo-random at plus or minus 2 mV, 50 MHz | 100 | 100 | 100 | of 100 | extracted | run-12 |
-| First decisions after an overload | -+2 mV after +-50 mV | 2 | 2 | 2 | of 2 | extracted | run-12 |
-| Recovery margin | preamplifier output at the deciding edge after +-50 mV, the right way | 6.72 | 12.19 | 14.35 | mV | extracted | run-12 |
-| Hysteresis width | HYST_EN = 1, code 0 | 3.44 | 4.19 | 5.04 | mV | extracted | run-12 |
+| Input offset sigma, untrimmed | 40 fixed-seed mismatch samples a corner | 1.09 | 1.15 | 1.27 | mV | extracted | run-13 |
+| Delay, CLK to OUT | 1 mV after 10 mV the other way, worse edge | 0.743 | 1.094 | 1.831 | ns | extracted | run-13 |
+| Delay, CLK to OUT | 0.3 mV, worse edge | 0.776 | 1.150 | 1.915 | ns | extracted | run-13 |
+| Delay, CLK to OUT | 10 mV, worse edge | 0.685 | 0.992 | 1.616 | ns | extracted | run-13 |
+| Correct decisions | 100 pseudo-random at plus or minus 2 mV, 50 MHz | 100 | 100 | 100 | of 100 | extracted | run-13 |
+| First decisions after an overload | -+2 mV after +-50 mV | 2 | 2 | 2 | of 2 | extracted | run-13 |
+| Recovery margin | preamplifier output at the deciding edge after +-50 mV, the right way | 6.99 | 12.30 | 14.38 | mV | extracted | run-13 |
+| Hysteresis width | HYST_EN = 1, code 0 | 3.51 | 4.23 | 5.10 | mV | extracted | run-13 |
 | Hysteresis width | HYST_EN = 1, codes +15 and -15 | 3.44 | 4.22 | 5.13 | mV | extracted | char-12 |
-| Rising trip point | HYST_EN = 1, code 0, input rising | 1.69 | 2.07 | 2.47 | mV | extracted | run-12 |
-| Falling trip point | HYST_EN = 1, code 0, input falling | -2.57 | -2.13 | -1.75 | mV | extracted | run-12 |
+| Rising trip point | HYST_EN = 1, code 0, input rising | 1.82 | 2.16 | 2.63 | mV | extracted | run-13 |
+| Falling trip point | HYST_EN = 1, code 0, input falling | -2.47 | -2.07 | -1.69 | mV | extracted | run-13 |
 | Threshold LSB | end points of codes -15 and +15 | 0.853 | 1.020 | 1.216 | mV | extracted | char-12 |
 | Threshold at code +-15 | trip point, the lesser magnitude | 12.77 | 15.26 | 18.21 | mV | extracted | char-12 |
 | Threshold transfer error | codes 0, +-1, +-2, +-4, +-8, +-15 against the end-point line | 0.019 | 0.023 | 0.058 | LSB | extracted | char-12 |
-| Kickback at the input pins | peak differential behind 2 kOhm | 0.028 | 0.032 | 0.141 | mV | extracted | run-12 |
-| Common-mode kick at the input pins | peak of the pins' mean behind 2 kOhm | 8.6 | 17.4 | 29.3 | mV | extracted | run-12 |
-| Input-referred noise | .noise of the preamplifier to 10 GHz over its gain, at 125 C | 182.7 | 199.2 | 217.9 | uV rms | extracted | run-12 |
+| Kickback at the input pins | peak differential behind 2 kOhm | 0.029 | 0.032 | 0.141 | mV | extracted | run-13 |
+| Common-mode kick at the input pins | peak of the pins' mean behind 2 kOhm | 8.2 | 16.8 | 27.9 | mV | extracted | run-13 |
+| Input-referred noise | .noise of the preamplifier to 10 GHz over its gain, at 125 C | 183.2 | 200.0 | 218.8 | uV rms | extracted | run-13 |
 | Input-referred noise, bound | as above, the schematic preamplifier, at 125 C | 209.8 | 230.5 | 252.2 | uV rms | schematic | cmp-12b |
-| Supply current | 50 MHz, OUT toggling every cycle, code 15, hysteresis on | 87.4 | 91.7 | 96.4 | uA | extracted | run-12 |
+| Supply current | 50 MHz, OUT toggling every cycle, code 15, hysteresis on | 91.9 | 96.6 | 101.9 | uA | extracted | run-13 |
 | IBIAS pin voltage | 10 uA | 1.087 | 1.157 | 1.224 | V | extracted | char-12 |
 | IBIAS room below VDD | 10 uA | 0.396 | 0.643 | 0.893 | V | extracted | char-12 |
-| Preamplifier DC gain | in the channel, DAC at code 0, latch in reset | 5.73 | 7.37 | 9.03 | | model | run-12 |
-| Preamplifier output time constant | fitted to its ac response with the input pole and a zero | 1.38 | 1.73 | 2.21 | ns | model | run-12 |
-| Input pole behind 2 kOhm | the same fit | 0.708 | 0.726 | 0.755 | ns | model | run-12 |
-| Regeneration time constant | StrongARM delay law, its mean over 0.3 to 10 mV at its input | 27.3 | 46.1 | 155.0 | ps | model | run-12 |
-| Metastable tail time constant | the latch's exponential growth near its trip point | 36.7 | 65.8 | 214.6 | ps | model | run-12 |
-| Model against transistors | delay at 0.3, 1 and 10 mV, and its fall from 0.3 to 10 mV, worse direction | 0.10 | | 4.80 | % | model | run-12 |
+| Preamplifier DC gain | in the channel, DAC at code 0, latch in reset | 5.73 | 7.37 | 9.04 | | model | run-13 |
+| Preamplifier output time constant | fitted to its ac response with the input pole and a zero | 1.37 | 1.71 | 2.19 | ns | model | run-13 |
+| Input pole behind 2 kOhm | the same fit | 0.714 | 0.731 | 0.760 | ns | model | run-13 |
+| Regeneration time constant | StrongARM delay law, its mean over 0.3 to 10 mV at its input | 30.6 | 52.4 | 147.6 | ps | model | run-13 |
+| Metastable tail time constant | the latch's exponential growth near its trip point | 36.3 | 62.1 | 182.9 | ps | model | run-13 |
+| Model against transistors | delay at 0.3, 1 and 10 mV, and its fall from 0.3 to 10 mV, worse direction | 0.01 | | 2.61 | % | model | run-13 |
 
 The offset sigma of 40 samples is an estimate with a standard error of sigma over
-sqrt(2(n - 1)), 11 % of itself: 1.26 plus or minus 0.14 mV at ff_hot.
+sqrt(2(n - 1)), 11 % of itself: 1.27 plus or minus 0.14 mV at ff_hot.
 
 The noise rows hold every corner at 125 C, so their typical figure is tt's process and
 supply at 125 C. The extracted preamplifier's netlist counts one tied device junction
@@ -134,30 +136,31 @@ sensor sees it as common mode, and the differential kick stays under 0.15 mV.
 | preamp | 1011.9 | drawn, `layout/preamp.py` |
 | strongarm | 311.4 | drawn, `layout/strongarm.py` |
 | bias | 1504.6 | drawn, `layout/bias.py` |
-| thdac | 10437 | drawn, `layout/thdac.py` |
+| thdac | 10436.9 | drawn, `layout/thdac.py` |
 | srlatch | 66.4 | drawn, `layout/srlatch.py` |
-| grulatch | 24601 | the macro, `layout/grulatch.py` (mac-13) |
+| grulatch | 25818.1 | the macro, `layout/grulatch.py` |
 
-In the preamplifier and the StrongARM the matched groups share one centroid in x and y
-and every row ends in a dummy: the input pair, the neutralisers and the loads of the
-preamplifier, and the input pair and both cross-coupled pairs of the StrongARM (run-12).
-In the bias the cascodes MN2 and MN4 share one centroid, and MN1 and MN3, single fingers
-of the preamplifier tail's W=2, stand one finger pitch (1.29 um) apart. The NOR latch's
-input pull-downs share one centroid. Every row of these groups ends in a dummy.
+Every matched group shares one centroid in x and y and every row of a group ends in a
+dummy: the input pair, the neutralisers and the loads of the preamplifier, the input pair
+and both cross-coupled pairs of the StrongARM, each bit's units, the hysteresis source
+and each bit's sign cascodes in the DAC, the cascodes MN2 and MN4 of the bias and the
+input pull-downs of the NOR latch (run-13). The bias's MN1 and MN3, single fingers of the
+preamplifier tail's W=2, stand one finger pitch (1.29 um) apart. The areas above are the
+sign-off's area figures of each cell's configuration and of the macro's (run-13).
 
-![preamp layout](preamp.png) ![strongarm layout](strongarm.png)
+![preamp layout](preamp.png) ![strongarm layout](strongarm.png) ![thdac layout](thdac.png) ![bias layout](bias.png) ![srlatch layout](srlatch.png)
 
 ### Macro
 
-The macro `grulatch` is 127.280 by 193.280 um, with its origin at its lower left. Its
+The macro `grulatch` is 127.280 by 202.845 um, with its origin at its lower left. Its
 abstract is `build/lef/grulatch.lef` (`make macro`), CLASS BLOCK, with every pin on met4
 at the edge and li1 to met3 obstructed over the whole cell.
 
 | Edge | Pins |
 |---|---|
-| west | INP at y = 33.405 um, INN at y = 7.445 um, IBIAS |
+| west | INP at y = 33.405 um, INN at y = 7.445 um, IBIAS at y = 46.645 um |
 | south | VSS, CLK |
-| north | TH1, VDD, TH3, TH2, TH0, HYST_EN, TH_NEG, from west to east |
+| north | TH_NEG, HYST_EN, TH0, TH1, VDD, TH3, TH2, from west to east |
 | east | OUT |
 
 The preamplifier sits on the south side with its axis at y = 20.425 um, and INP and INN
@@ -244,13 +247,13 @@ unit current over the preamplifier's transconductance, so it moves with the corn
 
 With HYST_EN at 1, the DAC steers a further current to the side that holds the last
 decision, so the trip point moves half the width away from the last decision. The
-width is 4.19 mV at tt and 3.44 to 5.04 mV over the corners at code 0 (run-12), and
-3.44 to 5.13 mV at codes +15 and -15 (char-12). With HYST_EN at 0 the current goes to
+width is 4.23 mV at tt and 3.51 to 5.10 mV over the corners at code 0 (run-13), and
+3.44 to 5.13 mV at codes +15 and -15 (char-12, before the DAC was drawn). With HYST_EN at 0 the current goes to
 VSS.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Width at code 0 (mV) | 4.19 | 3.66 | 5.01 | 3.44 | 5.04 |
+| Width at code 0 (mV) | 4.23 | 3.73 | 5.04 | 3.51 | 5.10 |
 | Width at code +15 (mV) | 4.25 | 3.75 | 5.06 | 3.47 | 5.13 |
 | Width at code -15 (mV) | 4.22 | 3.78 | 5.09 | 3.44 | 5.13 |
 
@@ -281,16 +284,16 @@ corner.
 
 | Corner | A | tau_far (ps) | tau_m (ps) | v_tail (mV) | t_0 rise (ns) | t_0 fall (ns) | Error at 0.3 / 1 / 10 mV (%) | Error on the slope (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 7.37 | 45.2 | 65.8 | 0.050 | 0.531 | 0.435 | 0.35 / 0.28 / 0.80 | 4.80 |
-| ss_cold | 9.03 | 50.0 | 214.6 | 3.50 | 0.880 | 0.719 | 0.55 / 0.49 / 0.55 | 2.75 |
-| ss_hot | 7.25 | 81.5 | 123.1 | 0.001 | 0.938 | 0.811 | 0.52 / 0.58 / 0.70 | 4.39 |
-| ff_cold | 7.53 | 25.7 | 36.7 | 0.211 | 0.364 | 0.289 | 0.56 / 0.10 / 0.76 | 3.75 |
-| ff_hot | 5.73 | 36.7 | 45.9 | 0.002 | 0.424 | 0.353 | 0.58 / 0.33 / 0.10 | 2.32 |
+| tt | 7.37 | 34.9 | 62.1 | 3.61 | 0.879 | 0.581 | 0.37 / 0.68 / 0.40 | 2.00 |
+| ss_cold | 9.04 | 33.2 | 182.9 | 7.23 | 1.426 | 0.924 | 0.15 / 0.06 / 0.18 | 0.31 |
+| ss_hot | 7.25 | 82.0 | 120.9 | 0.001 | 1.369 | 0.985 | 0.59 / 0.37 / 0.65 | 0.69 |
+| ff_cold | 7.53 | 20.0 | 36.3 | 3.67 | 0.619 | 0.385 | 0.27 / 0.76 / 0.50 | 2.61 |
+| ff_hot | 5.73 | 33.5 | 47.1 | 1.50 | 0.670 | 0.452 | 0.01 / 0.60 / 0.44 | 2.27 |
 
-The figures are from run-12, and `doc/records/delay_checks.csv` lists each point.
+The figures are from run-13, and `doc/records/delay_checks.csv` lists each point.
 
-The model's kickback is 0.020 to 0.086 mV, 0 to 54 % below the kickback bench's figure
-at each corner (rec-12). The bench also sees the latch's reset kick and the hysteresis
+The model's kickback is 0.019 to 0.090 mV, 1 to 54 % below the kickback bench's figure
+at each corner (run-13). The bench also sees the latch's reset kick and the hysteresis
 drivers' steps, which the model leaves out, so the model's figure is a lower bound and
 no row uses it.
 
@@ -343,7 +346,6 @@ Each curve is drawn by `make plots` (`grulatch/plots.py`) from the run named at 
   noise analysis and its devices are silent in a transient. The StrongARM's noise enters
   only the model's S-curve.
 - The offset is untrimmed. The channel has no trim.
-- The DAC is not drawn, and its wiring is estimated.
 - Supply rejection, clock frequencies other than 50 MHz, other duty cycles, input common
   modes beyond 0.95 to 1.15 V and ageing are not simulated.
 - The metastable tail is timed down to 0.006 uV beyond the trip point at ss_cold and
@@ -355,6 +357,7 @@ Each curve is drawn by `make plots` (`grulatch/plots.py`) from the run named at 
 
 | Run | What was run |
 |---|---|
+| run-13 | `make` at commit bf6cc2a, which runs `signoff run signoff/grulatch.toml` with every cell extracted, then each drawn cell's configuration and `signoff/macro.toml`; grulatch, preamp, strongarm, thdac, srlatch and macro SIGNOFF PASS, bias SIGNOFF OPEN on one matching row |
 | run-12 | `make` at commit ee7a700, which runs `signoff run signoff/grulatch.toml` and then the preamp and strongarm configurations, each SIGNOFF PASS |
 | rec-12 | `make records plots` on run-12, which runs the model's noise bench at the five corners on the schematic cells, the near-trip bench at ss_cold and `grulatch.records`, the near-trip bench at reltol 1e-4 |
 | char-12 | `make characterise` at commit ee7a700: the pins, power-up, OUT load, hysteresis-at-the-end-codes and threshold benches at the five corners, and the steps bench at tt with IBIAS at 8, 10 and 12 uA |

@@ -600,8 +600,8 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
     its vdsat of 0.2 to 0.25 V, against about 0.1 V now, would not fit under the 0.3 V
     that the load drop leaves at the trip point with full-scale code and hysteresis on the
     same side at the fast corners, where the unit and its sign cascode share it and the
-    row `dac_headroom` holds each to 25 mV (40.5 mV at ff_hot with the DAC drawn, note
-    58). The threshold needs no better match: the code steps in ten mismatch samples miss
+    row `dac_headroom` holds each to 25 mV (31.6 mV at ff_hot with every cell drawn,
+    run-13 in the review record). The threshold needs no better match: the code steps in ten mismatch samples miss
     the sample's own LSB by 0.06 LSB at most at ff_hot, against 0.5 (row
     `threshold_step_mismatch`, run-12). The unit is unchanged, and so are the recovery
     row and the datasheet's DAC figures.
@@ -622,3 +622,18 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
     the layout, a unit of bit 2 on bit 3's gate line (`tests/faults/thdac_unit_wrong_bit.patch`,
     which LVS refuses in `signoff/thdac.toml`), and the channel's threshold transfer
     must fail on it.
+65. **Every channel run costs about twice the CPU with every cell extracted.** The
+    extracted DAC brings about a thousand wiring capacitors into each channel run. The
+    threshold bench takes 100.2 s a run at tt against 58.4 s, the model bench 85.1 s
+    against 42.5 s and the kickback bench 82.5 s against 45.7 s (cpu-13 against cpu-12
+    in the review record), and seven of the twelve row benches are over their 45 s (12 s
+    for an offset sample). No fix yet. The whole sign-off took 19 minutes on 8 cores
+    (run-13), within the 30 minutes that CI aims at there, and would take about three
+    times as long on 2 cores.
+66. **The channel's delay grew by a third once the NOR latch and the DAC were drawn.**
+    At ss_hot it read 1.40 ns with those cells as schematics (run-12), 1.51 ns with the
+    NOR latch and the bias drawn (note 56), 2.02 ns with the DAC's first drawing, whose
+    Q and QB carried 35.6 and 30.5 fF of its wiring, and 1.86 ns once the drivers moved
+    beside the steering cascodes (note 61). With every cell drawn and the macro's wire
+    loads it reads 1.83 ns (run-13), under the 2 ns of the delay budget and the 3 ns of
+    the stretch row. Q and QB still carry 19.4 and 17.2 fF inside the DAC.
