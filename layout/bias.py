@@ -134,25 +134,6 @@ def via2(c, x, y):
     c.rect(MET3, x - 200, y - 200, x + 200, y + 200)
 
 
-def tap_bar(c, x0, y0, x1, y1, implant, metal=True):
-    c.rect(TAP, x0, y0, x1, y1)
-    c.rect(implant, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
-    c.rect(LI, x0, y0, x1, y1)
-    if metal:
-        c.rect(MET1, x0, y0, x1, y1)
-    if x1 - x0 >= y1 - y0:
-        middle = (y0 + y1) // 2
-        for x in cuts(x0, x1, CONTACT, 330, 120):
-            c.rect(LICON, x, middle - CONTACT // 2, x + CONTACT, middle + CONTACT // 2)
-            if metal:
-                c.rect(MCON, x, middle - CONTACT // 2, x + CONTACT, middle + CONTACT // 2)
-    else:
-        middle = (x0 + x1) // 2
-        for y in cuts(y0, y1, CONTACT, 330, 120):
-            c.rect(LICON, middle - CONTACT // 2, y, middle + CONTACT // 2, y + CONTACT)
-            c.rect(MCON, middle - CONTACT // 2, y, middle + CONTACT // 2, y + CONTACT)
-
-
 def gate_bar(c, gates, bar_y):
     # fingers of the bar's net run 130 past the far edge and into the bar
     xs = []

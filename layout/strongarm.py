@@ -237,26 +237,6 @@ def dummy(c, size, y, side, ring_y):
     c.pair(LI, -RING_IN - 100, ring_y - 200, centre - reach + CONTACT, ring_y + 200)
 
 
-def tap_bar(c, x0, y0, x1, y1, implant, metal):
-    c.rect(TAP, x0, y0, x1, y1)
-    c.rect(implant, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
-    c.rect(LI, x0, y0, x1, y1)
-    if metal:
-        c.rect(MET1, x0, y0, x1, y1)
-    if x1 - x0 >= y1 - y0:
-        middle = (y0 + y1) // 2
-        for x in cuts(x0, x1, CONTACT, 330, 120):
-            c.rect(LICON, x, middle - CONTACT // 2, x + CONTACT, middle + CONTACT // 2)
-            if metal:
-                c.rect(MCON, x, middle - CONTACT // 2, x + CONTACT, middle + CONTACT // 2)
-    else:
-        middle = (x0 + x1) // 2
-        for y in cuts(y0, y1, CONTACT, 330, 120):
-            c.rect(LICON, middle - CONTACT // 2, y, middle + CONTACT // 2, y + CONTACT)
-            if metal:
-                c.rect(MCON, middle - CONTACT // 2, y, middle + CONTACT // 2, y + CONTACT)
-
-
 def ring(c, bottom, top, implant, metal_bottom, metal_top):
     # closed: bars at the bottom and top, sides between them
     tap_bar(c, -RING_OUT, bottom, RING_OUT, bottom + TAP_WIDTH, implant, metal_bottom)
