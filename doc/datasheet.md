@@ -302,7 +302,7 @@ no row uses it.
 ## Long records
 
 `make records` runs the model with the parameters of the last whole sign-off run and
-writes `doc/records/`. The records here are from rec-12. They are model records, not
+writes `doc/records/`. The records here are from rec-13. They are model records, not
 transistor simulations.
 
 The S-curve counts 100 000 decisions at each input from -5 to 5 mV in 0.05 mV steps. Its
@@ -312,9 +312,9 @@ of the latch in its sampling phase gives its white noise density. An S-curve of 
 alone, driven by a seeded source of that density, gives the rms by which it moves the
 decisions, and the flicker noise below the bandwidth that this rms implies is added. At
 ff_hot the latch gives 568 uV at its input, 100 uV at
-the channel's, and the channel 271 uV in all. One channel's fitted sigma is within 0.2 %
+the channel's, and the channel 287 uV in all. One channel's fitted sigma is within 0.2 %
 of the model's noise figure at every corner. The population's curve adds the offset
-sigma of the offset row and is 1.16 to 1.29 mV wide.
+sigma of the offset row and is 1.10 to 1.30 mV wide.
 
 ![S-curve](s_curve.png)
 
@@ -323,11 +323,11 @@ unresolved a time after the clock edge, from the delay law's tail with the noise
 gaussian. A decision unresolved when CLK falls, 10 ns after the edge, is lost. The
 StrongARM resets, and OUT keeps its last value for one more cycle. With the input
 uniform over plus or minus 2 mV at every decision, which is far more often near the
-threshold than a sensor's signal is, the model gives about 4e-4 lost decisions a year at
-ss_cold (tau_m 214.6 ps), 1.5e-17 at ss_hot and fewer than 1e-46 at the other corners.
+threshold than a sensor's signal is, the model gives about 7e-6 lost decisions a year at
+ss_cold (tau_m 182.9 ps), 2e-16 at ss_hot and fewer than 1e-47 at the other corners.
 A run of the transistor channel near its trip point at ss_cold
-(`doc/records/near_trip.csv`) takes 2.22 ns at 3.1 uV beyond the trip point and 3.44 ns
-at 0.006 uV, and the model meets each point within 3.5 %.
+(`doc/records/near_trip.csv`) takes 2.87 ns at 1.5 uV beyond the trip point and 3.89 ns
+at 0.006 uV, and the model meets each point within 5.3 %.
 
 ![metastability](metastability.png)
 
@@ -359,6 +359,7 @@ Each curve is drawn by `make plots` (`grulatch/plots.py`) from the run named at 
 |---|---|
 | run-13 | `make` at commit bf6cc2a, which runs `signoff run signoff/grulatch.toml` with every cell extracted, then each drawn cell's configuration and `signoff/macro.toml`; grulatch, preamp, strongarm, thdac, srlatch and macro SIGNOFF PASS, bias SIGNOFF OPEN on one matching row |
 | run-12 | `make` at commit ee7a700, which runs `signoff run signoff/grulatch.toml` and then the preamp and strongarm configurations, each SIGNOFF PASS |
+| rec-13 | `make records plots` on run-13, as rec-12 below |
 | rec-12 | `make records plots` on run-12, which runs the model's noise bench at the five corners on the schematic cells, the near-trip bench at ss_cold and `grulatch.records`, the near-trip bench at reltol 1e-4 |
 | char-12 | `make characterise` at commit ee7a700: the pins, power-up, OUT load, hysteresis-at-the-end-codes and threshold benches at the five corners, and the steps bench at tt with IBIAS at 8, 10 and 12 uA |
 | cmp-12b | `signoff sim signoff/grulatch.toml noise --corner C --schematic` at commit ee7a700, the five corners |
