@@ -497,30 +497,32 @@ sim-5 are defined in `doc/design_review.rst`, section "Runs". Newest last.
 
 59. **The wire loads between the blocks were estimates.** Note 37 estimated them from a
     floorplan with the DAC at 60 by 30 um and the bias at 35 by 25 um. The drawn DAC is
-    65.9 by 148.9 um and the bias 41.5 by 35.3 um, and the macro of
+    65.9 by 158.5 um and the bias 41.5 by 36.3 um, and the macro of
     `layout/grulatch.py` places the bias west of the DAC, so the sensor pins come 49 um
     from the west edge and the bias lines run on columns between the bias and the DAC.
     Fix: each estimate in `benches/wires.inc` is now the macro's extracted capacitance on
     that net less the share that the leaves' own extractions already carry
     (`signoff extract signoff/macro.toml grulatch`, and `signoff extract` of each leaf's
-    configuration, commit 8caad60). Figures in fF.
+    configuration, `python3 -m grulatch.wireloads`). Figures in fF, at commit bf6cc2a,
+    after the DAC's drivers moved (note 61); the first figures, at commit 8caad60, gave
+    8.07, 9.39, 6.07 and 5.18 fF on VBP, VBPC, OUT and QB.
 
     | Net | Old estimate | Macro extracted | Leaves' share | New estimate |
     |---|---|---|---|---|
-    | OUTP | 4.3 | 26.28 | 22.98 | 2.62 |
-    | OUTN | 4.3 | 26.92 | 23.08 | 3.16 |
+    | OUTP | 4.3 | 26.15 | 22.84 | 2.62 |
+    | OUTN | 4.3 | 26.84 | 22.99 | 3.16 |
     | OUTP to OUTN | 3.7 | 4.27 | 3.59 | 0.68 |
     | INP | 1.3 | 21.10 | 16.71 | 4.39 |
-    | INN | 1.3 | 21.27 | 16.78 | 4.49 |
+    | INN | 1.3 | 21.26 | 16.78 | 4.49 |
     | VBN | 2.0 | 23.05 | 20.04 | 3.01 |
-    | VBP | 2.8 | 83.02 | 74.95 | 8.07 |
-    | VBPC | 2.8 | 58.70 | 49.31 | 9.39 |
+    | VBP | 2.8 | 82.04 | 72.05 | 9.98 |
+    | VBPC | 2.8 | 57.32 | 47.83 | 9.49 |
     | IBIAS | 0.4 | 14.22 | 12.97 | 1.25 |
-    | S | 0.7 | 6.76 | 5.26 | 1.50 |
+    | S | 0.7 | 6.76 | 5.26 | 1.49 |
     | R | 0.7 | 6.95 | 5.48 | 1.47 |
-    | OUT | 2.8 | 45.52 | 39.45 | 6.07 |
-    | QB | 2.4 | 39.62 | 34.44 | 5.18 |
-    | CLK | 0.9 | 12.44 | 10.60 | 1.84 |
+    | OUT | 2.8 | 27.07 | 23.21 | 3.86 |
+    | QB | 2.4 | 24.04 | 21.19 | 2.85 |
+    | CLK | 0.9 | 12.44 | 10.60 | 1.83 |
 
     The OUTP and OUTN figures count each net's capacitance to the other as well; the new
     estimates to VSS leave it out, since `cw_outpn` carries it. OUTN's wiring is 0.54 fF
