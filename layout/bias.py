@@ -134,6 +134,16 @@ def via2(c, x, y):
     c.rect(MET3, x - 200, y - 200, x + 200, y + 200)
 
 
+def bar_to_trunk(c, contact_x, bar_middle, trunk_x):
+    # a gate bar's poly contact up to met2 and across to a met3 trunk
+    poly_contact(c, contact_x, bar_middle)
+    mcon(c, contact_x, bar_middle)
+    via1(c, contact_x, bar_middle)
+    low, high = sorted((contact_x, trunk_x))
+    c.rect(MET2, low - 160, bar_middle - 150, high + 160, bar_middle + 150)
+    via2(c, trunk_x, bar_middle)
+
+
 def gate_bar(c, gates, bar_y):
     # fingers of the bar's net run 130 past the far edge and into the bar
     xs = []
@@ -313,11 +323,7 @@ def draw(path):
     # that reaches the bottom edge
     vbn_contact = next(x for x, net, _, _ in mirror if net == "VSS" and x > 0 and x < 3000)
     bar_middle = VBN_BAR_Y + BAR // 2
-    poly_contact(c, vbn_contact, bar_middle)
-    mcon(c, vbn_contact, bar_middle)
-    via1(c, vbn_contact, bar_middle)
-    c.rect(MET2, vbn_contact - 160, bar_middle - 150, VBN_X + 160, bar_middle + 150)
-    via2(c, VBN_X, bar_middle)
+    bar_to_trunk(c, vbn_contact, bar_middle, VBN_X)
     via2(c, VBN_X, GAP2_BUSES["VBN"])
     c.rect(MET3, VBN_X - TRUNK // 2, 0, VBN_X + TRUNK // 2, GAP2_BUSES["VBN"] + 200)
     c.rect(MET3, VBN_X - 250, 0, VBN_X + 250, 500)
@@ -326,11 +332,7 @@ def draw(path):
     # ibias: the resistor's left head and the cascodes' bar, on a trunk at the left edge
     ibias_contact = next(x for x, net, _, _ in cascode if net == "nd1")
     bar_middle = IBIAS_BAR_Y + BAR // 2
-    poly_contact(c, ibias_contact, bar_middle)
-    mcon(c, ibias_contact, bar_middle)
-    via1(c, ibias_contact, bar_middle)
-    c.rect(MET2, IBIAS_X - 160, bar_middle - 150, ibias_contact + 160, bar_middle + 150)
-    via2(c, IBIAS_X, bar_middle)
+    bar_to_trunk(c, ibias_contact, bar_middle, IBIAS_X)
     c.rect(MET3, IBIAS_X - TRUNK // 2, RES_Y - 200, IBIAS_X + TRUNK // 2, bar_middle + 200)
     label_y = (RES_Y + bar_middle) // 10 * 5
     c.rect(MET3, LEFT, label_y - 275, IBIAS_X, label_y + 275)
@@ -339,11 +341,7 @@ def draw(path):
     # vbp: the reference's bar at the top, down the right edge to the bus
     vbp_contact = max(x for x, net, _, _ in rstrips if net == "ps1")
     bar_middle = VBP_BAR_Y + BAR // 2
-    poly_contact(c, vbp_contact, bar_middle)
-    mcon(c, vbp_contact, bar_middle)
-    via1(c, vbp_contact, bar_middle)
-    c.rect(MET2, vbp_contact - 160, bar_middle - 150, VBP_X + 160, bar_middle + 150)
-    via2(c, VBP_X, bar_middle)
+    bar_to_trunk(c, vbp_contact, bar_middle, VBP_X)
     via2(c, VBP_X, GAP2_BUSES["VBP"])
     c.rect(MET3, VBP_X - 250, GAP2_BUSES["VBP"] - 200, VBP_X + 250, bar_middle + 200)
     c.label(MET3_LABEL, VBP_X, (GAP2_BUSES["VBP"] + bar_middle) // 10 * 5, "VBP")
