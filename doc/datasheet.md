@@ -62,6 +62,10 @@ VDD.
 | Clock | | sky130_fd_sc_hd__clkbuf_2 | | |
 | Bias current into IBIAS | | 10 | | uA |
 | Load on OUT, beside one sky130_fd_sc_hd__inv_1 | | | 200 | fF |
+| Differential input, for the characteristics below | | | +-50 | mV |
+
+Beyond +-50 mV the first decision after a step across the threshold can be wrong at
+ss_hot, and the kick passes 1 mV.
 
 The sign-off drives CLK through a sky130_fd_sc_hd__clkbuf_2 on its own supply and times
 every delay from CLK at the channel's pin crossing VDD/2. The nets between the blocks
@@ -105,7 +109,7 @@ of the same netlists. The runs are defined under "Runs" below.
 | Threshold LSB | end points of codes -15 and +15 | 0.853 | 1.020 | 1.216 | mV | extracted | char-12 |
 | Threshold at code +-15 | trip point, the lesser magnitude | 12.77 | 15.26 | 18.21 | mV | extracted | char-12 |
 | Threshold transfer error | codes 0, +-1, +-2, +-4, +-8, +-15 against the end-point line | 0.019 | 0.023 | 0.058 | LSB | extracted | char-12 |
-| Kickback at the input pins | peak differential behind 2 kOhm | 0.029 | 0.032 | 0.141 | mV | extracted | run-13 |
+| Kickback at the input pins | peak differential behind 2 kOhm, input within 5 mV of the threshold (+-2 mV held, +-5 mV alternating) | 0.029 | 0.032 | 0.141 | mV | extracted | run-13 |
 | Common-mode kick at the input pins | peak of the pins' mean behind 2 kOhm | 8.2 | 16.8 | 27.9 | mV | extracted | run-13 |
 | Input-referred noise | .noise of the preamplifier to 10 GHz over its gain, at 125 C | 183.2 | 200.0 | 218.8 | uV rms | extracted | run-13 |
 | Input-referred noise, bound | as above, the schematic preamplifier, at 125 C | 209.8 | 230.5 | 252.2 | uV rms | schematic | cmp-12b |
@@ -127,7 +131,10 @@ supply at 125 C. The extracted preamplifier's netlist counts one tied device jun
 twice, so the extracted noise reads low. The schematic figure bounds it.
 
 The common-mode kick moves both pins together behind the sensor's 2 kOhm. A bridge
-sensor sees it as common mode, and the differential kick stays under 0.15 mV.
+sensor sees it as common mode, and the differential kick stays under 0.15 mV with the
+input within 5 mV of the threshold. The kick grows with the input's distance from the
+threshold. At ss_hot an input held a few tens of mV away kicks more than the
+specification's 1 mV.
 
 ### Area
 
@@ -199,13 +206,15 @@ and CLK already running, code 0, the hysteresis off and the input alternating pl
 minus 2 mV each cycle. The NOR latch comes up with OUT high, 1.46 to 1.78 V as VDD
 passes 90 % of its value. The first decision from which every later one is correct comes
 110 to 370 ns before VDD reaches 90 %, at VDD of 1.05 to 1.28 V, and no decision after
-VDD passes 90 % is wrong (char-12). Discard OUT until VDD and IBIAS are within range and
-two clock cycles have passed.
+VDD passes 90 % is wrong (char-12). At code 0, discard OUT until VDD and IBIAS are within
+range and two clock cycles have passed. At any other code the supply ramp lifts VBPT, the
+DAC's sign-cascode bias, and it returns slowly through its filter, the slowest at ss_hot.
+Decisions before it has settled are wrong, so discard OUT until then.
 
 The bias has no start-up circuit and needs none, since IBIAS flows into an NMOS diode.
 VBN is within 1.8 mV of its final value 2 ns after the end of the supply ramp at every
-corner, and VBPC, the slowest bias node, within 1.03 us after it at ss_hot (read from
-the power-up bench's waveforms, char-12).
+corner, and VBPC, the slowest of the bias block's outputs, within 1.03 us after it at
+ss_hot (read from the power-up bench's waveforms, char-12).
 
 ### Clock and output
 
@@ -215,16 +224,16 @@ most once a cycle, the delay after the rising edge, and is valid until the delay
 the next one. Change the input during the low phase for the full settling time of the
 preamplifier, whose output time constant is up to 2.2 ns.
 
-OUT is the NOR latch's output. Its delay at 1 mV grows with the load beside the
-inv_1 of the benches (char-12):
+OUT is the NOR latch's output. Its delay at 1 mV after 10 mV the other way, the worse
+edge, grows with the load beside the inv_1 of the benches (load-13):
 
 | Added load on OUT (fF) | 0 | 50 | 100 | 200 | 500 |
 |---|---|---|---|---|---|
-| Delay at tt (ns) | 0.780 | 1.068 | 1.351 | 1.916 | 3.607 |
-| Delay at ss_cold (ns) | 1.199 | 1.681 | 2.160 | 3.115 | 5.979 |
-| Delay at ss_hot (ns) | 1.399 | 1.754 | 2.103 | 2.801 | 4.891 |
-| Delay at ff_cold (ns) | 0.508 | 0.742 | 0.973 | 1.432 | 2.811 |
-| Delay at ff_hot (ns) | 0.639 | 0.852 | 1.063 | 1.483 | 2.742 |
+| Delay at tt (ns) | 1.094 | 1.388 | 1.674 | 2.240 | 3.934 |
+| Delay at ss_cold (ns) | 1.708 | 2.202 | 2.683 | 3.639 | 6.504 |
+| Delay at ss_hot (ns) | 1.831 | 2.193 | 2.545 | 3.245 | 5.336 |
+| Delay at ff_cold (ns) | 0.743 | 0.984 | 1.216 | 1.678 | 3.058 |
+| Delay at ff_hot (ns) | 0.877 | 1.095 | 1.307 | 1.729 | 2.989 |
 
 Up to 200 fF the delay stays within the 5 ns limit at every corner, and up to 100 fF
 within the 3 ns stretch goal. Buffer OUT for a larger load.
@@ -242,6 +251,9 @@ unit current over the preamplifier's transconductance, so it moves with the corn
 | Trip point at code +15 (mV) | 15.26 | 13.52 | 18.21 | 12.77 | 18.12 |
 | Trip point at code -15 (mV) | -15.35 | -13.52 | -18.26 | -12.82 | -18.21 |
 | Transfer error (LSB) | 0.023 | 0.026 | 0.019 | 0.027 | 0.058 |
+
+After a change of TH_NEG or TH3 to TH0, the threshold settles through VBPT's filter, and
+decisions made before it has settled can be wrong.
 
 ### Hysteresis
 
@@ -362,4 +374,5 @@ Each curve is drawn by `make plots` (`grulatch/plots.py`) from the run named at 
 | rec-13 | `make records plots` on run-13, as rec-12 below |
 | rec-12 | `make records plots` on run-12, which runs the model's noise bench at the five corners on the schematic cells, the near-trip bench at ss_cold and `grulatch.records`, the near-trip bench at reltol 1e-4 |
 | char-12 | `make characterise` at commit ee7a700: the pins, power-up, OUT load, hysteresis-at-the-end-codes and threshold benches at the five corners, and the steps bench at tt with IBIAS at 8, 10 and 12 uA |
+| load-13 | `signoff sim signoff/grulatch.toml out_load --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` at commit 86d11b0, every cell extracted and the macro's wire loads |
 | cmp-12b | `signoff sim signoff/grulatch.toml noise --corner C --schematic` at commit ee7a700, the five corners |
