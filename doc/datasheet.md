@@ -69,7 +69,8 @@ ss_hot, and the kick passes 1 mV.
 
 The sign-off drives CLK through a sky130_fd_sc_hd__clkbuf_2 on its own supply and times
 every delay from CLK at the channel's pin crossing VDD/2. The nets between the blocks
-carry the floorplan's estimated wire loads.
+carry the macro's extracted wiring, less what each cell's own extraction already holds
+(`benches/wires.inc`).
 
 The five characterisation corners combine process, supply, temperature, the kit's
 resistor and capacitor corners, and the input common mode.
